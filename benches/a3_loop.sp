@@ -1,0 +1,73 @@
+* =============================================================================
+* a3_loop.sp: A3 loop gain at every lag code
+* =============================================================================
+
+.include ../spice/a3.spice
+
+.csparam supply_v = {vdd}
+.param lag_code = 0  logic_high = 3.3
+
+vdd      vdd      0      {vdd}
+vrefsrc  vref_src 0      {vref}
+rvref    vref_src vref   10
+ibias    vdd      ibias  10u
+xbias    vdd 0 ibias vdd vdd ib3 vdd bias
+
+* command and fraction sources, as the pin driver and A4
+vclsrc   vcl_src  0      {vref}
+rclamp   vcl_src  vclamp 50
+vfrsrc   fr_src   0      {vref}
+rfrac    fr_src   frac   100
+
+* switch control, compensation off
+xctrl    vdd 0 range_in c0 c0 c0 c0 c0 c0 lag0 lag1 lag2 fon_b lag0_b lag1_b lag2_b ctrl
+vrange   range_in 0 {logic_high}
+vc0      c0       0 0
+vlag0    lag0     0 {logic_high * (floor(lag_code / 1) - 2 * floor(lag_code / 2))}
+vlag1    lag1     0 {logic_high * (floor(lag_code / 2) - 2 * floor(lag_code / 4))}
+vlag2    lag2     0 {logic_high * (floor(lag_code / 4) - 2 * floor(lag_code / 8))}
+
+* A3 with the probe between its output and the feedback network
+xa3      vdd 0 ib3 vclamp frac vref out fb fon_b lag0_b lag1_b lag2_b a3
+vprobe   fb       out    dc 0 ac 1
+iprobe   0        out    dc 0 ac 0
+
+* Load: A1's input gate and A2's 100 kOhm input. The resistor returns to a
+* source of its own, because through the 10 Ohm of the vref pin it would close
+* a second loop into the amplifier's reference input.
+cload    out      0      2p
+vldsrc   load_ref 0      {vref}
+rload    out      load_ref 100k
+
+.control
+set wr_singlescale
+set wr_vecnames
+let code = 0
+while code < 8
+  alterparam lag_code = $&code
+  reset
+  op
+  let offset = v(out) - v(vref)
+  if abs(offset) > 0.01
+    echo "a3_loop: output not at vref at lag code $&code, offset $&offset V"
+    quit 1
+  end
+  alter vprobe acmag = 1
+  alter iprobe acmag = 0
+  ac dec 20 0.1 1g
+  let tv = -v(out) / v(fb)
+  set voltage_plot = $curplot
+  alter vprobe acmag = 0
+  alter iprobe acmag = 1
+  ac dec 20 0.1 1g
+  let ib = -i(vprobe)
+  let ia = 1 - ib
+  let ti = -ia / ib
+  let tv1 = {$voltage_plot}.tv
+  let t = (tv1 * ti - 1) / (tv1 + ti + 2)
+  set record = loop_lag$&code
+  wrdata {$record}.dat t
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,122 @@
+* =============================================================================
+* function.sp: whole-channel transient with every mode change
+* =============================================================================
+
+.include ../spice/a2.spice
+.include ../spice/a3.spice
+.include ../spice/a4.spice
+.include ../spice/hauclamp.spice
+.include channel.inc
+.include cell.inc
+
+.csparam supply_v = {vdd}
+.param hi = 3.3
+
+vdd      vdd    0  {vdd}
+xcell    pip    vref cell
+
+* command: -50 mV at the pipette from 260 us to 420 us, 5 us 10-90% edges
+vclamp   vclamp 0  pwl(0 {vref} 260u {vref} 266.25u {vref+0.05} 420u {vref+0.05} 426.25u {vref})
+
+* Test currents out of pip, through a 1 GOhm source: +-200 nA on the 5 MOhm
+* range, +-2 uA and +-2.4 uA on the 500 kOhm range
+itest    pip    vref pwl(0 0 150u 0 151u 200n 200u 200n 201u -200n 250u -200n 251u 0
++                       500u 0 501u 2u 550u 2u 551u -2u 600u -2u 601u 0
++                       700u 0 701u 2.4u 750u 2.4u 751u -2.4u 800u -2.4u 801u 0)
+rtest    pip    vref 1g
+
+* Overload source, 1 uA out of pip through 2.4 MOhm, connected from 1120 us
+* to 1260 us by a bench switch
+voversrc over   vref -2.4
+rover    over   overx 2.4meg
+sover    overx  pip  overctl 0 benchswitch
+voverctl overctl 0   pwl(0 0 1120u 0 1120.1u 1 1260u 1 1260.1u 0)
+.model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e15
+
+* range: 500 kOhm from 450 us, 5 MOhm with code 24 from 820 us, then the
+* overload: back to 500 kOhm at 1100 us and to 5 MOhm at 1160 us while 1 uA flows
+vrange   range_drv 0 pwl(0 {hi} 450u {hi} 450.1u 0 820u 0 820.1u {hi}
++                       1100u {hi} 1100.1u 0 1160u 0 1160.1u {hi})
+
+* code 63 from 650 us on the 500 kOhm range, code 24 from 820 us
+vcomp0   comp0_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
+vcomp1   comp1_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
+vcomp2   comp2_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
+vcomp3   comp3_drv 0 pwl(0 0 650u 0 650.1u {hi})
+vcomp4   comp4_drv 0 pwl(0 0 650u 0 650.1u {hi})
+vcomp5   comp5_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
+
+* lag code 3
+vlag0    lag0_drv  0 {hi}
+vlag1    lag1_drv  0 {hi}
+vlag2    lag2_drv  0 0
+
+.control
+save v(iout) v(pip) v(xdut.o1) v(xdut.vc) i(vpipette) v(vref)
+tran 0.1u 2100u 0 0.5u
+
+* operating point
+meas tran o1_start   find v(xdut.o1) at=130u
+meas tran bath_start find v(vref)    at=130u
+let offset = o1_start - bath_start
+if abs(offset) > 0.02
+  echo "function: A1 output $&o1_start V at 130 us, not at vref"
+  quit 1
+end
+
+* transimpedance, 5 MOhm range
+meas tran iout_5p avg v(iout)       from=180u to=200u
+meas tran ip_5p   avg i(vpipette)   from=180u to=200u
+meas tran iout_5n avg v(iout)       from=230u to=250u
+meas tran ip_5n   avg i(vpipette)   from=230u to=250u
+let gain_5m = (iout_5p - iout_5n) / (ip_5p - ip_5n)
+
+* transimpedance, 500 kOhm range
+meas tran iout_0p avg v(iout)       from=530u to=550u
+meas tran ip_0p   avg i(vpipette)   from=530u to=550u
+meas tran iout_0n avg v(iout)       from=580u to=600u
+meas tran ip_0n   avg i(vpipette)   from=580u to=600u
+let gain_500k = (iout_0p - iout_0n) / (ip_0p - ip_0n)
+
+let err_5m   = 100 * abs(gain_5m / 5e6 - 1)
+let err_500k = 100 * abs(gain_500k / 5e5 - 1)
+let gain_err_pct = max(err_5m, err_500k)
+
+* pipette against the command
+meas tran pip_idle   avg v(pip) from=130u  to=150u
+meas tran pip_step   avg v(pip) from=400u  to=420u
+meas tran pip_fsp    avg v(pip) from=730u  to=750u
+meas tran pip_fsn    avg v(pip) from=780u  to=800u
+meas tran pip_before avg v(pip) from=1060u to=1100u
+meas tran pip_after  avg v(pip) from=2050u to=2100u
+meas tran bath       avg v(vref) from=130u  to=150u
+let clamp_idle   = 1e3 * abs(pip_idle - bath)
+let clamp_step   = 1e3 * abs(pip_step - (bath - 0.05))
+let clamp_fsp    = 1e3 * abs(pip_fsp - bath)
+let clamp_fsn    = 1e3 * abs(pip_fsn - bath)
+let clamp_before = 1e3 * abs(pip_before - bath)
+let clamp_after  = 1e3 * abs(pip_after - bath)
+let clamp_err_mv = max(max(max(clamp_idle, clamp_step), max(clamp_fsp, clamp_fsn)), max(clamp_before, clamp_after))
+
+* A1 recovered after the overload
+meas tran o1_end   find v(xdut.o1) at=2100u
+meas tran bath_end find v(vref)    at=2100u
+let offset_end = o1_end - bath_end
+if abs(offset_end) > 0.05
+  echo "function: A1 output $&o1_end V after the overload, not recovered"
+end
+
+echo "gain_err_pct = $&gain_err_pct"
+let gain_5m_mohm = gain_5m / 1e6
+let gain_500k_kohm = gain_500k / 1e3
+echo "gain_5m_mohm = $&gain_5m_mohm"
+echo "gain_500k_kohm = $&gain_500k_kohm"
+echo "clamp_err_mv = $&clamp_err_mv"
+echo "clamp_idle_mv = $&clamp_idle"
+echo "clamp_step_mv = $&clamp_step"
+echo "clamp_fullscale_pos_mv = $&clamp_fsp"
+echo "clamp_fullscale_neg_mv = $&clamp_fsn"
+echo "clamp_before_overload_mv = $&clamp_before"
+echo "clamp_after_overload_mv = $&clamp_after"
+.endc
+.end

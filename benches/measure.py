@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+# =============================================================================
+# measure.py: figures from bench records
+# =============================================================================
+"""Bench post-processing: phase margin, -3 dB bandwidth, endpoint nonlinearity
+and step response.
+
+    python3 benches/measure.py margin FIGURE=GLOB ...
+    python3 benches/measure.py bandwidth FIGURE=GLOB ...
+    python3 benches/measure.py endpoint FIGURE=GLOB ...
+
+Records are ngspice wrdata files written with wr_singlescale and wr_vecnames,
+read from $SIGNOFF_DIR.  Where a glob matches several records, the worst one
+gives the figure.
+"""
+
+import glob
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE_V = 1.2
+
+
+class MeasureError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+def read_columns(path, columns):
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if rows.shape[0] < 5 or rows.shape[1] != columns:
+        raise MeasureError(f"{path}: expected {columns} columns and 5 rows or more")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: non-finite value")
+    return rows
+
+
+def read_response(path):
+    rows = read_columns(path, 3)
+    frequency = rows[:, 0]
+    if not np.all(np.diff(frequency) > 0):
+        raise MeasureError(f"{path}: frequency is not increasing")
+    return frequency, rows[:, 1] + 1j * rows[:, 2]
+
+
+def log_crossing(x0, x1, y0, y1, level):
+    share = (y0 - level) / (y0 - y1)
+    return 10 ** (np.log10(x0) + share * (np.log10(x1) - np.log10(x0))), share
+
+
+# -----------------------------------------------------------------------------
+# Loop gain
+# -----------------------------------------------------------------------------
+
+def phase_margin(frequency, gain):
+    """Margin at the first unity crossing, with the phase unwrapped from DC."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    if abs(np.angle(gain[0], deg=True)) > 45.0:
+        raise MeasureError("loop gain at the lowest frequency is not positive")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to one")
+
+    k = below[0]
+    crossing, share = log_crossing(frequency[k - 1], frequency[k],
+                                   np.log10(magnitude[k - 1]), np.log10(magnitude[k]), 0.0)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    return 180.0 + phase[k - 1] + share * (phase[k] - phase[k - 1]), crossing
+
+
+# -----------------------------------------------------------------------------
+# Closed-loop response
+# -----------------------------------------------------------------------------
+
+def bandwidth(frequency, response):
+    """-3 dB frequency against the response at the lowest frequency."""
+    magnitude = np.abs(response)
+    level = magnitude[0] / np.sqrt(2.0)
+    below = np.nonzero(magnitude < level)[0]
+    if magnitude[0] <= 0.0 or below.size == 0:
+        raise MeasureError("response never falls 3 dB")
+    k = below[0]
+    crossing, _ = log_crossing(frequency[k - 1], frequency[k],
+                               magnitude[k - 1], magnitude[k], level)
+    return crossing
+
+
+# -----------------------------------------------------------------------------
+# Transfer curve
+# -----------------------------------------------------------------------------
+
+def endpoint_nonlinearity(x, y):
+    """Largest deviation from the line through the end points, in % of 1.2 V."""
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    if x[-1] == x[0]:
+        raise MeasureError("the sweep has no span")
+    line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
+    return 100.0 * np.max(np.abs(y - line)) / FULL_SCALE_V
+
+
+# -----------------------------------------------------------------------------
+# Step response
+# -----------------------------------------------------------------------------
+
+def step_response(time, value, start, edge, settle):
+    """Time constant and overshoot of one step.
+
+    start is the beginning of the command edge and edge its 0-100% duration;
+    the final value is the mean over the last settle seconds of the record.
+    The time constant runs from the middle of the edge to 63.2% of the change.
+    """
+    before = value[time <= start]
+    after = time >= time[-1] - settle
+    if before.size == 0 or np.count_nonzero(after) < 2:
+        raise MeasureError("record does not cover the step and its settling")
+    initial = before[-1]
+    final = np.mean(value[after])
+    change = final - initial
+    if abs(change) <= 0.0:
+        raise MeasureError("no step in the record")
+
+    direction = np.sign(change)
+    progress = (value - initial) * direction / abs(change)
+    window = time >= start
+    reached = np.nonzero(window & (progress >= 1.0 - np.exp(-1.0)))[0]
+    if reached.size == 0:
+        raise MeasureError("the step never reaches 63.2%")
+    k = reached[0]
+    t63 = time[k - 1] + (1.0 - np.exp(-1.0) - progress[k - 1]) / (progress[k] - progress[k - 1]) * (time[k] - time[k - 1])
+    tau = t63 - (start + edge / 2.0)
+    overshoot = max(0.0, 100.0 * (np.max(progress[window]) - 1.0))
+    return tau, overshoot
+
+
+def ringing(time, value, start, stop, final):
+    """Largest deviation from final within [start, stop]."""
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no samples in the ringing window")
+    return np.max(np.abs(value[window] - final))
+
+
+def reversals(time, value, start, stop, hysteresis):
+    """Direction changes within [start, stop] that swing by more than hysteresis."""
+    window = (time >= start) & (time <= stop)
+    samples = value[window]
+    if samples.size < 3:
+        raise MeasureError("no samples in the ringing window")
+    count = 0
+    direction = 0
+    extreme = samples[0]
+    for sample in samples[1:]:
+        if direction == 0:
+            if abs(sample - extreme) > hysteresis:
+                direction = 1 if sample > extreme else -1
+                extreme = sample
+        elif (sample - extreme) * direction > 0:
+            extreme = sample
+        elif (extreme - sample) * direction > hysteresis:
+            count += 1
+            direction = -direction
+            extreme = sample
+    return count
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def figure_margin(paths):
+    results = [phase_margin(*read_response(path)) for path in paths]
+    margin, crossing = min(results, key=lambda result: result[0])
+    return {"deg": margin, "ugf_khz": crossing / 1e3}
+
+
+def figure_bandwidth(paths):
+    return {"khz": min(bandwidth(*read_response(path)) for path in paths) / 1e3}
+
+
+def figure_endpoint(paths):
+    def one(path):
+        rows = read_columns(path, 3)
+        return endpoint_nonlinearity(rows[:, 1], rows[:, 2])
+    return {"pct": max(one(path) for path in paths)}
+
+
+KINDS = {"margin": figure_margin, "bandwidth": figure_bandwidth, "endpoint": figure_endpoint}
+
+
+def main(arguments):
+    if len(arguments) < 2 or arguments[0] not in KINDS:
+        print("usage: measure.py margin|bandwidth|endpoint FIGURE=GLOB ...", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    status = 0
+    for argument in arguments[1:]:
+        figure, _, pattern = argument.partition("=")
+        paths = sorted(glob.glob(os.path.join(folder, pattern)))
+        try:
+            if not figure or not pattern:
+                raise MeasureError(f"bad argument {argument!r}")
+            if not paths:
+                raise MeasureError(f"no record matches {pattern}")
+            values = KINDS[arguments[0]](paths)
+        except MeasureError as error:
+            print(f"measure: {figure}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for unit, value in values.items():
+            print(f"{figure}_{unit} = {value:.4g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,81 @@
+* =============================================================================
+* noise.sp: input current noise, 5 MOhm range, compensation off
+* =============================================================================
+
+.include ../spice/a2.spice
+.include ../spice/a3.spice
+.include ../spice/a4.spice
+.include ../spice/hauclamp.spice
+.include channel.inc
+.include static_logic.inc
+
+.csparam supply_v = {vdd}
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
+
+vdd      vdd    0    {vdd}
+vclamp   vclamp 0    {vref}
+
+* electrode alone, and the test current that also refers the noise to the input
+celectrode pip vref 5p
+itest    0      pip  dc 0 ac 1
+
+* Rf body noise. The kit's res_xhigh_po body is silent in .noise, so its
+* thermal current is added here from a 1 Ohm resistor through a CCCS of gain
+* sqrt(1 / Rf). The generator sits from the bath to pip rather than across Rf,
+* which is the same at pip because A1 drives the other end.
+rnoise   noise_node 0 1
+vnoise   noise_node 0 0
+fnoise   vref   pip  vnoise 0
+
+* simulator temperature, for the tc scaling
+btemp    temperature 0 v = temper
+rtemp    temperature 0 1meg
+
+.control
+
+* operating point
+op
+let offset = v(xdut.o1) - v(vref)
+if abs(offset) > 0.02
+  echo "noise: A1 output not at vref, offset $&offset V"
+  quit 1
+end
+let o1_zero = v(xdut.o1) - v(pip)
+let celsius = v(temperature)
+set o1_zero_text = "$&o1_zero"
+set celsius_text = "$&celsius"
+
+* Rf from 20 nA through the 5 MOhm range
+alter itest dc = 20n
+op
+let rf_sim = abs((v(xdut.o1) - v(pip)) - $o1_zero_text) / 20n
+alter itest dc = 0
+
+* the kit's tc1 and tc2 for the body at this temperature
+let dt = $celsius_text - 25
+let tc1 = -1.47e-3 - 5e-7 * sheet_xhigh
+let rf_true = rf_sim * (1 + tc1 * dt + 2.7e-6 * dt * dt)
+let gain_generator = sqrt(1 / rf_true)
+let rf_mohm = rf_true / 1e6
+let rf_sim_mohm = rf_sim / 1e6
+echo "rf_mohm = $&rf_mohm"
+echo "rf_simulated_mohm = $&rf_sim_mohm"
+alter fnoise gain = $&gain_generator
+
+* input noise with and without the Rf generator
+noise v(iout) itest dec 40 10 10k
+set with_rf = "$&inoise_total"
+alter fnoise gain = 0
+noise v(iout) itest dec 40 10 10k
+set without_rf = "$&inoise_total"
+
+let total = $with_rf
+let rest = $without_rf
+let in_rms_pa = total * 1e12
+let in_rf_pa = sqrt(total * total - rest * rest) * 1e12
+let in_rest_pa = rest * 1e12
+echo "in_rms_pa = $&in_rms_pa"
+echo "in_rf_pa = $&in_rf_pa"
+echo "in_amplifiers_pa = $&in_rest_pa"
+.endc
+.end

@@ -1,0 +1,16 @@
+* =============================================================================
+* static_logic.inc: range, comp and lag codes from parameters
+* =============================================================================
+
+.param range_bit = 1  comp_code = 0  lag_code = 3  logic_high = 3.3
+
+vrange   range_drv 0 {logic_high * range_bit}
+vcomp0   comp0_drv 0 {logic_high * (floor(comp_code / 1)  - 2 * floor(comp_code / 2))}
+vcomp1   comp1_drv 0 {logic_high * (floor(comp_code / 2)  - 2 * floor(comp_code / 4))}
+vcomp2   comp2_drv 0 {logic_high * (floor(comp_code / 4)  - 2 * floor(comp_code / 8))}
+vcomp3   comp3_drv 0 {logic_high * (floor(comp_code / 8)  - 2 * floor(comp_code / 16))}
+vcomp4   comp4_drv 0 {logic_high * (floor(comp_code / 16) - 2 * floor(comp_code / 32))}
+vcomp5   comp5_drv 0 {logic_high * (floor(comp_code / 32) - 2 * floor(comp_code / 64))}
+vlag0    lag0_drv  0 {logic_high * (floor(lag_code / 1)   - 2 * floor(lag_code / 2))}
+vlag1    lag1_drv  0 {logic_high * (floor(lag_code / 2)   - 2 * floor(lag_code / 4))}
+vlag2    lag2_drv  0 {logic_high * (floor(lag_code / 4)   - 2 * floor(lag_code / 8))}

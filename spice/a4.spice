@@ -1,0 +1,21 @@
+* =============================================================================
+* a4.spice: inverting multiplying DAC for the fraction
+* =============================================================================
+
+* out is frac; fb returns the feedback resistor and is joined to out above
+
+.subckt a4 vdd vss ib iout vref out fb b0 b1 b2 b3 b4 b5
+
+* ladder and amplifier
+xdac    vdd vss iout vref sum b0 b1 b2 b3 b4 b5  mdac
+xamp    vdd vss ib vref sum out                    opamp
+
+* Rfb, one ladder unit so that the gain tracks the ladder
+xrfb    fb  sum  vss  sky130_fd_pr__res_high_po w=0.69 l=424
+
+* Cfb, 0.3 pF MIM. Rfb and the switch capacitance at sum make a pole near
+* 2 MHz that costs 15 degrees at code 0, and Cfb puts a zero against it.
+* Top plate on sum, bottom plate on fb.
+xcfb    sum fb        sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=1 m=1
+
+.ends a4

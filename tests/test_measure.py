@@ -1,0 +1,188 @@
+# =============================================================================
+# test_measure.py: bench post-processing against known answers
+# =============================================================================
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "measure.py")
+FREQUENCY = np.logspace(1, 9, 321)
+
+
+def write_response(path, frequency, response):
+    rows = np.column_stack([frequency, response.real, response.imag])
+    np.savetxt(path, rows, header="frequency t t", comments="")
+
+
+def two_pole_loop(dc_gain, first_pole, second_pole):
+    s = 1j * FREQUENCY
+    return dc_gain / ((1 + s / first_pole) * (1 + s / second_pole))
+
+
+def expected_margin(dc_gain, first_pole, second_pole):
+    f = np.logspace(2, 9, 200001)
+    magnitude = dc_gain / np.sqrt((1 + (f / first_pole) ** 2) * (1 + (f / second_pole) ** 2))
+    crossing = f[np.argmin(np.abs(magnitude - 1))]
+    return 180 - np.degrees(np.arctan(crossing / first_pole) + np.arctan(crossing / second_pole))
+
+
+def run(folder, *arguments):
+    return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)})
+
+
+# -----------------------------------------------------------------------------
+# Phase margin
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("second_pole", [1e6, 3e6, 2e7])
+def test_margin_of_two_pole_loop(second_pole):
+    margin, _ = measure.phase_margin(FREQUENCY, two_pole_loop(1e4, 100.0, second_pole))
+    assert margin == pytest.approx(expected_margin(1e4, 100.0, second_pole), abs=0.5)
+
+
+def test_margin_tells_a_pole_moved_by_two():
+    near, _ = measure.phase_margin(FREQUENCY, two_pole_loop(1e4, 100.0, 1e6))
+    far, _ = measure.phase_margin(FREQUENCY, two_pole_loop(1e4, 100.0, 2e6))
+    assert far - near > 10
+
+
+def test_margin_refuses_positive_feedback():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, -two_pole_loop(1e4, 100.0, 1e6))
+
+
+def test_margin_refuses_loop_without_gain():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, two_pole_loop(0.5, 100.0, 1e6))
+
+
+@pytest.mark.parametrize("names", [("loop_a.dat", "loop_b.dat"), ("loop_b.dat", "loop_a.dat")])
+def test_worst_margin_in_either_order(tmp_path, names):
+    write_response(tmp_path / names[0], FREQUENCY, two_pole_loop(1e4, 100.0, 1e6))
+    write_response(tmp_path / names[1], FREQUENCY, two_pole_loop(1e4, 100.0, 2e7))
+    result = run(tmp_path, "margin", "pm=loop_*.dat")
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(expected_margin(1e4, 100.0, 1e6), abs=0.5)
+
+
+def test_missing_record_fails(tmp_path):
+    result = run(tmp_path, "margin", "pm=loop_*.dat")
+    assert result.returncode != 0 and "pm_deg" not in result.stdout
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "loop_a.dat").write_text("frequency t t\n1 2 x\n3 4\n")
+    result = run(tmp_path, "margin", "pm=loop_a.dat")
+    assert result.returncode != 0 and "pm_deg" not in result.stdout
+
+
+# -----------------------------------------------------------------------------
+# Bandwidth
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pole", [30e3, 60e3, 250e3])
+def test_bandwidth_of_one_pole(pole):
+    response = 5e6 / (1 + 1j * FREQUENCY / pole)
+    assert measure.bandwidth(FREQUENCY, response) == pytest.approx(pole, rel=0.01)
+
+
+def test_bandwidth_refuses_flat_response():
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth(FREQUENCY, np.ones_like(FREQUENCY) + 0j)
+
+
+# -----------------------------------------------------------------------------
+# Endpoint nonlinearity
+# -----------------------------------------------------------------------------
+
+def test_endpoint_of_a_bow():
+    current = np.linspace(-240e-9, 240e-9, 49)
+    output = 5e6 * current + 2.4e-3 * (1 - (current / 240e-9) ** 2)
+    assert measure.endpoint_nonlinearity(current, output) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_endpoint_ignores_gain_and_offset():
+    current = np.linspace(-240e-9, 240e-9, 49)
+    assert measure.endpoint_nonlinearity(current, 4.1e6 * current + 0.3) == pytest.approx(0, abs=1e-9)
+
+
+def test_endpoint_sweep_order_does_not_matter():
+    current = np.linspace(-240e-9, 240e-9, 49)
+    output = 5e6 * current + 1e-3 * (current / 240e-9) ** 3
+    assert measure.endpoint_nonlinearity(current[::-1], output[::-1]) == pytest.approx(
+        measure.endpoint_nonlinearity(current, output))
+
+
+# -----------------------------------------------------------------------------
+# Step response
+# -----------------------------------------------------------------------------
+
+EDGE = 6.25e-6
+START = 20e-6
+
+
+def exponential_step(tau, change, initial=-0.08):
+    time = np.linspace(0, 600e-6, 6001)
+    middle = START + EDGE / 2
+    value = initial + change * np.where(time > middle, 1 - np.exp(-(time - middle) / tau), 0.0)
+    return time, value
+
+
+@pytest.mark.parametrize("change", [0.1, -0.1])
+@pytest.mark.parametrize("tau", [30e-6, 60e-6])
+def test_step_time_constant_both_polarities(tau, change):
+    time, value = exponential_step(tau, change)
+    measured, overshoot = measure.step_response(time, value, START, EDGE, 20e-6)
+    assert measured == pytest.approx(tau, rel=0.02)
+    assert overshoot == pytest.approx(0, abs=0.2)
+
+
+@pytest.mark.parametrize("change", [0.1, -0.1])
+def test_step_overshoot_of_second_order(change):
+    zeta = 0.5
+    omega = 2 * np.pi * 10e3
+    time = np.linspace(0, 1e-3, 20001)
+    since = np.clip(time - START, 0, None)
+    root = np.sqrt(1 - zeta ** 2)
+    shape = 1 - np.exp(-zeta * omega * since) * (np.cos(omega * root * since)
+                                                 + zeta / root * np.sin(omega * root * since))
+    _, overshoot = measure.step_response(time, change * shape, START, 1e-9, 50e-6)
+    assert overshoot == pytest.approx(100 * np.exp(-np.pi * zeta / root), rel=0.02)
+
+
+def test_step_refuses_a_flat_record():
+    time = np.linspace(0, 600e-6, 601)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, np.zeros_like(time), START, EDGE, 20e-6)
+
+
+def test_ringing_window():
+    time = np.linspace(0, 100e-6, 1001)
+    steady = 0.01 + 0.002 * np.sin(2 * np.pi * 50e3 * time)
+    decaying = 0.01 + 0.002 * np.sin(2 * np.pi * 50e3 * time) * np.exp(-time / 20e-6)
+    assert measure.ringing(time, steady, 0, 100e-6, 0.01) == pytest.approx(0.002, rel=0.01)
+    assert measure.ringing(time, decaying, 80e-6, 100e-6, 0.01) < 0.002 * np.exp(-4) * 1.01
+
+
+def test_reversals_of_a_ringing_step():
+    time = np.linspace(0, 200e-6, 4001)
+    ringing_step = 1 - np.exp(-time / 40e-6) * np.cos(2 * np.pi * 25e3 * time)
+    smooth_step = 1 - np.exp(-time / 40e-6)
+    assert measure.reversals(time, ringing_step, 0, 200e-6, 0.005) >= 6
+    assert measure.reversals(time, smooth_step, 0, 200e-6, 0.005) == 0
+
+
+def test_reversals_count_one_overshoot():
+    time = np.linspace(0, 200e-6, 4001)
+    overshoot = np.where(time < 50e-6, time / 50e-6 * 1.1, 1.1 - 0.1 * (time - 50e-6) / 150e-6)
+    assert measure.reversals(time, overshoot, 0, 200e-6, 0.005) == 1
+    assert measure.reversals(time, -overshoot, 0, 200e-6, 0.005) == 1

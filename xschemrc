@@ -1,0 +1,4 @@
+# xschemrc: kit symbols and the project's cells
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]/cells
+set top_is_subckt 1
