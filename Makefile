@@ -3,6 +3,8 @@
 # =============================================================================
 
 CELLS   := a1 opamp bias mdac ctrl
+BENCHES := function power noise bandwidth linearity offset comp_step \
+           a1_loop a2_loop a3_loop a4_loop
 CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
 CORNER  ?= tt
@@ -10,9 +12,21 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim signoff test clean
+.PHONY: all setup netlists channel sim signoff test clean
 
 all: netlists
+
+# -----------------------------------------------------------------------------
+# Python packages of the benches and tests
+# -----------------------------------------------------------------------------
+
+setup: build/setup.stamp
+
+build/setup.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore \
+	    "numpy==2.4.6" "pytest==9.2.0"
+	@touch $@
 
 # -----------------------------------------------------------------------------
 # Netlists from xschem
@@ -30,13 +44,18 @@ build/netlist/%.spice: cells/%.sch xschemrc
 # Benches and sign-off
 # -----------------------------------------------------------------------------
 
-sim: netlists
+channel: setup netlists
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --out build/channel/$$bench || exit 1; \
+	done
+
+sim: setup netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: setup netlists
 	signoff run $(CONFIG)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:

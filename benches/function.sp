@@ -25,18 +25,18 @@ itest    pip    vref pwl(0 0 150u 0 151u 200n 200u 200n 201u -200n 250u -200n 25
 +                       700u 0 701u 2.4u 750u 2.4u 751u -2.4u 800u -2.4u 801u 0)
 rtest    pip    vref 1g
 
-* Overload source, 1 uA out of pip through 2.4 MOhm, connected from 1120 us
-* to 1260 us by a bench switch
+* Overload source, 1 uA out of pip through 2.4 MOhm, connected from 1520 us
+* to 1660 us by a bench switch
 voversrc over   vref -2.4
 rover    over   overx 2.4meg
 sover    overx  pip  overctl 0 benchswitch
-voverctl overctl 0   pwl(0 0 1120u 0 1120.1u 1 1260u 1 1260.1u 0)
+voverctl overctl 0   pwl(0 0 1520u 0 1520.1u 1 1660u 1 1660.1u 0)
 .model benchswitch sw vt=0.5 vh=0 ron=1 roff=1e15
 
 * range: 500 kOhm from 450 us, 5 MOhm with code 24 from 820 us, then the
-* overload: back to 500 kOhm at 1100 us and to 5 MOhm at 1160 us while 1 uA flows
+* overload: back to 500 kOhm at 1500 us and to 5 MOhm at 1560 us while 1 uA flows
 vrange   range_drv 0 pwl(0 {hi} 450u {hi} 450.1u 0 820u 0 820.1u {hi}
-+                       1100u {hi} 1100.1u 0 1160u 0 1160.1u {hi})
++                       1500u {hi} 1500.1u 0 1560u 0 1560.1u {hi})
 
 * code 63 from 650 us on the 500 kOhm range, code 24 from 820 us
 vcomp0   comp0_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
@@ -53,7 +53,7 @@ vlag2    lag2_drv  0 0
 
 .control
 save v(iout) v(pip) v(xdut.o1) v(xdut.vc) i(vpipette) v(vref)
-tran 0.1u 2100u 0 0.5u
+tran 0.1u 3600u 0 0.5u
 
 * operating point
 meas tran o1_start   find v(xdut.o1) at=130u
@@ -87,8 +87,8 @@ meas tran pip_idle   avg v(pip) from=130u  to=150u
 meas tran pip_step   avg v(pip) from=400u  to=420u
 meas tran pip_fsp    avg v(pip) from=730u  to=750u
 meas tran pip_fsn    avg v(pip) from=780u  to=800u
-meas tran pip_before avg v(pip) from=1060u to=1100u
-meas tran pip_after  avg v(pip) from=2050u to=2100u
+meas tran pip_before avg v(pip) from=1460u to=1500u
+meas tran pip_after  avg v(pip) from=3550u to=3600u
 meas tran bath       avg v(vref) from=130u  to=150u
 let clamp_idle   = 1e3 * abs(pip_idle - bath)
 let clamp_step   = 1e3 * abs(pip_step - (bath - 0.05))
@@ -99,8 +99,8 @@ let clamp_after  = 1e3 * abs(pip_after - bath)
 let clamp_err_mv = max(max(max(clamp_idle, clamp_step), max(clamp_fsp, clamp_fsn)), max(clamp_before, clamp_after))
 
 * A1 recovered after the overload
-meas tran o1_end   find v(xdut.o1) at=2100u
-meas tran bath_end find v(vref)    at=2100u
+meas tran o1_end   find v(xdut.o1) at=3600u
+meas tran bath_end find v(vref)    at=3600u
 let offset_end = o1_end - bath_end
 if abs(offset_end) > 0.05
   echo "function: A1 output $&o1_end V after the overload, not recovered"

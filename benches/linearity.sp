@@ -13,6 +13,9 @@
 .csparam supply_v = {vdd}
 .param rtest = 10meg
 
+* Every sweep point falls back to gmin or source stepping, so the sweep keeps
+* to 13 points a range.
+
 vdd      vdd    0    {vdd}
 vclamp   vclamp 0    {vref}
 xcell    pip    vref cell
@@ -41,7 +44,7 @@ set iout_zero_text = "$&iout_zero"
 alter vsweep dc = 0.5
 op
 let span = 1.2 * 0.5 / abs(v(iout) - $iout_zero_text)
-let step = span / 24
+let step = span / 6
 dc vsweep -$&span $&span $&step
 wrdata lin_5m.dat i(vpipette) v(iout)
 
@@ -60,7 +63,7 @@ set iout_zero_text = "$&iout_zero"
 alter vsweep dc = 0.5
 op
 let span = 1.2 * 0.5 / abs(v(iout) - $iout_zero_text)
-let step = span / 24
+let step = span / 6
 dc vsweep -$&span $&span $&step
 wrdata lin_500k.dat i(vpipette) v(iout)
 .endc

@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 0 170 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l31 lab=switch_top}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l32 lab=vss}
 T {tail headroom at the crossover} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 200 0 0 {name=MB6 L=1 W=13.3333 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 200 0 0 {name=MB6 L=1 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l33 lab=switch_gate}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l34 lab=switch_top}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l35 lab=switch_gate}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1520 170 0 0 {name=l50 lab=tail_p}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l51 lab=inn}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l52 lab=tail_p}
 T {PMOS pair, area for 1/f and offset, own well} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 200 0 0 {name=MS1 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 200 0 0 {name=MS1 L=1 W=45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l53 lab=steer}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l54 lab=tail_p}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l55 lab=switch_gate}
@@ -174,25 +174,25 @@ C {devices/lab_pin.sym} 920 630 0 0 {name=l103 lab=mirror}
 C {devices/lab_pin.sym} 920 570 0 0 {name=l104 lab=top_left}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l105 lab=bias_pc}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l106 lab=vdd}
-T {PMOS cascode} 940 640 0 0 0.2 0.2 {}
+T {PMOS cascode, wide for headroom} 940 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 600 0 0 {name=MF4 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l107 lab=drive}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l108 lab=top_right}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l109 lab=bias_pc}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l110 lab=vdd}
-T {PMOS cascode} 1240 640 0 0 0.2 0.2 {}
+T {PMOS cascode, wide for headroom} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 600 0 0 {name=MF5 L=8 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 570 0 0 {name=l111 lab=mirror}
 C {devices/lab_pin.sym} 1520 630 0 0 {name=l112 lab=bottom_left}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l113 lab=bias_nc}
 C {devices/lab_pin.sym} 1520 600 0 0 {name=l114 lab=vss}
-T {NMOS cascode, large area: its 1/f acts through RF3 and RF4} 1540 640 0 0 0.2 0.2 {}
+T {NMOS cascode, large because its 1/f acts through RF3 and RF4} 1540 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 600 0 0 {name=MF6 L=8 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l115 lab=drive}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l116 lab=bottom_right}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l117 lab=bias_nc}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l118 lab=vss}
-T {NMOS cascode, large area: its 1/f acts through RF3 and RF4} 1840 640 0 0 0.2 0.2 {}
+T {NMOS cascode, large because its 1/f acts through RF3 and RF4} 1840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 600 0 0 {name=RF3 W=2 L=188.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l119 lab=bottom_left}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l120 lab=vss}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 320 830 0 0 {name=l125 lab=out}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l126 lab=vdd}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l127 lab=drive}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l128 lab=vdd}
-T {output source} 340 840 0 0 0.2 0.2 {}
+T {output source, wide for swing and gm} 340 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 800 0 0 {name=MO2 L=1 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 620 770 0 0 {name=l129 lab=out}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l130 lab=vss}

@@ -103,3 +103,114 @@ Three facts were found while the plan was written. A4 must invert, or A3's
 inversion makes Rcomp negative. The kit's res_xhigh_po body is silent in
 ``.noise``, so the noise bench adds its thermal current as a generator. A fixed
 lag cannot follow the +-27% RC spread between corners, so the lag is a trim.
+
+3. Second review of the plan
+============================
+
+A second reading of the plan raised the four cases below. Each was checked
+with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At range 0 and code 63 the open fraction switch's far side follows
+       frac over 1.18 V. A PMOS with its well on one side forward-biases, and
+       the pipette moved 176 mV at negative full scale in ``function`` at tt.
+     - Major, a wrong clamp with compensation off
+     - The fraction, lag and range switches are two PMOS in series with their
+       wells on the common node. The same run gives 0.25 mV.
+     - ``function``: clamp error at range 0, code 63 and both full-scale
+       currents
+   * - 2
+     - A2's inputs cross from one pair of the complementary stage to the other
+       within the full-scale sweep, so the pairs' mismatch appears at iout. In
+       30 fixed-seed samples of A2 alone the endpoint error exceeds 1.2 mV in
+       3 samples at slow and 2 at slow_cold (largest 1.59 mV), and in none at
+       tt (largest 0.60 mV).
+     - Major at slow and slow_cold
+     - The handover follows the PMOS pair's ceiling and sits above vref
+       (1.75 V at slow_cold), and the nominal step is 2 to 4 uV. The handover
+       cannot leave the 0.8 to 2.0 V range at 3.0 V, so the case is still open.
+     - Project rows nl_5m_mismatch and nl_500k_mismatch, 10 samples at tt.
+       The slow corners stay open in ``signoff/pending``.
+   * - 3
+     - The code chosen from the gain from iout to vc leaves out Rf, so at a
+       corner with Rf 20% off the compensation is 60% or 90% of the cell.
+     - Major for the comp rows
+     - The step bench measures Rcomp as the change in vc per ampere of
+       pipette current, picks the code nearest 3.0 MOhm and prints its ratio
+       to 4 MOhm.
+     - ``comp_step``, figures rcomp_mohm and comp_pct
+   * - 4
+     - The noise, bandwidth and phase-margin rows bind on the extracted A1,
+       but the benches simulate the schematic. Added capacitance at pip
+       escapes them.
+     - Major once A1 is drawn
+     - Not built yet. A1 is not drawn, and the rows are judged on the
+       schematic until the extracted A1 is put back into those benches.
+     - ``a1_layout`` in ``signoff/pending``
+
+4. Review of the changed lag trim
+=================================
+
+The lag trim was changed after the transistor runs of the compensated step
+(design_notes.rst, section 6.1). The lag runs from 12.4 to 25.0 us in steps of
+1.8 us, and the search takes the smallest code whose pipette has settled,
+with no added code. A reviewer with the specification and the changed plan
+ran ``comp_step`` at tt, slow and fast with extra capacitance at pip and a
+continuously variable lag. The table below lists the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fast, lag code 5 is the first settled code and code 4 rings. A
+       channel trimmed there and then given 0.6 pF more at pip overshoots by
+       15.2% with A1 at its rail for 17 us. Cooling by 10 K after the trim
+       moves the edge by about as much as 0.17 pF, which ngspice cannot show
+       because it drops Rf's temperature coefficient.
+     - Major for use. No row fails at the condition of the trim.
+     - Not built. A margin referred to the loop (the search run with the
+       compensation two codes higher) needs the finer trim of finding 2.
+     - ``lag_margin`` in ``signoff/pending``
+   * - 2
+     - At slow the settled edge lies between 16.4 and 16.9 us and 10% of
+       overshoot is reached at about 19.35 us, while one code is 2.3 us. One
+       code passes, with 0.4 us to spare.
+     - Major, the slow row rests on a narrow window
+     - Not built. A fourth lag bit (0.9 us nominal steps) changes the lag pins
+       and needs its own review.
+     - ``lag_margin`` in ``signoff/pending``
+   * - 3
+     - At fast the search decision hangs on a second swing close to the 1 mV
+       threshold (0.76 mV in the bench, 1.13 mV with a longer transient), so
+       code 5 or 6 can be chosen.
+     - Minor, both codes meet the rows
+     - The search prints its reversal count for every code with each run.
+     - ``comp_step`` log
+   * - 4
+     - At fast the top code is 18.5 us against 15.8 us chosen, which leaves
+       about 0.9 pF of electrode above the nominal 5 pF.
+     - Minor, the specification fixes the electrode at 5 pF
+     - The datasheet will state the electrode range that can be compensated.
+     - ``datasheet`` in ``signoff/pending``
+
+The reviewer found the lag arithmetic sound against the kit's corner spread
+(+29.5% at 70 C, -25% at fast), found both rows held with 0.17 pF more at pip
+(the plan's extraction allowance), and found A1's output within 0.34 to
+2.37 V at the trimmed codes with no time at the rail. slow_cold, the crossings,
+A3's phase margin with the new capacitors, vc noise and mismatch were not part
+of that review. They are covered by the sign-off benches.
