@@ -12,7 +12,7 @@ PYTHON  ?= python3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists channel sim signoff test clean
+.PHONY: all setup netlists channel sim signoff plots test clean
 
 all: netlists
 
@@ -54,6 +54,10 @@ sim: setup netlists
 
 signoff: setup netlists
 	signoff run $(CONFIG)
+
+# datasheet plots from the last sign-off run, which need matplotlib
+plots:
+	$(PYTHON) doc/plot_figures.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -202,7 +202,8 @@ the last window, and the figure is 0.27 mV at slow.
 Every point of the linearity sweep falls back to gmin or source stepping in
 the compatibility mode that the sign-off uses, whatever the iteration limits
 and shunt conductance (25 points took 140 s at tt). The sweep keeps to 13
-points a range, and the mismatch rows of the linearity bench take 10 samples.
+points a range. The mismatch rows of the linearity bench take 30 samples at tt,
+slow and slow_cold, which adds about five minutes to the sign-off run.
 
 6. Rows and attempts
 ====================

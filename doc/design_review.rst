@@ -138,8 +138,9 @@ with the shortest run that shows it.
      - The handover follows the PMOS pair's ceiling and sits above vref
        (1.75 V at slow_cold), and the nominal step is 2 to 4 uV. The handover
        cannot leave the 0.8 to 2.0 V range at 3.0 V, so the case is still open.
-     - Project rows nl_5m_mismatch and nl_500k_mismatch, 10 samples at tt.
-       The slow corners stay open in ``signoff/pending``.
+     - Project rows nl_5m_mismatch and nl_500k_mismatch, 30 samples at tt,
+       slow and slow_cold, all met (0.093% worst, at slow). The narrow margin
+       stays open as ``a2_mismatch_slow`` in ``signoff/pending``.
    * - 3
      - The code chosen from the gain from iout to vc leaves out Rf, so at a
        corner with Rf 20% off the compensation is 60% or 90% of the cell.

@@ -35,12 +35,36 @@ series resistance.
 2. Results
 ----------
 
-The table below gives each row of the specification at the typical corner
-(3.3 V, 27 C) from the sign-off run of this revision, on the schematics. The
-full table over every corner is written by `signoff run` to
+The table below gives each row at the typical corner (3.3 V, 27 C) and at its
+worst corner, from the `.ci/run` of this revision. Every figure comes from the
+schematics (leaf cells netlisted from xschem, no layout extracted). The last
+two rows are the project's own, with 30 fixed-seed mismatch samples at tt,
+slow and slow_cold. `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
-RESULTS_TABLE
+| row              | limit          | tt         | worst corner        | status            |
+|------------------|----------------|------------|---------------------|-------------------|
+| noise_5m         | at most 12 pA  | 6.28 pA    | 6.59 pA (slow)      | met               |
+| noise_5m_stretch | at most 8 pA   | 6.28 pA    | 6.59 pA (slow)      | met (stretch)     |
+| bw_5m            | at least 30 kHz | 190 kHz   | 136 kHz (slow_cold) | met               |
+| bw_500k          | at least 200 kHz | 337 kHz  | 251 kHz (slow)      | met               |
+| pm_5m            | at least 45 deg | 77.2 deg  | 74.8 deg (fast)     | met               |
+| pm_500k          | at least 45 deg | 70.3 deg  | 69.2 deg (fast)     | met               |
+| comp_tau         | at most 70 us  | 46.8 us    | 50.1 us (slow)      | met               |
+| comp_overshoot   | at most 10%    | 2.9%       | 7.7% (slow)         | met               |
+| nl_5m            | at most 0.1%   | 0.0004%    | 0.0009% (fast)      | met               |
+| nl_500k          | at most 0.1%   | 0.0002%    | 0.0008% (slow)      | met               |
+| offset_sigma     | at most 3 mV   | 1.13 mV    | tt only, 30 samples | met               |
+| power            | at most 3 mW   | 1.30 mW    | tt only             | met               |
+| function_typical | at most 2%     | 0.016%     | tt only             | met               |
+| function         | at most 25%    | 0.016%     | 15.0% (slow_cold)   | met               |
+| function_clamp   | at most 2 mV   | 0.25 mV    | 0.28 mV (slow_cold) | met               |
+| pm_a2            | at least 45 deg | 69.7 deg  | 66.0 deg (fast)     | met               |
+| pm_a3            | at least 45 deg | 113 deg   | 108 deg (slow_cold) | met               |
+| pm_a4            | at least 45 deg | 67.4 deg  | 62.0 deg (fast)     | met               |
+| model_noise      | at most 10%    | none       | none                | open, no model yet |
+| nl_5m_mismatch   | at most 0.1%   | 0.045%     | 0.093% (slow)       | met, 30 samples   |
+| nl_500k_mismatch | at most 0.1%   | 0.046%     | 0.093% (slow)       | met, 30 samples   |
 
 3. Pins
 -------
@@ -59,6 +83,13 @@ are static 3.3 V CMOS levels.
 | range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm              |
 | comp0 to comp5 | input     | compensation fraction, code / 64                  |
 | lag0 to lag2   | input     | lag trim, 12.4 + 1.8 * code us nominal            |
+
+The compensated step at tt and the response of the current output are shown
+below (`make plots` after a sign-off run, from its records).
+
+![compensated step](doc/comp_step_tt.png)
+
+![bandwidth](doc/bandwidth_tt.png)
 
 4. Use
 ------
