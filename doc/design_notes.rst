@@ -193,8 +193,8 @@ The first sign-off run missed function_clamp at slow with 2.47 mV, measured
 800 us after the overload current was removed. A1 had recovered, but the
 membrane charged during the overload relaxes through R_m with a time constant
 near 2 ms, and with the compensation on the pipette follows Rcomp times that
-current. At 2.5 ms the error was 0.12 mV. The overload now ends 1.9 ms before
-the last window, and the figure is 0.27 mV at slow.
+current. A development run gave 0.12 mV at 2.5 ms. The overload now ends
+1.9 ms before the last window, and the figure is 0.27 mV at slow.
 
 5.5 Run time of the DC sweep
 ----------------------------
@@ -219,6 +219,10 @@ of 2.9 us, and the lag search took the smallest settled code plus one. It
 chose lag codes 3, 2, 2 and 5 at tt, slow, slow_cold and fast, and the
 overshoot was 9.8, 14.5, 13.4 and 6.6%. One code is 3.7 us at slow, wider
 than the window between the first settled lag and 10% of overshoot.
+
+Attempts 2 and 3 ran the step bench's own functions outside the sign-off, at
+fixed codes and without the compatibility mode that the sign-off sets, and
+compare against baseline runs made the same way.
 
 Attempt 2 raised Cf from 0.2 to 0.6 pF, to move the stability edge down by
 Rf Cf. The overshoot at tt and lag code 2 rose from 4.0 to 12.3%, so it was
