@@ -10,6 +10,7 @@
 .include cell.inc
 
 .csparam supply_v = {vdd}
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
 .param hi = 3.3
 
 vdd      vdd    0  {vdd}
@@ -51,8 +52,12 @@ vlag0    lag0_drv  0 {hi}
 vlag1    lag1_drv  0 {hi}
 vlag2    lag2_drv  0 0
 
+* simulator temperature, for Rf's coefficient in the post step
+btemp    temperature 0 v = temper
+rtemp    temperature 0 1meg
+
 .control
-save v(iout) v(pip) v(xdut.o1) v(xdut.vc) i(vpipette) v(vref)
+save v(iout) v(pip) v(xdut.o1) v(xdut.vc) i(vpipette) v(vref) v(temperature)
 tran 0.1u 3600u 0 0.5u
 
 * operating point
@@ -78,9 +83,12 @@ meas tran iout_0n avg v(iout)       from=580u to=600u
 meas tran ip_0n   avg i(vpipette)   from=580u to=600u
 let gain_500k = (iout_0p - iout_0n) / (ip_0p - ip_0n)
 
+* Rf's temperature coefficient is applied by the post step, which prints
+* gain_err_pct; this figure is the simulated one, with Rf at its 25 C value
 let err_5m   = 100 * abs(gain_5m / 5e6 - 1)
 let err_500k = 100 * abs(gain_500k / 5e5 - 1)
-let gain_err_pct = max(err_5m, err_500k)
+let gain_err_sim_pct = max(err_5m, err_500k)
+meas tran temperature_c find v(temperature) at=130u
 
 * pipette against the command
 meas tran pip_idle   avg v(pip) from=130u  to=150u
@@ -106,7 +114,8 @@ if abs(offset_end) > 0.05
   echo "function: A1 output $&o1_end V after the overload, not recovered"
 end
 
-echo "gain_err_pct = $&gain_err_pct"
+echo "gain_err_sim_pct = $&gain_err_sim_pct"
+echo "rf_sheet_ohm = $&sheet_xhigh"
 let gain_5m_mohm = gain_5m / 1e6
 let gain_500k_kohm = gain_500k / 1e3
 echo "gain_5m_mohm = $&gain_5m_mohm"

@@ -8,19 +8,28 @@ and step response.
     python3 benches/measure.py margin FIGURE=GLOB ...
     python3 benches/measure.py bandwidth FIGURE=GLOB ...
     python3 benches/measure.py endpoint FIGURE=GLOB ...
+    python3 benches/measure.py transimpedance FIGURE=LOG
 
 Records are ngspice wrdata files written with wr_singlescale and wr_vecnames,
 read from $SIGNOFF_DIR.  Where a glob matches several records, the worst one
-gives the figure.
+gives the figure.  The transimpedance kind reads the figures that a deck
+printed as "name = value" lines in its log.
 """
 
 import glob
 import os
+import re
 import sys
 
 import numpy as np
 
 FULL_SCALE_V = 1.2
+RF_NOMINAL = 5.0e6
+RANGE_500K_NOMINAL = 5.0e5
+
+# res_xhigh_po temperature coefficient, as the kit's model files give it
+RF_TNOM_C = 25.0
+RF_TC2 = 2.7e-6
 
 
 class MeasureError(Exception):
@@ -175,6 +184,53 @@ def reversals(time, value, start, stop, hysteresis):
 
 
 # -----------------------------------------------------------------------------
+# Rf temperature coefficient
+# -----------------------------------------------------------------------------
+
+def rf_temperature_factor(celsius, sheet_ohm):
+    """Rf at celsius over the simulated Rf, which has no temperature coefficient."""
+    tc1 = -1.47e-3 - 5e-7 * sheet_ohm
+    dt = celsius - RF_TNOM_C
+    return 1.0 + tc1 * dt + RF_TC2 * dt * dt
+
+
+def corrected_transimpedance(gain_5m, gain_500k, factor):
+    """Both ranges with Rf scaled by factor.
+
+    The 5 MOhm range is A2's gain times Rf, and the 500 kOhm range is A2's
+    gain times Rf || R500, so 1 / G500 moves by (1 / factor - 1) / G5M.
+    """
+    if gain_5m <= 0.0 or gain_500k <= 0.0 or factor <= 0.0:
+        raise MeasureError("transimpedances and the Rf factor must be positive")
+    return factor * gain_5m, 1.0 / (1.0 / gain_500k + (1.0 / factor - 1.0) / gain_5m)
+
+
+def gain_error_pct(gain_5m, gain_500k):
+    return 100.0 * max(abs(gain_5m / RF_NOMINAL - 1.0), abs(gain_500k / RANGE_500K_NOMINAL - 1.0))
+
+
+def read_printed(path, names):
+    """Values that a deck printed once each as "name = value"."""
+    try:
+        with open(path) as log:
+            text = log.read()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {name} printed {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name} is not a number: {found[0]!r}") from error
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{path}: {name} is not finite")
+    return values
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -195,12 +251,26 @@ def figure_endpoint(paths):
     return {"pct": max(one(path) for path in paths)}
 
 
-KINDS = {"margin": figure_margin, "bandwidth": figure_bandwidth, "endpoint": figure_endpoint}
+def figure_transimpedance(paths):
+    if len(paths) != 1:
+        raise MeasureError("the transimpedance kind reads exactly one log")
+    printed = read_printed(paths[0], ["gain_5m_mohm", "gain_500k_kohm", "temperature_c", "rf_sheet_ohm"])
+    factor = rf_temperature_factor(printed["temperature_c"], printed["rf_sheet_ohm"])
+    gain_5m, gain_500k = corrected_transimpedance(1e6 * printed["gain_5m_mohm"],
+                                                  1e3 * printed["gain_500k_kohm"], factor)
+    return {"pct": gain_error_pct(gain_5m, gain_500k),
+            "rf_factor": factor,
+            "5m_mohm": gain_5m / 1e6,
+            "500k_kohm": gain_500k / 1e3}
+
+
+KINDS = {"margin": figure_margin, "bandwidth": figure_bandwidth, "endpoint": figure_endpoint,
+         "transimpedance": figure_transimpedance}
 
 
 def main(arguments):
     if len(arguments) < 2 or arguments[0] not in KINDS:
-        print("usage: measure.py margin|bandwidth|endpoint FIGURE=GLOB ...", file=sys.stderr)
+        print("usage: measure.py margin|bandwidth|endpoint|transimpedance FIGURE=GLOB ...", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     status = 0
