@@ -11,14 +11,19 @@
 .include cell.inc
 
 .csparam supply_v = {vdd}
+.csparam sheet_xhigh = {sw_sky130_fd_pr__res_xhigh_po_rs}
 
 vdd      vdd    0    {vdd}
 vclamp   vclamp 0    {vref}
 xcell    pip    vref cell
 itest    0      pip  dc 0 ac 1
 
+* simulator temperature, for Rf's coefficient in the post step
+btemp    temperature 0 v = temper
+rtemp    temperature 0 1meg
+
 .control
-save v(iout) v(xdut.o1)
+save v(iout) v(xdut.o1) v(temperature)
 set wr_singlescale
 set wr_vecnames
 
@@ -31,6 +36,9 @@ if abs(offset) > 0.02
   echo "bandwidth: A1 output not at vref on the 5 MOhm range, offset $&offset V"
   quit 1
 end
+let temperature_c = v(temperature)
+echo "temperature_c = $&temperature_c"
+echo "rf_sheet_ohm = $&sheet_xhigh"
 ac dec 40 100 10meg
 wrdata bw_5m.dat v(iout)
 

@@ -9,11 +9,13 @@ and step response.
     python3 benches/measure.py bandwidth FIGURE=GLOB ...
     python3 benches/measure.py endpoint FIGURE=GLOB ...
     python3 benches/measure.py transimpedance FIGURE=LOG
+    python3 benches/measure.py bandwidth_rf FIGURE=LOG
 
 Records are ngspice wrdata files written with wr_singlescale and wr_vecnames,
 read from $SIGNOFF_DIR.  Where a glob matches several records, the worst one
 gives the figure.  The transimpedance kind reads the figures that a deck
-printed as "name = value" lines in its log.
+printed as "name = value" lines in its log; bandwidth_rf reads the same log
+beside the records bw_5m.dat and bw_500k.dat.
 """
 
 import glob
@@ -251,11 +253,16 @@ def figure_endpoint(paths):
     return {"pct": max(one(path) for path in paths)}
 
 
+def rf_factor_from_log(path):
+    printed = read_printed(path, ["temperature_c", "rf_sheet_ohm"])
+    return rf_temperature_factor(printed["temperature_c"], printed["rf_sheet_ohm"])
+
+
 def figure_transimpedance(paths):
     if len(paths) != 1:
         raise MeasureError("the transimpedance kind reads exactly one log")
-    printed = read_printed(paths[0], ["gain_5m_mohm", "gain_500k_kohm", "temperature_c", "rf_sheet_ohm"])
-    factor = rf_temperature_factor(printed["temperature_c"], printed["rf_sheet_ohm"])
+    printed = read_printed(paths[0], ["gain_5m_mohm", "gain_500k_kohm"])
+    factor = rf_factor_from_log(paths[0])
     gain_5m, gain_500k = corrected_transimpedance(1e6 * printed["gain_5m_mohm"],
                                                   1e3 * printed["gain_500k_kohm"], factor)
     return {"pct": gain_error_pct(gain_5m, gain_500k),
@@ -264,13 +271,35 @@ def figure_transimpedance(paths):
             "500k_kohm": gain_500k / 1e3}
 
 
+def figure_bandwidth_rf(paths):
+    """Both ranges' -3 dB frequencies with Rf at its temperature.
+
+    The Rf Cf pole sets the bandwidth, so each range's figure scales with
+    the inverse of its transimpedance, taken from the records at 100 Hz.
+    """
+    if len(paths) != 1:
+        raise MeasureError("the bandwidth_rf kind reads exactly one log")
+    factor = rf_factor_from_log(paths[0])
+    folder = os.path.dirname(paths[0])
+    frequency_5m, response_5m = read_response(os.path.join(folder, "bw_5m.dat"))
+    frequency_500k, response_500k = read_response(os.path.join(folder, "bw_500k.dat"))
+    gain_5m, gain_500k = abs(response_5m[0]), abs(response_500k[0])
+    true_5m, true_500k = corrected_transimpedance(gain_5m, gain_500k, factor)
+    simulated_5m = bandwidth(frequency_5m, response_5m)
+    simulated_500k = bandwidth(frequency_500k, response_500k)
+    return {"5m_khz": simulated_5m * gain_5m / true_5m / 1e3,
+            "500k_khz": simulated_500k * gain_500k / true_500k / 1e3,
+            "5m_sim_khz": simulated_5m / 1e3,
+            "500k_sim_khz": simulated_500k / 1e3}
+
+
 KINDS = {"margin": figure_margin, "bandwidth": figure_bandwidth, "endpoint": figure_endpoint,
-         "transimpedance": figure_transimpedance}
+         "transimpedance": figure_transimpedance, "bandwidth_rf": figure_bandwidth_rf}
 
 
 def main(arguments):
     if len(arguments) < 2 or arguments[0] not in KINDS:
-        print("usage: measure.py margin|bandwidth|endpoint|transimpedance FIGURE=GLOB ...", file=sys.stderr)
+        print("usage: measure.py KIND FIGURE=GLOB ..., KIND one of " + ", ".join(KINDS), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     status = 0

@@ -1,11 +1,12 @@
 # =============================================================================
-# test_transimpedance.py: Rf temperature correction of the gain error
+# test_rf_temperature.py: Rf temperature correction of the figures
 # =============================================================================
 
 import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -89,3 +90,34 @@ def test_incomplete_or_garbled_log_fails(tmp_path, text):
 def test_missing_log_fails(tmp_path):
     result = run(tmp_path, "transimpedance", "gain_err=run.log")
     assert result.returncode != 0 and "gain_err_pct" not in result.stdout
+
+
+# -----------------------------------------------------------------------------
+# Bandwidth
+# -----------------------------------------------------------------------------
+
+def write_pole(path, gain, pole):
+    frequency = np.logspace(2, 7, 201)
+    response = gain / (1 + 1j * frequency / pole)
+    rows = np.column_stack([frequency, response.real, response.imag])
+    np.savetxt(path, rows, header="frequency v(iout) v(iout)", comments="")
+
+
+def test_bandwidth_scales_with_rf(tmp_path):
+    # Rf 10% low at 70 C on res high: the 5 MOhm pole rises by 1 / 0.8875675
+    write_pole(tmp_path / "bw_5m.dat", 5e6, 150e3)
+    write_pole(tmp_path / "bw_500k.dat", 5e5, 300e3)
+    write_log(tmp_path / "run.log", 5.0, 500.0, 70.0, 2300.0)
+    result = run(tmp_path, "bandwidth_rf", "f3db=run.log")
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["f3db_5m_sim_khz"]) == pytest.approx(150, rel=0.01)
+    assert float(printed["f3db_5m_khz"]) == pytest.approx(150 / 0.8875675, rel=0.01)
+    parallel = 1 / (1 / 5e5 + (1 / 0.8875675 - 1) / 5e6)
+    assert float(printed["f3db_500k_khz"]) == pytest.approx(300 * 5e5 / parallel, rel=0.01)
+
+
+def test_bandwidth_without_records_fails(tmp_path):
+    write_log(tmp_path / "run.log", 5.0, 500.0, 70.0, 2300.0)
+    result = run(tmp_path, "bandwidth_rf", "f3db=run.log")
+    assert result.returncode != 0 and "f3db_5m_khz" not in result.stdout
