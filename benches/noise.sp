@@ -56,6 +56,8 @@ let dt = $celsius_text - 25
 let tc1 = -1.47e-3 - 5e-7 * sheet_xhigh
 let rf_true = rf_sim * (1 + tc1 * dt + 2.7e-6 * dt * dt)
 let gain_generator = sqrt(1 / rf_true)
+let rf_factor = rf_true / rf_sim
+set rf_factor_text = "$&rf_factor"
 let rf_mohm = rf_true / 1e6
 let rf_sim_mohm = rf_sim / 1e6
 echo "rf_mohm = $&rf_mohm"
@@ -69,13 +71,31 @@ alter fnoise gain = 0
 noise v(iout) itest dec 40 10 10k
 set without_rf = "$&inoise_total"
 
+* A2's share: the same noise taken at A2's input, o1 - vc
+noise v(xdut.o1, xdut.vc) itest dec 40 10 10k
+set before_a2 = "$&inoise_total"
+
 let total = $with_rf
 let rest = $without_rf
-let in_rms_pa = total * 1e12
+let before = $before_a2
+if before > rest
+  echo "noise: more noise at A2's input than at iout, $&before A against $&rest A"
+  quit 1
+end
+* A2's noise reaches the input through Rf's simulated value, so its share
+* is referred again with Rf at this temperature
+let rf_factor = $rf_factor_text
+let a2_sim = sqrt(rest * rest - before * before)
+let a2 = a2_sim / rf_factor
+let in_rms_pa = sqrt(total * total - a2_sim * a2_sim + a2 * a2) * 1e12
+let in_rms_sim_pa = total * 1e12
 let in_rf_pa = sqrt(total * total - rest * rest) * 1e12
-let in_rest_pa = rest * 1e12
+let in_a2_pa = a2 * 1e12
+let in_rest_pa = sqrt(rest * rest - a2_sim * a2_sim + a2 * a2) * 1e12
 echo "in_rms_pa = $&in_rms_pa"
+echo "in_rms_a2_at_simulated_rf_pa = $&in_rms_sim_pa"
 echo "in_rf_pa = $&in_rf_pa"
+echo "in_a2_pa = $&in_a2_pa"
 echo "in_amplifiers_pa = $&in_rest_pa"
 .endc
 .end
