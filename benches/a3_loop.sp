@@ -20,15 +20,20 @@ vfrsrc   fr_src   0      {vref}
 rfrac    fr_src   frac   100
 
 * switch control, compensation off
-xctrl    vdd 0 range_in c0 c0 c0 c0 c0 c0 lag0 lag1 lag2 fon_b lag0_b lag1_b lag2_b ctrl
+xctrl    vdd 0 range_in c0 c0 c0 c0 c0 c0 lag0 lag1 lag2 lag3 lag4 lag5 fon_b
++        lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b ctrl
 vrange   range_in 0 {logic_high}
 vc0      c0       0 0
 vlag0    lag0     0 {logic_high * (floor(lag_code / 1) - 2 * floor(lag_code / 2))}
 vlag1    lag1     0 {logic_high * (floor(lag_code / 2) - 2 * floor(lag_code / 4))}
 vlag2    lag2     0 {logic_high * (floor(lag_code / 4) - 2 * floor(lag_code / 8))}
+vlag3    lag3     0 {logic_high * (floor(lag_code / 8) - 2 * floor(lag_code / 16))}
+vlag4    lag4     0 {logic_high * (floor(lag_code / 16) - 2 * floor(lag_code / 32))}
+vlag5    lag5     0 {logic_high * (floor(lag_code / 32) - 2 * floor(lag_code / 64))}
 
 * A3 with the probe between its output and the feedback network
-xa3      vdd 0 ib3 vclamp frac vref out fb fon_b lag0_b lag1_b lag2_b a3
+xa3      vdd 0 ib3 vclamp frac vref out fb fon_b
++        lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b a3
 vprobe   fb       out    dc 0 ac 1
 iprobe   0        out    dc 0 ac 0
 
@@ -43,7 +48,7 @@ rload    out      load_ref 100k
 set wr_singlescale
 set wr_vecnames
 let code = 0
-while code < 8
+while code < 64
   alterparam lag_code = $&code
   reset
   op

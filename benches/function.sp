@@ -46,10 +46,13 @@ vcomp3   comp3_drv 0 pwl(0 0 650u 0 650.1u {hi})
 vcomp4   comp4_drv 0 pwl(0 0 650u 0 650.1u {hi})
 vcomp5   comp5_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
 
-* lag code 3
-vlag0    lag0_drv  0 {hi}
+* lag code 10, 18.0 us nominal
+vlag0    lag0_drv  0 0
 vlag1    lag1_drv  0 {hi}
 vlag2    lag2_drv  0 0
+vlag3    lag3_drv  0 {hi}
+vlag4    lag4_drv  0 0
+vlag5    lag5_drv  0 0
 
 .control
 save v(iout) v(pip) v(xdut.o1) v(xdut.vc) i(vpipette) v(vref)

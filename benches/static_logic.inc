@@ -2,7 +2,7 @@
 * static_logic.inc: range, comp and lag codes from parameters
 * =============================================================================
 
-.param range_bit = 1  comp_code = 0  lag_code = 3  logic_high = 3.3
+.param range_bit = 1  comp_code = 0  lag_code = 10  logic_high = 3.3
 
 vrange   range_drv 0 {logic_high * range_bit}
 vcomp0   comp0_drv 0 {logic_high * (floor(comp_code / 1)  - 2 * floor(comp_code / 2))}
@@ -14,3 +14,6 @@ vcomp5   comp5_drv 0 {logic_high * (floor(comp_code / 32) - 2 * floor(comp_code 
 vlag0    lag0_drv  0 {logic_high * (floor(lag_code / 1)   - 2 * floor(lag_code / 2))}
 vlag1    lag1_drv  0 {logic_high * (floor(lag_code / 2)   - 2 * floor(lag_code / 4))}
 vlag2    lag2_drv  0 {logic_high * (floor(lag_code / 4)   - 2 * floor(lag_code / 8))}
+vlag3    lag3_drv  0 {logic_high * (floor(lag_code / 8)   - 2 * floor(lag_code / 16))}
+vlag4    lag4_drv  0 {logic_high * (floor(lag_code / 16)  - 2 * floor(lag_code / 32))}
+vlag5    lag5_drv  0 {logic_high * (floor(lag_code / 32)  - 2 * floor(lag_code / 64))}

@@ -30,17 +30,26 @@ T {same as Mfon_pa} 60 90 0 0 0.2 0.2 {}
 T {stack of two for 1 pF} 360 -10 0 0 0.2 0.2 {}
 T {stack of two for 1 pF} 360 90 0 0 0.2 0.2 {}
 T {Lag switch drive} 0 180 0 0 0.4 0.4 {}
-T {each drives about 0.3 pF of switch gate} 60 290 0 0 0.2 0.2 {}
+T {bit 5 drives about 0.3 pF of switch gate, bit 0 about 10 fF} 60 290 0 0 0.2 0.2 {}
 T {minimum width} 60 390 0 0 0.2 0.2 {}
-T {0.3 pF load} 460 290 0 0 0.2 0.2 {}
+T {20 fF load} 460 290 0 0 0.2 0.2 {}
 T {minimum width} 460 390 0 0 0.2 0.2 {}
-T {0.3 pF load} 860 290 0 0 0.2 0.2 {}
+T {40 fF load} 860 290 0 0 0.2 0.2 {}
 T {minimum width} 860 390 0 0 0.2 0.2 {}
 T {Wire loads} 0 500 0 0 0.4 0.4 {}
 T {route to A3} 20 650 0 0 0.15 0.15 {}
 T {route to A3} 220 650 0 0 0.15 0.15 {}
 T {route to A3} 420 650 0 0 0.15 0.15 {}
 T {route to A3} 620 650 0 0 0.15 0.15 {}
+T {80 fF load} 1260 290 0 0 0.2 0.2 {}
+T {minimum width} 1260 390 0 0 0.2 0.2 {}
+T {0.15 pF load} 1660 290 0 0 0.2 0.2 {}
+T {minimum width} 1660 390 0 0 0.2 0.2 {}
+T {0.3 pF load} 2060 290 0 0 0.2 0.2 {}
+T {minimum width} 2060 390 0 0 0.2 0.2 {}
+T {route to A3} 820 650 0 0 0.15 0.15 {}
+T {route to A3} 1020 650 0 0 0.15 0.15 {}
+T {route to A3} 1220 650 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=range}
@@ -53,10 +62,16 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=c5}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=l0}
 C {devices/ipin.sym} -400 -300 0 0 {name=p11 lab=l1}
 C {devices/ipin.sym} -400 -270 0 0 {name=p12 lab=l2}
-C {devices/opin.sym} -400 -240 0 0 {name=p13 lab=fon_b}
-C {devices/opin.sym} -400 -210 0 0 {name=p14 lab=lag0_b}
-C {devices/opin.sym} -400 -180 0 0 {name=p15 lab=lag1_b}
-C {devices/opin.sym} -400 -150 0 0 {name=p16 lab=lag2_b}
+C {devices/ipin.sym} -400 -240 0 0 {name=p17 lab=l3}
+C {devices/ipin.sym} -400 -210 0 0 {name=p18 lab=l4}
+C {devices/ipin.sym} -400 -180 0 0 {name=p19 lab=l5}
+C {devices/opin.sym} -400 -150 0 0 {name=p13 lab=fon_b}
+C {devices/opin.sym} -400 -120 0 0 {name=p14 lab=lag0_b}
+C {devices/opin.sym} -400 -90 0 0 {name=p15 lab=lag1_b}
+C {devices/opin.sym} -400 -60 0 0 {name=p16 lab=lag2_b}
+C {devices/opin.sym} -400 -30 0 0 {name=p20 lab=lag3_b}
+C {devices/opin.sym} -400 0 0 0 {name=p21 lab=lag4_b}
+C {devices/opin.sym} -400 30 0 0 {name=p22 lab=lag5_b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -500 0 0 {name=Mnone_low_p0 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l1 lab=none_low_s1}
 C {devices/lab_pin.sym} 20 -530 0 0 {name=l2 lab=vdd}
@@ -199,3 +214,42 @@ C {devices/lab_pin.sym} 400 630 0 0 {name=l110 lab=vss}
 C {devices/capa.sym} 600 600 0 0 {name=Cw_lag2_b m=1 value=10f}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l111 lab=lag2_b}
 C {devices/lab_pin.sym} 600 630 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 300 0 0 {name=Mlag3p L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l113 lab=lag3_b}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l115 lab=l3}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=Mlag3n L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l117 lab=lag3_b}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l118 lab=vss}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l119 lab=l3}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l120 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 300 0 0 {name=Mlag4p L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 330 0 0 {name=l121 lab=lag4_b}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l122 lab=vdd}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l123 lab=l4}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l124 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=Mlag4n L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l125 lab=lag4_b}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l127 lab=l4}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 300 0 0 {name=Mlag5p L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 330 0 0 {name=l129 lab=lag5_b}
+C {devices/lab_pin.sym} 2020 270 0 0 {name=l130 lab=vdd}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l131 lab=l5}
+C {devices/lab_pin.sym} 2020 300 0 0 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 400 0 0 {name=Mlag5n L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l133 lab=lag5_b}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l134 lab=vss}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l135 lab=l5}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l136 lab=vss}
+C {devices/capa.sym} 800 600 0 0 {name=Cw_lag3_b m=1 value=10f}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l137 lab=lag3_b}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l138 lab=vss}
+C {devices/capa.sym} 1000 600 0 0 {name=Cw_lag4_b m=1 value=10f}
+C {devices/lab_pin.sym} 1000 570 0 0 {name=l139 lab=lag4_b}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l140 lab=vss}
+C {devices/capa.sym} 1200 600 0 0 {name=Cw_lag5_b m=1 value=10f}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l141 lab=lag5_b}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l142 lab=vss}

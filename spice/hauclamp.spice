@@ -3,11 +3,12 @@
 * =============================================================================
 
 .subckt hauclamp vdd vss vref ibias vclamp pip iout range
-+ comp0 comp1 comp2 comp3 comp4 comp5 lag0 lag1 lag2
++ comp0 comp1 comp2 comp3 comp4 comp5 lag0 lag1 lag2 lag3 lag4 lag5
 
 xbias   vdd vss ibias ib1 ib2 ib3 ib4                            bias
 xctrl   vdd vss range comp0 comp1 comp2 comp3 comp4 comp5
-+       lag0 lag1 lag2 fon_b lag0_b lag1_b lag2_b                 ctrl
++       lag0 lag1 lag2 lag3 lag4 lag5 fon_b
++       lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b                 ctrl
 
 * headstage and difference amplifier
 xa1     vdd vss ib1 vc pip o1 o1 range                           a1
@@ -16,7 +17,8 @@ xa2     vdd vss ib2 o1 vc vref iout iout                         a2
 * compensation path
 xa4     vdd vss ib4 iout vref frac frac
 +       comp0 comp1 comp2 comp3 comp4 comp5                       a4
-xa3     vdd vss ib3 vclamp frac vref vc vc fon_b lag0_b lag1_b lag2_b a3
+xa3     vdd vss ib3 vclamp frac vref vc vc fon_b
++       lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b                 a3
 
 * wiring estimate
 cw_o1   o1   vss  50f
