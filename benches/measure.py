@@ -2,8 +2,8 @@
 # =============================================================================
 # measure.py: figures from bench records
 # =============================================================================
-"""Bench post-processing: phase margin, -3 dB bandwidth, endpoint nonlinearity
-and step response.
+"""Bench post-processing: phase margin, -3 dB bandwidth, endpoint nonlinearity,
+step response, settling and the lag trim search.
 
     python3 benches/measure.py margin FIGURE=GLOB ...
     python3 benches/measure.py bandwidth FIGURE=GLOB ...
@@ -21,6 +21,7 @@ import sys
 import numpy as np
 
 FULL_SCALE_V = 1.2
+SETTLED_REVERSALS = 2
 
 
 class MeasureError(Exception):
@@ -172,6 +173,87 @@ def reversals(time, value, start, stop, hysteresis):
             direction = -direction
             extreme = sample
     return count
+
+
+def settling(time, value, start, stop, step, quiet=20e-6):
+    """Reversals of a record after a command step of step volts at start.
+
+    The hysteresis is 5% of the step. A record that is quiet for the given
+    time before the step must first move the way of the command, so one of the
+    wrong sign or without the step is refused. A record that already swings
+    before the step is a ringing loop, and its swings before the step count.
+    """
+    if step == 0.0 or not stop > start:
+        raise MeasureError("no command step")
+    if time[0] > start - quiet or time[-1] < stop:
+        raise MeasureError("record does not cover the settling window")
+    hysteresis = 0.05 * abs(step)
+    before = value[(time >= start - quiet) & (time <= start)]
+    if np.ptp(before) > hysteresis:
+        return reversals(time, value, start - quiet, stop, hysteresis)
+
+    samples = value[(time >= start) & (time <= stop)]
+    moved = np.nonzero(np.abs(samples - samples[0]) > hysteresis)[0]
+    if moved.size == 0:
+        raise MeasureError("the record does not follow the command step")
+    if np.sign(samples[moved[0]] - samples[0]) != np.sign(step):
+        raise MeasureError("the record moves against the command step")
+    return reversals(time, value, start, stop, hysteresis)
+
+
+def settled(count):
+    # A compensated pipette humps over the command once and returns with the
+    # membrane, while a ringing loop swings four times or more.
+    return count <= SETTLED_REVERSALS
+
+
+# -----------------------------------------------------------------------------
+# Lag trim search
+# -----------------------------------------------------------------------------
+
+def first_settled(settles, start, count):
+    """Smallest code of range(count) for which settles(code) holds.
+
+    Settling must be monotonic in the code. Codes are tried from start in
+    doubling strides until the edge is bracketed by two tried codes, then by
+    bisection. Returns the code and {code: result} of every code tried.
+    """
+    tried = {}
+
+    def attempt(code):
+        if code not in tried:
+            tried[code] = bool(settles(code))
+        return tried[code]
+
+    start = min(max(int(start), 0), count - 1)
+    stride = 1
+    if attempt(start):
+        high = start
+        low = high - stride
+        while low >= 0 and attempt(low):
+            high = low
+            stride *= 2
+            low = max(high - stride, -1)
+        low = max(low, -1)
+    else:
+        low = start
+        while True:
+            high = min(low + stride, count - 1)
+            if attempt(high):
+                break
+            if high == count - 1:
+                raise MeasureError(f"no code up to {count - 1} settles")
+            low = high
+            stride *= 2
+
+    # low has failed (or lies below code 0) and high has settled
+    while high - low > 1:
+        middle = (low + high) // 2
+        if attempt(middle):
+            high = middle
+        else:
+            low = middle
+    return high, tried
 
 
 # -----------------------------------------------------------------------------

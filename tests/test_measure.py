@@ -186,3 +186,127 @@ def test_reversals_count_one_overshoot():
     overshoot = np.where(time < 50e-6, time / 50e-6 * 1.1, 1.1 - 0.1 * (time - 50e-6) / 150e-6)
     assert measure.reversals(time, overshoot, 0, 200e-6, 0.005) == 1
     assert measure.reversals(time, -overshoot, 0, 200e-6, 0.005) == 1
+
+
+# -----------------------------------------------------------------------------
+# Settling of the pipette
+# -----------------------------------------------------------------------------
+
+SEARCH_EDGE = 6.25e-6
+
+
+def pipette_step(step, shape):
+    time = np.linspace(0, 350e-6, 1401)
+    since = np.clip(time - 150e-6, 0, None)
+    return time, step * shape(since)
+
+
+def hump(since):
+    """A compensated cell: the pipette rises with the edge, humps 30% over the
+    command and returns with the membrane."""
+    rise = np.clip(since / SEARCH_EDGE, 0, 1)
+    return rise * (1 + 0.3 * np.exp(-since / 40e-6))
+
+
+def ringing_step(since):
+    return np.clip(since / SEARCH_EDGE, 0, 1) * (1 - np.exp(-since / 150e-6) * np.cos(2 * np.pi * 40e3 * since))
+
+
+@pytest.mark.parametrize("step", [0.02, -0.02])
+def test_settling_of_a_compensated_pipette(step):
+    time, value = pipette_step(step, hump)
+    count = measure.settling(time, value, 150e-6, 350e-6, step)
+    assert count == 1 and measure.settled(count)
+
+
+@pytest.mark.parametrize("step", [0.02, -0.02])
+def test_settling_of_a_ringing_pipette(step):
+    time, value = pipette_step(step, ringing_step)
+    count = measure.settling(time, value, 150e-6, 350e-6, step)
+    assert count >= 10 and not measure.settled(count)
+
+
+def test_settling_counts_a_loop_that_rings_before_the_step():
+    time, value = pipette_step(0.02, hump)
+    oscillation = -0.004 * np.sin(2 * np.pi * 40e3 * time)
+    count = measure.settling(time, value + oscillation, 150e-6, 350e-6, 0.02)
+    assert not measure.settled(count)
+
+
+def test_settling_refuses_a_swapped_sign():
+    time, value = pipette_step(0.02, hump)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, value, 150e-6, 350e-6, -0.02)
+
+
+def test_settling_refuses_a_record_without_the_step():
+    time, value = pipette_step(0.02, hump)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, np.zeros_like(time), 150e-6, 350e-6, 0.02)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, value, 150e-6, 400e-6, 0.02)
+
+
+def test_settling_of_a_garbled_record_fails(tmp_path):
+    path = tmp_path / "search.dat"
+    path.write_text("time v(pip)\n0 1.4\n1e-6 nan\n2e-6 1.41\n3e-6 1.42\n4e-6 1.42\n5e-6 1.42\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(path), 2)
+    path.write_text("time v(pip)\n0 1.4\n1e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(path), 2)
+
+
+# -----------------------------------------------------------------------------
+# Lag trim search
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge", [0, 1, 5, 17, 31, 32, 62, 63])
+@pytest.mark.parametrize("start", [0, 9, 30, 63, 80, -4])
+def test_search_finds_the_edge(edge, start):
+    tried = []
+
+    def settles(code):
+        tried.append(code)
+        return code >= edge
+
+    found, results = measure.first_settled(settles, start, 64)
+    assert found == edge
+    assert results[edge] and (edge == 0 or results[edge - 1] is False)
+    assert len(tried) == len(set(tried)) <= 13
+
+
+def test_search_near_its_start_is_short():
+    tried = []
+
+    def settles(code):
+        tried.append(code)
+        return code >= 22
+
+    assert measure.first_settled(settles, 21, 64)[0] == 22
+    assert len(tried) == 2
+
+
+def test_search_fails_when_no_code_settles():
+    tried = []
+
+    def settles(code):
+        tried.append(code)
+        return False
+
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled(settles, 20, 64)
+    assert 63 in tried
+
+
+def test_search_returns_the_top_code_only_when_it_settled():
+    found, results = measure.first_settled(lambda code: code == 63, 10, 64)
+    assert found == 63 and results[63] and not results[62]
+
+
+def test_search_stops_on_a_garbled_trial():
+    def settles(code):
+        raise measure.MeasureError("garbled record")
+
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled(settles, 20, 64)
