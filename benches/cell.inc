@@ -2,10 +2,11 @@
 * cell.inc: whole-cell model with its electrode
 * =============================================================================
 
-.subckt cell pip bath
-celectrode pip  bath 5p
-rseal      pip  bath 100meg
-rseries    pip  vm   4meg
-cmembrane  vm   bath 40p
-rmembrane  vm   bath 100meg
+* admittance scales every element of the cell alike
+.subckt cell pip bath electrode=5p admittance=1
+celectrode pip  bath {electrode * admittance}
+rseal      pip  bath {100meg / admittance}
+rseries    pip  vm   {4meg / admittance}
+cmembrane  vm   bath {40p * admittance}
+rmembrane  vm   bath {100meg / admittance}
 .ends cell

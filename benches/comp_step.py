@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # =============================================================================
-# comp_step.py: compensated 100 mV steps with the trim search
+# comp_step.py: compensated 100 mV steps with the lag trim search
 # =============================================================================
 
+import csv
 import os
 import re
 import subprocess
@@ -14,21 +15,124 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEVELS = ["a2", "a3", "a4", "hauclamp"]
+
+# compensation code
 TARGET_RCOMP = 3.0e6
 CELL_RS = 4.0e6
 FIRST_CODE = 24
-LAG_CODES = range(8)
+
+# lag trim
+LAG_CODES = 64
+LAG_PROBE_HZ = 10e3
+ELECTRODE = 5e-12
+WIDE_ELECTRODE = 10e-12
+PIP_ALLOWANCE = 0.5e-12
+MARGIN = 1.05
+DRIFT = 0.25e-12
+OVERSHOOT_LIMIT_PCT = 10.0
+
+# commands
 EDGE = 6.25e-6
+SWITCH_ON = 5e-6
+SEARCH_START, SEARCH_STOP = 150e-6, 350e-6
+SETTLE_WINDOW = SEARCH_STOP - SEARCH_START
+FIRST_STEP, SECOND_STEP, STEPS_STOP = 200e-6, 700e-6, 1200e-6
 HOLD_V = 0.08
 STEP_V = 0.1
 SEARCH_STEP_V = 0.02
 RAIL_MARGIN_V = 0.15
+OFFSET_LIMIT_V = 0.02
 
-LEVELS = ["a2", "a3", "a4", "hauclamp"]
+ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|not available|no such vector|unable to open|undefined parameter|"
+                   r"is not a valid|too (few|many) parameters|singular matrix", re.IGNORECASE)
 
 
 class BenchError(Exception):
     pass
+
+
+# -----------------------------------------------------------------------------
+# ngspice session
+# -----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode (ngspice -p), fed on its standard input.
+
+    The models and the netlist are read once, and each trial of a search is an
+    alterparam, a reset and an analysis in the same process. Every batch of
+    commands ends with the echo of a marker, and the output up to the marker
+    is checked for errors before anything is read from it.
+    """
+
+    def __init__(self, name, text):
+        self.name = name
+        self.folder = os.environ["SIGNOFF_DIR"]
+        path = os.path.join(self.folder, f"{name}.sp")
+        with open(path, "w") as deck:
+            deck.write(text + "\n.end\n")
+        self.log = open(os.path.join(self.folder, f"{name}.log"), "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", path], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.batches = 0
+        self.command("set noaskquit", "set wr_singlescale", "set wr_vecnames")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def command(self, *lines):
+        self.batches += 1
+        marker = f"@@{self.name}_{self.batches}"
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"{self.name}: ngspice has ended") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise BenchError(f"{self.name}: ngspice ended during {lines[0]!r}")
+        errors = [line.strip() for line in output if ERROR.search(line)]
+        if errors:
+            raise BenchError(f"{self.name}: {lines[0]!r} failed: {errors[:3]}")
+        return output
+
+    def scalars(self, **expressions):
+        """Real values of ngspice expressions in the current plot."""
+        names = [f"value_{name}" for name in expressions]
+        lines = [f"let {name} = {expression}" for name, expression in zip(names, expressions.values())]
+        output = self.command(*lines, *(f"print {name}" for name in names))
+        found = {}
+        for line in output:
+            match = re.match(r"^\s*value_(\w+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                found[match.group(1)] = float(match.group(2))
+        if sorted(found) != sorted(expressions):
+            raise BenchError(f"{self.name}: printed {sorted(found)} for {sorted(expressions)}")
+        return found
+
+    def record(self, name, vectors):
+        path = os.path.join(self.folder, f"{name}.dat")
+        if os.path.exists(path):
+            os.remove(path)
+        self.command(f"wrdata {name}.dat " + " ".join(vectors))
+        return measure.read_columns(path, len(vectors) + 1)
 
 
 # -----------------------------------------------------------------------------
@@ -45,28 +149,28 @@ def preamble(title, includes):
     return "\n".join(lines)
 
 
-def run_deck(name, text):
-    folder = os.environ["SIGNOFF_DIR"]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as deck:
-        deck.write(text + "\n.end\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        log.write(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed: {errors[:3] or result.returncode}")
-    return result.stdout
+def rcomp_deck():
+    # Electrode alone, so that no DC path at pip closes the positive loop
+    return preamble("comp_step: Rcomp at each code", ["channel.inc", "static_logic.inc"]) + """
+.param range_bit = 1 lag_code = 10 comp_code = 0
+vclamp vclamp 0 {vref}
+celectrode pip vref 5p
+itest  0 pip dc 0"""
 
 
-def operating_point_check(stage):
-    return f"""op
-let offset = v(xdut.o1) - v(xdut.vc)
-if abs(offset) > 0.02
-  echo "{stage}: A1 output $&offset V from vc, operating point suspect"
-  quit 1
-end"""
+def channel_deck():
+    # The command's levels and times are parameters, as are the cell, so that
+    # one circuit serves the search, the steps and the drift and wide cases.
+    return preamble("comp_step: lag search and steps", ["channel.inc", "static_logic.inc", "cell.inc"]) + f"""
+.param range_bit = 1 lag_code = 0 comp_code = 0
+.param cell_electrode = {ELECTRODE:g} cell_admittance = 1 pip_extra = 0
+.param cmd_low = 0 cmd_high = {SEARCH_STEP_V:g} cmd_first = {SEARCH_START:g} cmd_second = 1 cmd_edge = {EDGE:g}
+xcell  pip vref cell electrode={{cell_electrode}} admittance={{cell_admittance}}
+cextra pip vref {{pip_extra}}
+vclamp vclamp 0 dc {{vref}} ac 1 pwl(0 {{vref - cmd_low}} {{cmd_first}} {{vref - cmd_low}}
++ {{cmd_first + cmd_edge}} {{vref - cmd_high}} {{cmd_second}} {{vref - cmd_high}}
++ {{cmd_second + cmd_edge}} {{vref - cmd_low}})
+.save v(pip) v(xcell.vm) v(xdut.o1) v(xdut.vc)"""
 
 
 def switch_on(code, time):
@@ -75,45 +179,20 @@ def switch_on(code, time):
     An operating point taken with the compensation on can land on the latched
     state of the positive loop, which the channel never reaches from code 0.
     """
-    return "\n".join(f"alter @vcomp{bit}[pwl] = [ 0 0 {time:.6g} 0 {time + 1e-7:.6g} 3.3 ]"
-                      for bit in range(6) if code >> bit & 1)
+    return [f"alter @vcomp{bit}[pwl] = [ 0 0 {time:.6g} 0 {time + 1e-7:.6g} 3.3 ]"
+            for bit in range(6) if code >> bit & 1]
 
 
 # -----------------------------------------------------------------------------
 # Compensation code from the measured Rcomp
 # -----------------------------------------------------------------------------
 
-def rcomp_at(codes):
-    # Electrode alone, so that no DC path at pip closes the positive loop
-    text = preamble("comp_step: Rcomp at each code", ["channel.inc", "static_logic.inc"])
-    text += f"""
-.param range_bit = 1 lag_code = 3 comp_code = 0
-vclamp vclamp 0 {{vref}}
-celectrode pip vref 5p
-itest  0 pip dc 0
-.control
-set num_threads = 1
-{operating_point_check("rcomp")}
-foreach code {" ".join(str(code) for code in codes)}
-  alterparam comp_code = $code
-  reset
-  op
-  let vc_zero = v(xdut.vc)
-  let ip_zero = i(vpipette)
-  set vc_zero_text = "$&vc_zero"
-  set ip_zero_text = "$&ip_zero"
-  alter itest dc = 20n
-  op
-  let rcomp = (v(xdut.vc) - $vc_zero_text) / (i(vpipette) - $ip_zero_text)
-  echo "rcomp_at_code $code $&rcomp"
-end
-.endc"""
-    name = "rcomp_" + "_".join(str(code) for code in codes)
-    found = re.findall(r"^rcomp_at_code\s+(\S+)\s+(\S+)", run_deck(name, text), re.MULTILINE)
-    table = {int(float(code)): float(value) for code, value in found}
-    if sorted(table) != sorted(codes):
-        raise BenchError(f"Rcomp was not measured at codes {codes}")
-    return table
+def rcomp_at(session, code):
+    session.command(f"alterparam comp_code = {code}", "reset", "destroy all", "op")
+    zero = session.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
+    session.command("alter itest dc = 20n", "destroy all", "op")
+    loaded = session.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
+    return (loaded["vc"] - zero["vc"]) / (loaded["ip"] - zero["ip"])
 
 
 def choose_code():
@@ -122,132 +201,224 @@ def choose_code():
     Rcomp is linear in the code, so one measurement at code 24 points to the
     code, and the codes either side confirm it.
     """
-    table = rcomp_at([FIRST_CODE])
-    estimate = round(FIRST_CODE * TARGET_RCOMP / table[FIRST_CODE])
-    candidates = [code for code in (estimate - 1, estimate, estimate + 1) if 1 <= code <= 63]
-    table.update(rcomp_at([code for code in candidates if code not in table]))
-    for _ in range(63):
-        code = min(table, key=lambda k: abs(table[k] - TARGET_RCOMP))
-        beyond = code + (1 if table[code] < TARGET_RCOMP else -1)
-        if beyond in table or not 1 <= beyond <= 63:
-            return code, table
-        table.update(rcomp_at([beyond]))
+    with Session("rcomp", rcomp_deck()) as session:
+        session.command("op")
+        offset = session.scalars(offset="v(xdut.o1) - v(xdut.vc)")["offset"]
+        if abs(offset) > OFFSET_LIMIT_V:
+            raise BenchError(f"rcomp: A1 output {offset:.3g} V from vc, operating point suspect")
+
+        table = {FIRST_CODE: rcomp_at(session, FIRST_CODE)}
+        estimate = round(FIRST_CODE * TARGET_RCOMP / table[FIRST_CODE])
+        for code in (estimate - 1, estimate, estimate + 1):
+            if 1 <= code <= 63 and code not in table:
+                table[code] = rcomp_at(session, code)
+        for _ in range(63):
+            code = min(table, key=lambda k: abs(table[k] - TARGET_RCOMP))
+            beyond = code + (1 if table[code] < TARGET_RCOMP else -1)
+            if beyond in table or not 1 <= beyond <= 63:
+                return code, table
+            table[beyond] = rcomp_at(session, beyond)
     raise BenchError("no code settles the Rcomp search")
 
 
 # -----------------------------------------------------------------------------
-# Lag code from short steps on the loop itself
+# Runs on the channel
 # -----------------------------------------------------------------------------
 
-def command_source(levels):
-    """PWL command for pipette potentials given as (time, volts) corners."""
-    points = " ".join(f"{time:.9g} {{vref - ({volts:.6g})}}" for time, volts in levels)
-    return f"vclamp vclamp 0 pwl({points})"
+def measured_lag(session, lag):
+    """A3's lag at this corner, from vc against the command at 10 kHz with the
+    compensation off, where vc = -(R3f / R3a) / (1 + s * lag)."""
+    session.command(f"alterparam lag_code = {lag}", "reset", "destroy all",
+                    f"ac lin 1 {LAG_PROBE_HZ:g} {LAG_PROBE_HZ:g}")
+    found = session.scalars(real="real(-1 / v(xdut.vc))", imaginary="imag(-1 / v(xdut.vc))")
+    if found["real"] <= 0.0 or found["imaginary"] <= 0.0:
+        raise BenchError(f"A3's response at lag code {lag} is not a lag: {found}")
+    return found["imaginary"] / found["real"] / (2 * np.pi * LAG_PROBE_HZ)
 
 
-def lag_search(code):
-    start = 150e-6
-    stop = 350e-6
-    text = preamble("comp_step: lag search", ["channel.inc", "static_logic.inc", "cell.inc"])
-    text += f"""
-.param range_bit = 1 lag_code = 0 comp_code = 0
-xcell pip vref cell
-{command_source([(0, 0), (start, 0), (start + EDGE, SEARCH_STEP_V)])}
-.control
-set num_threads = 1
-set wr_singlescale
-set wr_vecnames
-save v(pip) v(xdut.vc) v(xdut.o1)
-foreach lag {" ".join(str(lag) for lag in LAG_CODES)}
-  alterparam lag_code = $lag
-  reset
-  {operating_point_check("lag search")}
-  {switch_on(code, 5e-6)}
-  tran 0.1u {stop:.6g} 0 0.25u
-  wrdata lag{{$lag}}.dat v(pip)
-end
-.endc"""
-    run_deck("lag_search", text)
+def transient(session, name, code, stop, settings):
+    """One transient from code 0, with the code switched on at 5 us.
 
-    # Settled: at most one overshoot and one return of more than 5% of the
-    # step. The pipette of a compensated cell humps above the command and
-    # decays with the membrane, while a ringing loop swings four times or more.
-    settled = []
-    for lag in LAG_CODES:
-        rows = measure.read_columns(os.path.join(os.environ["SIGNOFF_DIR"], f"lag{lag}.dat"), 2)
-        swings = measure.reversals(rows[:, 0], rows[:, 1], start + EDGE, stop, 0.05 * SEARCH_STEP_V)
-        print(f"lag search: code {lag}, {swings} reversals", file=sys.stderr)
-        if swings <= 2:
-            settled.append(lag)
-    if not settled:
-        raise BenchError("no lag code settles")
-    return settled[0]
+    Returns time, pip, vm, o1 and vc from this run's own record.
+    """
+    session.command(*(f"alterparam {key} = {value:.6g}" for key, value in settings.items()), "reset",
+                    *switch_on(code, SWITCH_ON), "destroy all", f"tran 0.1u {stop:.6g} 0 0.25u")
+    rows = session.record(name, ["v(pip)", "v(xcell.vm)", "v(xdut.o1)", "v(xdut.vc)"])
+    time = rows[:, 0]
+    if time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{name}: the record runs from {time[0]:.3g} to {time[-1]:.3g} s")
+    offset = rows[0, 3] - rows[0, 4]
+    if abs(offset) > OFFSET_LIMIT_V:
+        raise BenchError(f"{name}: A1 output {offset:.3g} V from vc at the start, operating point suspect")
+    return time, rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
 
 
-# -----------------------------------------------------------------------------
-# Both polarities
-# -----------------------------------------------------------------------------
+def search_trial(session, code, lag, electrode):
+    """Reversals of the pipette after a 20 mV step, with the cell's admittance
+    raised by the margin.
 
-def steps(code, lag):
-    first = 200e-6
-    second = 700e-6
-    stop = 1200e-6
-    low, high = -HOLD_V, -HOLD_V + STEP_V
-    text = preamble("comp_step: -80 to +20 mV and back", ["channel.inc", "static_logic.inc", "cell.inc"])
-    text += f"""
-.param range_bit = 1 lag_code = {lag} comp_code = 0
-xcell pip vref cell
-{command_source([(0, low), (first, low), (first + EDGE, high), (second, high), (second + EDGE, low)])}
-.control
-set num_threads = 1
-set wr_singlescale
-set wr_vecnames
-save v(xcell.vm) v(xdut.o1) v(xdut.vc)
-{operating_point_check("steps")}
-{switch_on(code, 5e-6)}
-tran 0.1u {stop:.6g} 0 0.25u
-wrdata steps.dat v(xcell.vm) v(xdut.o1)
-.endc"""
-    run_deck("steps", text)
+    Scaling every element of the cell by 1.05 raises Rcomp / Rs and Rcomp * Ce
+    by the same share, so the margin follows the cell. It leaves out 5% of
+    pip's own capacitance (A1's input and its wiring), about 0.02 pF.
+    """
+    time, pip, _, _, _ = transient(session, f"search_{electrode * 1e12:g}p_{lag}", code, SEARCH_STOP, {
+        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": MARGIN, "pip_extra": 0,
+        "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
+    count = measure.settling(time, pip, SEARCH_START, SEARCH_START + SETTLE_WINDOW, SEARCH_STEP_V)
+    print(f"search, {electrode * 1e12:g} pF electrode: lag code {lag}, {count} reversals", file=sys.stderr)
+    return count
 
-    rows = measure.read_columns(os.path.join(os.environ["SIGNOFF_DIR"], "steps.dat"), 3)
-    time, membrane, output = rows[:, 0], rows[:, 1], rows[:, 2]
-    up = (time >= first - 50e-6) & (time < second)
-    down = time >= second - 50e-6
-    depolarizing = measure.step_response(time[up], membrane[up], first, EDGE, 20e-6)
-    hyperpolarizing = measure.step_response(time[down], membrane[down], second, EDGE, 20e-6)
+
+def start_code(rcomp, electrode, lags):
+    """Code whose measured lag is nearest Rcomp * C, where C is the electrode
+    with the margin and pip's allowance."""
+    target = rcomp * (MARGIN * electrode + PIP_ALLOWANCE)
+    step = (lags[-1] - lags[0]) / (LAG_CODES - 1)
+    return int(round((target - lags[0]) / step))
+
+
+def lag_search(session, code, rcomp, electrode, lags):
+    first = start_code(rcomp, electrode, lags)
+    try:
+        lag, tried = measure.first_settled(
+            lambda lag: measure.settled(search_trial(session, code, lag, electrode)), first, LAG_CODES)
+    except measure.MeasureError as error:
+        raise BenchError(f"{electrode * 1e12:g} pF electrode: no lag code settles with the "
+                         f"compensation raised by {100 * (MARGIN - 1):.0f}% ({error})") from None
+    print(f"search, {electrode * 1e12:g} pF electrode: started at {first}, chose {lag} after "
+          f"{len(tried)} trials {sorted(tried)}", file=sys.stderr)
+    return lag, len(tried)
+
+
+def steps(session, name, code, lag, electrode=ELECTRODE, extra=0.0):
+    """-80 to +20 mV and back on the nominal cell, with extra capacitance at pip."""
+    time, pip, membrane, output, _ = transient(session, name, code, STEPS_STOP, {
+        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": 1, "pip_extra": extra,
+        "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": FIRST_STEP, "cmd_second": SECOND_STEP})
+
+    up = (time >= FIRST_STEP - 50e-6) & (time < SECOND_STEP)
+    down = time >= SECOND_STEP - 50e-6
+    depolarizing = measure.step_response(time[up], membrane[up], FIRST_STEP, EDGE, 20e-6)
+    hyperpolarizing = measure.step_response(time[down], membrane[down], SECOND_STEP, EDGE, 20e-6)
+    swings = max(measure.settling(time, pip, FIRST_STEP, FIRST_STEP + SETTLE_WINDOW, STEP_V),
+                 measure.settling(time, pip, SECOND_STEP, SECOND_STEP + SETTLE_WINDOW, -STEP_V))
 
     vdd = float(os.environ["SIGNOFF_VDD"])
-    steady = time >= first - 50e-6
+    steady = time >= FIRST_STEP - 50e-6
     railed = steady & ((output > vdd - RAIL_MARGIN_V) | (output < RAIL_MARGIN_V))
     rail_time = np.sum(np.diff(time) * railed[:-1])
-    return depolarizing, hyperpolarizing, rail_time
+    return {"tau": max(depolarizing[0], hyperpolarizing[0]),
+            "overshoot": max(depolarizing[1], hyperpolarizing[1]),
+            "tau_depolarizing": depolarizing[0], "tau_hyperpolarizing": hyperpolarizing[0],
+            "reversals": swings, "rail": rail_time}
 
 
 # -----------------------------------------------------------------------------
-# Main
+# Trim and rows
 # -----------------------------------------------------------------------------
 
-def main():
+def figure(name, value):
+    print(f"{name} = {value:.4g}", flush=True)
+
+
+def trim():
+    code, table = choose_code()
+    rcomp = table[code]
+    figure("comp_code", code)
+    figure("rcomp_mohm", rcomp / 1e6)
+    figure("comp_pct", 100 * rcomp / CELL_RS)
+
+    with Session("channel", channel_deck()) as session:
+        lags = [measured_lag(session, 0), measured_lag(session, LAG_CODES - 1)]
+        figure("lag_zero_us", 1e6 * lags[0])
+        figure("lag_top_us", 1e6 * lags[1])
+
+        # specification's cell
+        lag, trials = lag_search(session, code, rcomp, ELECTRODE, lags)
+        figure("lag_code", lag)
+        figure("search_trials", trials)
+        nominal = steps(session, "steps", code, lag)
+        figure("tau_us", 1e6 * nominal["tau"])
+        figure("overshoot_pct", nominal["overshoot"])
+        figure("tau_depolarizing_us", 1e6 * nominal["tau_depolarizing"])
+        figure("tau_hyperpolarizing_us", 1e6 * nominal["tau_hyperpolarizing"])
+        figure("reversals", nominal["reversals"])
+        figure("a1_rail_us", 1e6 * nominal["rail"])
+        if nominal["overshoot"] > OVERSHOOT_LIMIT_PCT:
+            raise BenchError(f"lag code {lag}, the first that settles with the margin, overshoots by "
+                             f"{nominal['overshoot']:.3g}% at the nominal pip, above comp_overshoot's "
+                             f"{OVERSHOOT_LIMIT_PCT:g}%")
+
+        # drift after the trim
+        drift = steps(session, "steps_drift", code, lag, extra=DRIFT)
+        figure("tau_drift_us", 1e6 * drift["tau"])
+        figure("overshoot_drift_pct", drift["overshoot"])
+        figure("reversals_drift", drift["reversals"])
+        figure("a1_rail_drift_us", 1e6 * drift["rail"])
+
+        # wide electrode
+        wide_lag, wide_trials = lag_search(session, code, rcomp, WIDE_ELECTRODE, lags)
+        figure("lag_code_wide", wide_lag)
+        figure("search_trials_wide", wide_trials)
+        wide = steps(session, "steps_wide", code, wide_lag, electrode=WIDE_ELECTRODE)
+        figure("tau_wide_us", 1e6 * wide["tau"])
+        figure("overshoot_wide_pct", wide["overshoot"])
+        figure("reversals_wide", wide["reversals"])
+        figure("a1_rail_wide_us", 1e6 * wide["rail"])
+
+
+# -----------------------------------------------------------------------------
+# Full scan, outside CI
+# -----------------------------------------------------------------------------
+
+def scan():
+    """Every lag code on the specification's cell, written to scan.csv."""
+    code, table = choose_code()
+    fields = ["lag_code", "lag_us", "search_reversals", "tau_us", "overshoot_pct", "reversals",
+              "a1_rail_us", "failure"]
+    failures = 0
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "scan.csv")
+    with Session("channel", channel_deck()) as session, open(path, "w", newline="") as stream:
+        stream.write(f"# {os.environ['SIGNOFF_CORNER']} ({os.environ['SIGNOFF_PROCESS']}, "
+                     f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C) with comp code {code}, "
+                     f"Rcomp {table[code] / 1e6:.4g} MOhm\n")
+        writer = csv.DictWriter(stream, fieldnames=fields)
+        writer.writeheader()
+        for lag in range(LAG_CODES):
+            row = {"lag_code": lag}
+            try:
+                row["lag_us"] = f"{1e6 * measured_lag(session, lag):.2f}"
+                row["search_reversals"] = search_trial(session, code, lag, ELECTRODE)
+                result = steps(session, f"scan_{lag}", code, lag)
+                row.update(tau_us=f"{1e6 * result['tau']:.1f}", overshoot_pct=f"{result['overshoot']:.1f}",
+                           reversals=result["reversals"], a1_rail_us=f"{1e6 * result['rail']:.1f}")
+            except measure.MeasureError as error:
+                row["failure"] = f"measurement: {error}"
+            except BenchError as error:
+                row["failure"] = f"simulation: {error}"
+                failures += 1
+            writer.writerow(row)
+            stream.flush()
+            print(f"scan: {row}", file=sys.stderr)
+    figure("scan_codes", LAG_CODES)
+    figure("scan_simulation_failures", failures)
+    if failures:
+        raise BenchError(f"{failures} lag codes failed to simulate")
+
+
+def main(arguments):
     try:
-        code, table = choose_code()
-        lag = lag_search(code)
-        depolarizing, hyperpolarizing, rail_time = steps(code, lag)
-    except (BenchError, measure.MeasureError, KeyError) as error:
+        if arguments == ["--scan"]:
+            scan()
+        elif not arguments:
+            trim()
+        else:
+            raise BenchError(f"unknown arguments {arguments}")
+    except (BenchError, measure.MeasureError, KeyError, OSError) as error:
         print(f"comp_step: {error}", file=sys.stderr)
         return 1
-
-    print(f"tau_us = {1e6 * max(depolarizing[0], hyperpolarizing[0]):.4g}")
-    print(f"overshoot_pct = {max(depolarizing[1], hyperpolarizing[1]):.4g}")
-    print(f"tau_depolarizing_us = {1e6 * depolarizing[0]:.4g}")
-    print(f"tau_hyperpolarizing_us = {1e6 * hyperpolarizing[0]:.4g}")
-    print(f"comp_code = {code}")
-    print(f"rcomp_mohm = {table[code] / 1e6:.4g}")
-    print(f"comp_pct = {100 * table[code] / CELL_RS:.4g}")
-    print(f"lag_code = {lag}")
-    print(f"a1_rail_us = {1e6 * rail_time:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
