@@ -10,9 +10,12 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 
+SCAN_CORNERS ?= tt,slow,slow_cold,fast
+SCAN_CORES   ?= 3
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists channel sim signoff plots test clean
+.PHONY: all setup netlists channel sim signoff lag_scan plots test clean
 
 all: netlists
 
@@ -54,6 +57,12 @@ sim: setup netlists
 
 signoff: setup netlists
 	signoff run $(CONFIG)
+
+# Every lag code at each corner, outside CI (13 to 20 minutes a corner). The
+# table is written whatever the bench's exit status, so that failures stay in it.
+lag_scan: setup netlists
+	-signoff sim -j $(SCAN_CORES) $(CONFIG) lag_scan --corner $(SCAN_CORNERS) --out build/lag_scan
+	$(PYTHON) doc/write_lag_scan.py build/lag_scan $(SCAN_CORNERS) doc/lag_scan.rst
 
 # datasheet plots from the last sign-off run, which need matplotlib
 plots:
