@@ -54,10 +54,10 @@ class BenchError(Exception):
 
 
 # -----------------------------------------------------------------------------
-# ngspice session
+# ngspice in pipe mode
 # -----------------------------------------------------------------------------
 
-class Session:
+class Spice:
     """One ngspice process in pipe mode (ngspice -p), fed on its standard input.
 
     The models and the netlist are read once, and each trial of a search is an
@@ -187,11 +187,11 @@ def switch_on(code, time):
 # Compensation code from the measured Rcomp
 # -----------------------------------------------------------------------------
 
-def rcomp_at(session, code):
-    session.command(f"alterparam comp_code = {code}", "reset", "destroy all", "op")
-    zero = session.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
-    session.command("alter itest dc = 20n", "destroy all", "op")
-    loaded = session.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
+def rcomp_at(spice, code):
+    spice.command(f"alterparam comp_code = {code}", "reset", "destroy all", "op")
+    zero = spice.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
+    spice.command("alter itest dc = 20n", "destroy all", "op")
+    loaded = spice.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
     return (loaded["vc"] - zero["vc"]) / (loaded["ip"] - zero["ip"])
 
 
@@ -201,23 +201,23 @@ def choose_code():
     Rcomp is linear in the code, so one measurement at code 24 points to the
     code, and the codes either side confirm it.
     """
-    with Session("rcomp", rcomp_deck()) as session:
-        session.command("op")
-        offset = session.scalars(offset="v(xdut.o1) - v(xdut.vc)")["offset"]
+    with Spice("rcomp", rcomp_deck()) as spice:
+        spice.command("op")
+        offset = spice.scalars(offset="v(xdut.o1) - v(xdut.vc)")["offset"]
         if abs(offset) > OFFSET_LIMIT_V:
             raise BenchError(f"rcomp: A1 output {offset:.3g} V from vc, operating point suspect")
 
-        table = {FIRST_CODE: rcomp_at(session, FIRST_CODE)}
+        table = {FIRST_CODE: rcomp_at(spice, FIRST_CODE)}
         estimate = round(FIRST_CODE * TARGET_RCOMP / table[FIRST_CODE])
         for code in (estimate - 1, estimate, estimate + 1):
             if 1 <= code <= 63 and code not in table:
-                table[code] = rcomp_at(session, code)
+                table[code] = rcomp_at(spice, code)
         for _ in range(63):
             code = min(table, key=lambda k: abs(table[k] - TARGET_RCOMP))
             beyond = code + (1 if table[code] < TARGET_RCOMP else -1)
             if beyond in table or not 1 <= beyond <= 63:
                 return code, table
-            table[beyond] = rcomp_at(session, beyond)
+            table[beyond] = rcomp_at(spice, beyond)
     raise BenchError("no code settles the Rcomp search")
 
 
@@ -225,25 +225,25 @@ def choose_code():
 # Runs on the channel
 # -----------------------------------------------------------------------------
 
-def measured_lag(session, lag):
+def measured_lag(spice, lag):
     """A3's lag at this corner, from vc against the command at 10 kHz with the
     compensation off, where vc = -(R3f / R3a) / (1 + s * lag)."""
-    session.command(f"alterparam lag_code = {lag}", "reset", "destroy all",
+    spice.command(f"alterparam lag_code = {lag}", "reset", "destroy all",
                     f"ac lin 1 {LAG_PROBE_HZ:g} {LAG_PROBE_HZ:g}")
-    found = session.scalars(real="real(-1 / v(xdut.vc))", imaginary="imag(-1 / v(xdut.vc))")
+    found = spice.scalars(real="real(-1 / v(xdut.vc))", imaginary="imag(-1 / v(xdut.vc))")
     if found["real"] <= 0.0 or found["imaginary"] <= 0.0:
         raise BenchError(f"A3's response at lag code {lag} is not a lag: {found}")
     return found["imaginary"] / found["real"] / (2 * np.pi * LAG_PROBE_HZ)
 
 
-def transient(session, name, code, stop, settings):
+def transient(spice, name, code, stop, settings):
     """One transient from code 0, with the code switched on at 5 us.
 
     Returns time, pip, vm, o1 and vc from this run's own record.
     """
-    session.command(*(f"alterparam {key} = {value:.6g}" for key, value in settings.items()), "reset",
+    spice.command(*(f"alterparam {key} = {value:.6g}" for key, value in settings.items()), "reset",
                     *switch_on(code, SWITCH_ON), "destroy all", f"tran 0.1u {stop:.6g} 0 0.25u")
-    rows = session.record(name, ["v(pip)", "v(xcell.vm)", "v(xdut.o1)", "v(xdut.vc)"])
+    rows = spice.record(name, ["v(pip)", "v(xcell.vm)", "v(xdut.o1)", "v(xdut.vc)"])
     time = rows[:, 0]
     if time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{name}: the record runs from {time[0]:.3g} to {time[-1]:.3g} s")
@@ -253,7 +253,7 @@ def transient(session, name, code, stop, settings):
     return time, rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
 
 
-def search_trial(session, code, lag, electrode):
+def search_trial(spice, code, lag, electrode):
     """Reversals of the pipette after a 20 mV step, with the cell's admittance
     raised by the margin.
 
@@ -261,7 +261,7 @@ def search_trial(session, code, lag, electrode):
     by the same share, so the margin follows the cell. It leaves out 5% of
     pip's own capacitance (A1's input and its wiring), about 0.02 pF.
     """
-    time, pip, _, _, _ = transient(session, f"search_{electrode * 1e12:g}p_{lag}", code, SEARCH_STOP, {
+    time, pip, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{lag}", code, SEARCH_STOP, {
         "lag_code": lag, "cell_electrode": electrode, "cell_admittance": MARGIN, "pip_extra": 0,
         "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
     count = measure.settling(time, pip, SEARCH_START, SEARCH_START + SETTLE_WINDOW, SEARCH_STEP_V)
@@ -277,11 +277,11 @@ def start_code(rcomp, electrode, lags):
     return int(round((target - lags[0]) / step))
 
 
-def lag_search(session, code, rcomp, electrode, lags):
+def lag_search(spice, code, rcomp, electrode, lags):
     first = start_code(rcomp, electrode, lags)
     try:
         lag, tried = measure.first_settled(
-            lambda lag: measure.settled(search_trial(session, code, lag, electrode)), first, LAG_CODES)
+            lambda lag: measure.settled(search_trial(spice, code, lag, electrode)), first, LAG_CODES)
     except measure.MeasureError as error:
         raise BenchError(f"{electrode * 1e12:g} pF electrode: no lag code settles with the "
                          f"compensation raised by {100 * (MARGIN - 1):.0f}% ({error})") from None
@@ -290,9 +290,9 @@ def lag_search(session, code, rcomp, electrode, lags):
     return lag, len(tried)
 
 
-def steps(session, name, code, lag, electrode=ELECTRODE, extra=0.0):
+def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0):
     """-80 to +20 mV and back on the nominal cell, with extra capacitance at pip."""
-    time, pip, membrane, output, _ = transient(session, name, code, STEPS_STOP, {
+    time, pip, membrane, output, _ = transient(spice, name, code, STEPS_STOP, {
         "lag_code": lag, "cell_electrode": electrode, "cell_admittance": 1, "pip_extra": extra,
         "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": FIRST_STEP, "cmd_second": SECOND_STEP})
 
@@ -328,16 +328,16 @@ def trim():
     figure("rcomp_mohm", rcomp / 1e6)
     figure("comp_pct", 100 * rcomp / CELL_RS)
 
-    with Session("channel", channel_deck()) as session:
-        lags = [measured_lag(session, 0), measured_lag(session, LAG_CODES - 1)]
+    with Spice("channel", channel_deck()) as spice:
+        lags = [measured_lag(spice, 0), measured_lag(spice, LAG_CODES - 1)]
         figure("lag_zero_us", 1e6 * lags[0])
         figure("lag_top_us", 1e6 * lags[1])
 
         # specification's cell
-        lag, trials = lag_search(session, code, rcomp, ELECTRODE, lags)
+        lag, trials = lag_search(spice, code, rcomp, ELECTRODE, lags)
         figure("lag_code", lag)
         figure("search_trials", trials)
-        nominal = steps(session, "steps", code, lag)
+        nominal = steps(spice, "steps", code, lag)
         figure("tau_us", 1e6 * nominal["tau"])
         figure("overshoot_pct", nominal["overshoot"])
         figure("tau_depolarizing_us", 1e6 * nominal["tau_depolarizing"])
@@ -350,17 +350,17 @@ def trim():
                              f"{OVERSHOOT_LIMIT_PCT:g}%")
 
         # drift after the trim
-        drift = steps(session, "steps_drift", code, lag, extra=DRIFT)
+        drift = steps(spice, "steps_drift", code, lag, extra=DRIFT)
         figure("tau_drift_us", 1e6 * drift["tau"])
         figure("overshoot_drift_pct", drift["overshoot"])
         figure("reversals_drift", drift["reversals"])
         figure("a1_rail_drift_us", 1e6 * drift["rail"])
 
         # wide electrode
-        wide_lag, wide_trials = lag_search(session, code, rcomp, WIDE_ELECTRODE, lags)
+        wide_lag, wide_trials = lag_search(spice, code, rcomp, WIDE_ELECTRODE, lags)
         figure("lag_code_wide", wide_lag)
         figure("search_trials_wide", wide_trials)
-        wide = steps(session, "steps_wide", code, wide_lag, electrode=WIDE_ELECTRODE)
+        wide = steps(spice, "steps_wide", code, wide_lag, electrode=WIDE_ELECTRODE)
         figure("tau_wide_us", 1e6 * wide["tau"])
         figure("overshoot_wide_pct", wide["overshoot"])
         figure("reversals_wide", wide["reversals"])
@@ -378,7 +378,7 @@ def scan():
               "a1_rail_us", "failure"]
     failures = 0
     path = os.path.join(os.environ["SIGNOFF_DIR"], "scan.csv")
-    with Session("channel", channel_deck()) as session, open(path, "w", newline="") as stream:
+    with Spice("channel", channel_deck()) as spice, open(path, "w", newline="") as stream:
         stream.write(f"# {os.environ['SIGNOFF_CORNER']} ({os.environ['SIGNOFF_PROCESS']}, "
                      f"{os.environ['SIGNOFF_VDD']} V, {os.environ['SIGNOFF_TEMP']} C) with comp code {code}, "
                      f"Rcomp {table[code] / 1e6:.4g} MOhm\n")
@@ -387,9 +387,9 @@ def scan():
         for lag in range(LAG_CODES):
             row = {"lag_code": lag}
             try:
-                row["lag_us"] = f"{1e6 * measured_lag(session, lag):.2f}"
-                row["search_reversals"] = search_trial(session, code, lag, ELECTRODE)
-                result = steps(session, f"scan_{lag}", code, lag)
+                row["lag_us"] = f"{1e6 * measured_lag(spice, lag):.2f}"
+                row["search_reversals"] = search_trial(spice, code, lag, ELECTRODE)
+                result = steps(spice, f"scan_{lag}", code, lag)
                 row.update(tau_us=f"{1e6 * result['tau']:.1f}", overshoot_pct=f"{result['overshoot']:.1f}",
                            reversals=result["reversals"], a1_rail_us=f"{1e6 * result['rail']:.1f}")
             except measure.MeasureError as error:

@@ -42,8 +42,8 @@ failing cases are the reviewers' hand calculations.
      - The stability edge of the compensation loop moves about 3 us per pF at
        pip, so a fixed lag fails at the fast corner.
      - Blocks the comp rows
-     - pip carries 0.5 pF or less besides the electrode. The lag is a 3-bit
-       trim from 12.4 to 32.7 us, set by a search on the loop itself.
+     - pip carries 0.5 pF or less besides the electrode. The lag is a six-bit
+       trim from 12.0 to 49.8 us nominal, set by a search on the loop itself.
      - ``comp_step`` lag search at every corner. The extracted pip
        capacitance waits for the A1 layout.
    * - 3
@@ -96,7 +96,8 @@ failing cases are the reviewers' hand calculations.
    * - 10
      - The lag capacitors need 30 to 150 pF of MIM.
      - Minor, area is reported
-     - R3f of 400 kOhm keeps the lag capacitance at 31 to 80 pF.
+     - R3f stays at 400 kOhm for the noise at vc, with 30 to 125 pF of lag
+       capacitance (61,600 um2 of single MIM).
      - Area report in the datasheet, not built yet
 
 Three facts were found while the plan was written. A4 must invert, or A3's
@@ -184,17 +185,19 @@ continuously variable lag. The table below lists the findings.
        moves the edge by about as much as 0.17 pF, which ngspice cannot show
        because it drops Rf's temperature coefficient.
      - Major for use. No row fails at the condition of the trim.
-     - Not built. A margin referred to the loop (the search run with the
-       compensation two codes higher) needs the finer trim of finding 2.
-     - ``lag_margin`` in ``signoff/pending``
+     - Built with the six-bit trim of section 5. The search takes the first
+       code that settles with the cell's admittance raised by 5%.
+     - Project rows comp_drift_tau and comp_drift_overshoot, 0.25 pF more at
+       pip after the trim, at every corner
    * - 2
      - At slow the settled edge lies between 16.4 and 16.9 us and 10% of
        overshoot is reached at about 19.35 us, while one code is 2.3 us. One
        code passes, with 0.4 us to spare.
      - Major, the slow row rests on a narrow window
-     - Not built. A fourth lag bit (0.9 us nominal steps) changes the lag pins
-       and needs its own review.
-     - ``lag_margin`` in ``signoff/pending``
+     - Built as six lag bits in steps of 0.60 us nominal (0.81 us at slow),
+       after the review of section 5.
+     - ``comp_step`` at every corner, and the full scan of every code in
+       ``lag_scan.rst``
    * - 3
      - At fast the search decision hangs on a second swing close to the 1 mV
        threshold (0.76 mV in the bench, 1.13 mV with a longer transient), so
@@ -206,8 +209,10 @@ continuously variable lag. The table below lists the findings.
      - At fast the top code is 18.5 us against 15.8 us chosen, which leaves
        about 0.9 pF of electrode above the nominal 5 pF.
      - Minor, the specification fixes the electrode at 5 pF
-     - The datasheet will state the electrode range that can be compensated.
-     - ``datasheet`` in ``signoff/pending``
+     - The top code is 38.1 us at fast with six bits, and a 10 pF electrode
+       is trimmed at code 55. The datasheet will state the range.
+     - Project rows comp_wide_ringing and comp_wide_rail. ``datasheet`` in
+       ``signoff/pending``
 
 The reviewer found the lag arithmetic sound against the kit's corner spread
 (+29.5% at 70 C, -25% at fast), found both rows held with 0.17 pF more at pip
@@ -215,3 +220,66 @@ The reviewer found the lag arithmetic sound against the kit's corner spread
 2.37 V at the trimmed codes with no time at the rail. slow_cold, the crossings,
 A3's phase margin with the new capacitors, vc noise and mismatch were not part
 of that review. They are covered by the sign-off benches.
+
+5. Review of the revised lag plan
+=================================
+
+The plan was revised after the first transistor build, with a wider and finer
+lag, a margin referred to the loop and a bisection search. A reviewer with
+the specification, the revised plan and the kit notes worked the cases below
+by hand, and one case comes from a run of the first build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A cell with Rcomp * (Ce + Cp) near 26 us oscillated rail to rail at
+       every lag code at fast, because the top code was 25 us nominal and
+       about 19 us at fast.
+     - The channel serves only cells near the specification's
+     - Six lag bits reach 49.8 us nominal (38.1 us at fast), so every
+       Rcomp * (Ce + Cp) up to twice the specification's is trimmed.
+     - Project rows comp_wide_ringing and comp_wide_rail, the specification's
+       cell behind a 10 pF electrode at 75%, at every corner
+   * - 2
+     - At slow a 0.5 pF margin and one step of 1 us do not fit between the
+       settled edge and 10% of overshoot. A margin of fraction codes fails
+       too, because one code is 3.6 to 4.8% of Rcomp.
+     - Blocks comp_overshoot at slow
+     - A 0.25 pF margin referred to the loop as 5% more admittance, steps of
+       0.60 us nominal, and a search that fails when no code meets both.
+     - Project rows comp_drift_tau and comp_drift_overshoot at every corner
+   * - 3
+     - A 45 us top code cannot trim 6 MOhm * 6.0 pF (36 us) at fast once the
+       margin is added.
+     - Moderate, finding 1 stays open
+     - The top code is 49.8 us nominal. The search fails rather than return
+       the top code.
+     - The same rows as finding 1, and the search tests in
+       ``test_measure.py``
+   * - 4
+     - A2's output noise divided by Rf is part of the input noise. Its four
+       resistors give about 1.7 pA rms, and a native input pair near
+       100 nV/rtHz would raise the slow figure to about 7.4 pA.
+     - Moderate, eats the stretch row's margin
+     - Not part of the lag revision. A2's amplifier stays near 30 nV/rtHz
+       averaged over 10 Hz to 10 kHz.
+     - ``noise`` at every corner (6.59 pA at slow)
+   * - 5
+     - A finer trim searched code by code, a second scan for the margin and
+       both polarities need about 130 channel transients a corner, beyond
+       CI's 30 minutes.
+     - Moderate, breaks the CI time
+     - Bisection from the code whose measured lag is nearest Rcomp * C, in
+       one ngspice process a corner, with the full scan as ``make lag_scan``.
+     - Wall time of ``comp_step`` (design_notes.rst, section 5.6)
+
+The reviewer found A3's loop sound with 100 pF or more of lag, and the
+command path's slew and settling sound. ``a3_loop`` runs every one of the 64
+lag codes at every corner.

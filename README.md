@@ -17,12 +17,12 @@ The compensation loop closes through A2, A4 and A3 back to A1's
 non-inverting input.
 
 ```
- vclamp --[R3a 400k]--+--[R3f 400k || Clag(lag)]--+
-                      |                           |
- frac --[R3b 250k]-[sw]--(-)A3--------------------+-- vc --(+)A1---+-- o1
-        (comp_on)                                         (-)      |
-                                               pip -------+--[Rf 5M || Cf]---------+
-                                                          +--[sw]--[555.6k || Clo]-+
+ vclamp --[R3a 400k]--+--[R3f 400k || Clag(lag[5:0])]--+
+                      |                                |
+ frac --[R3b 250k]-[sw]--(-)A3-------------------------+-- vc --(+)A1---+-- o1
+        (comp_on)                                              (-)      |
+                                                    pip -------+--[Rf 5M || Cf]---------+
+                                                               +--[sw]--[555.6k || Clo]-+
  o1, vc --> A2 (four 100k, gain 1, ref vref) --> iout --> A4 (R-2R, 6 bit, inverting) --> frac
 ```
 
@@ -36,10 +36,15 @@ series resistance.
 ----------
 
 The table below gives each row at the typical corner (3.3 V, 27 C) and at its
-worst corner, from the `.ci/run` of this revision. Every figure comes from the
-schematics (leaf cells netlisted from xschem, no layout extracted). The last
-two rows are the project's own, with 30 fixed-seed mismatch samples at tt,
-slow and slow_cold. `signoff run` writes the full table over every corner to
+worst corner. Every figure comes from the schematics (leaf cells netlisted from
+xschem, no layout extracted). The rows comp_tau, comp_overshoot, pm_a3 and the
+four rows of the lag trim come from `signoff sim` runs of `comp_step` and
+`a3_loop` at each corner with the six-bit lag. noise_5m at tt and slow and
+function at tt and slow_cold were run the same way and did not change at the
+precision shown. The other rows are from the `.ci/run` of the revision with the
+three-bit lag. The mismatch rows are the project's own, with 30 fixed-seed
+samples at tt, slow and slow_cold, and so are the rows of the lag trim.
+`signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
 | row              | limit          | tt         | worst corner        | status            |
@@ -50,8 +55,8 @@ slow and slow_cold. `signoff run` writes the full table over every corner to
 | bw_500k          | at least 200 kHz | 337 kHz  | 251 kHz (slow)      | met               |
 | pm_5m            | at least 45 deg | 77.2 deg  | 74.8 deg (fast)     | met               |
 | pm_500k          | at least 45 deg | 70.3 deg  | 69.2 deg (fast)     | met               |
-| comp_tau         | at most 70 us  | 46.8 us    | 50.1 us (slow)      | met               |
-| comp_overshoot   | at most 10%    | 2.9%       | 7.7% (slow)         | met               |
+| comp_tau         | at most 70 us  | 47.7 us    | 48.7 us (slow)      | met               |
+| comp_overshoot   | at most 10%    | 3.7%       | 6.8% (slow)         | met               |
 | nl_5m            | at most 0.1%   | 0.0004%    | 0.0009% (fast)      | met               |
 | nl_500k          | at most 0.1%   | 0.0002%    | 0.0008% (slow)      | met               |
 | offset_sigma     | at most 3 mV   | 1.13 mV    | tt only, 30 samples | met               |
@@ -60,11 +65,15 @@ slow and slow_cold. `signoff run` writes the full table over every corner to
 | function         | at most 25%    | 0.016%     | 15.0% (slow_cold)   | met               |
 | function_clamp   | at most 2 mV   | 0.25 mV    | 0.28 mV (slow_cold) | met               |
 | pm_a2            | at least 45 deg | 69.7 deg  | 66.0 deg (fast)     | met               |
-| pm_a3            | at least 45 deg | 113 deg   | 108 deg (slow_cold) | met               |
+| pm_a3            | at least 45 deg | 120.4 deg | 115.5 deg (slow_cold) | met             |
 | pm_a4            | at least 45 deg | 67.4 deg  | 62.0 deg (fast)     | met               |
 | model_noise      | at most 10%    | none       | none                | open, no model yet |
 | nl_5m_mismatch   | at most 0.1%   | 0.045%     | 0.093% (slow)       | met, 30 samples   |
 | nl_500k_mismatch | at most 0.1%   | 0.046%     | 0.093% (slow)       | met, 30 samples   |
+| comp_drift_tau   | at most 70 us  | 44.9 us    | 46.1 us (slow)      | met               |
+| comp_drift_overshoot | at most 10% | 1.3%      | 5.3% (slow)         | met               |
+| comp_wide_ringing | at most 2     | 2          | 2 (every corner)    | met               |
+| comp_wide_rail   | at most 0 us   | 0 us       | 0 us (every corner) | met               |
 
 3. Pins
 -------
@@ -82,10 +91,11 @@ are static 3.3 V CMOS levels.
 | iout           | output    | vref + Rf * Ip, full scale +-1.2 V                |
 | range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm              |
 | comp0 to comp5 | input     | compensation fraction, code / 64                  |
-| lag0 to lag2   | input     | lag trim, 12.4 + 1.8 * code us nominal            |
+| lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal            |
 
 The compensated step at tt and the response of the current output are shown
-below (`make plots` after a sign-off run, from its records).
+below (`make plots` after a sign-off run, from its records). Both plots come
+from the sign-off run of the revision with the three-bit lag.
 
 ![compensated step](doc/comp_step_tt.png)
 
@@ -110,6 +120,9 @@ This one runs the tests of the project's own measurement code:
 
 Both install the Python packages they need. `make sim BENCH=noise CORNER=slow`
 runs one bench at one corner, and `make signoff` runs the whole sign-off.
+`make lag_scan` runs the step bench at every lag code at tt, slow, slow_cold
+and fast, outside CI (about 35 minutes on three cores), and writes the table
+to `doc/lag_scan.rst`.
 `.ci/run` installs everything, builds the netlists from the schematics, runs
 `signoff run` on every configuration in `signoff/` and then `make test`.
 
@@ -125,4 +138,4 @@ The sources are arranged as follows.
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
 | tests/      | tests of the measurement code and the planted faults            |
-| doc/        | design review and design notes                                  |
+| doc/        | design review, design notes and the lag scan                    |
