@@ -61,7 +61,7 @@ signoff: setup netlists
 # Every lag code at each corner, outside CI (13 to 20 minutes a corner). The
 # table is written whatever the bench's exit status, so that failures stay in it.
 lag_scan: setup netlists
-	-signoff sim -j $(SCAN_CORES) $(CONFIG) lag_scan --corner $(SCAN_CORNERS) --out build/lag_scan
+	-signoff sim -j $(SCAN_CORES) benches/records.toml lag_scan --corner $(SCAN_CORNERS) --out build/lag_scan
 	$(PYTHON) doc/write_lag_scan.py build/lag_scan $(SCAN_CORNERS) doc/lag_scan.rst
 
 # datasheet plots from the last sign-off run, which need matplotlib
