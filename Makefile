@@ -9,10 +9,11 @@ CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists channel sim signoff plots test clean
+.PHONY: all setup netlists layout channel sim signoff plots test clean
 
 all: netlists
 
@@ -39,6 +40,21 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile xschemrc -o build/netlist --netlist_filename $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout of A1 from Magic
+# -----------------------------------------------------------------------------
+
+layout: build/layout/a1.gds
+
+# magic exits 0 on most failures, so the script exits 1 itself and the GDS is
+# checked for
+build/layout/a1.gds: layout/a1.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/a1.tcl \
+	    </dev/null >a1.log 2>&1 || { cat a1.log; exit 1; }
+	@test -s $@ || { cat build/layout/a1.log; echo "no $@"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Benches and sign-off

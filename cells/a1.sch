@@ -114,25 +114,25 @@ C {devices/lab_pin.sym} 1980 340 0 0 {name=l63 lab=vss}
 T {5 uA sink} 2000 380 0 0 0.2 0.2 {}
 T {Input pairs} -40 520 0 0 0.5 0.5 {}
 L 4 -40 550 2200 550 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 640 0 0 {name=M_tail L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 640 0 0 {name=M_tail L=1 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l64 lab=tail}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l66 lab=ib}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l67 lab=vdd}
 T {26 uA, short for headroom} 40 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 640 0 0 {name=M_in_n L=2 W=144 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 280 640 0 0 {name=M_in_n L=2 W=144 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l68 lab=fold_l}
 C {devices/lab_pin.sym} 300 610 0 0 {name=l69 lab=tail}
 C {devices/lab_pin.sym} 260 640 0 0 {name=l70 lab=pip}
 C {devices/lab_pin.sym} 300 640 0 0 {name=l71 lab=tail}
 T {own well, 288 um2 for 1 mV offset sigma} 320 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 640 0 0 {name=M_in_p L=2 W=144 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 640 0 0 {name=M_in_p L=2 W=144 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 670 0 0 {name=l72 lab=fold_r}
 C {devices/lab_pin.sym} 580 610 0 0 {name=l73 lab=tail}
 C {devices/lab_pin.sym} 540 640 0 0 {name=l74 lab=vc}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l75 lab=tail}
 T {own well, pair of M_in_n} 600 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 640 0 0 {name=M_steer L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 640 0 0 {name=M_steer L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 860 670 0 0 {name=l76 lab=steer}
 C {devices/lab_pin.sym} 860 610 0 0 {name=l77 lab=tail}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l78 lab=ib}
@@ -150,13 +150,13 @@ C {devices/lab_pin.sym} 1420 670 0 0 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1380 640 0 0 {name=l86 lab=steer}
 C {devices/lab_pin.sym} 1420 640 0 0 {name=l87 lab=vss}
 T {1:1 steering mirror} 1440 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 640 0 0 {name=M_aux_n L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1680 640 0 0 {name=M_aux_n L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1700 610 0 0 {name=l88 lab=top_l}
 C {devices/lab_pin.sym} 1700 670 0 0 {name=l89 lab=tail_n}
 C {devices/lab_pin.sym} 1660 640 0 0 {name=l90 lab=pip}
 C {devices/lab_pin.sym} 1700 640 0 0 {name=l91 lab=vss}
 T {weak inversion at full tail} 1720 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 640 0 0 {name=M_aux_p L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1960 640 0 0 {name=M_aux_p L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 610 0 0 {name=l92 lab=top_r}
 C {devices/lab_pin.sym} 1980 670 0 0 {name=l93 lab=tail_n}
 C {devices/lab_pin.sym} 1940 640 0 0 {name=l94 lab=vc}
@@ -174,25 +174,25 @@ C {devices/lab_pin.sym} 280 910 0 0 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 280 970 0 0 {name=l100 lab=top_source_r}
 C {devices/lab_pin.sym} 260 940 0 0 {name=l101 lab=vss}
 T {pair of R_top_l} 320 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 940 0 0 {name=M_top_l L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 940 0 0 {name=M_top_l L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 970 0 0 {name=l102 lab=top_l}
 C {devices/lab_pin.sym} 580 910 0 0 {name=l103 lab=top_source_l}
 C {devices/lab_pin.sym} 540 940 0 0 {name=l104 lab=top_bias}
 C {devices/lab_pin.sym} 580 940 0 0 {name=l105 lab=vdd}
 T {21 uA, long against 1/f noise} 600 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 940 0 0 {name=M_top_r L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 940 0 0 {name=M_top_r L=4 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 860 970 0 0 {name=l106 lab=top_r}
 C {devices/lab_pin.sym} 860 910 0 0 {name=l107 lab=top_source_r}
 C {devices/lab_pin.sym} 820 940 0 0 {name=l108 lab=top_bias}
 C {devices/lab_pin.sym} 860 940 0 0 {name=l109 lab=vdd}
 T {pair of M_top_l} 880 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 940 0 0 {name=M_cascode_l L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 940 0 0 {name=M_cascode_l L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 970 0 0 {name=l110 lab=left_p}
 C {devices/lab_pin.sym} 1140 910 0 0 {name=l111 lab=top_l}
 C {devices/lab_pin.sym} 1100 940 0 0 {name=l112 lab=cascode_p}
 C {devices/lab_pin.sym} 1140 940 0 0 {name=l113 lab=vdd}
 T {long for low systematic offset} 1160 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 940 0 0 {name=M_cascode_r L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 940 0 0 {name=M_cascode_r L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l114 lab=gate_p}
 C {devices/lab_pin.sym} 1420 910 0 0 {name=l115 lab=top_r}
 C {devices/lab_pin.sym} 1380 940 0 0 {name=l116 lab=cascode_p}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 1700 970 0 0 {name=l119 lab=left_n}
 C {devices/lab_pin.sym} 1660 940 0 0 {name=l120 lab=ab_n}
 C {devices/lab_pin.sym} 1700 940 0 0 {name=l121 lab=vss}
 T {copy of M_float_n_r} 1720 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 940 0 0 {name=M_float_p_l L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1960 940 0 0 {name=M_float_p_l L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 970 0 0 {name=l122 lab=left_n}
 C {devices/lab_pin.sym} 1980 910 0 0 {name=l123 lab=left_p}
 C {devices/lab_pin.sym} 1940 940 0 0 {name=l124 lab=ab_p}
@@ -222,25 +222,25 @@ C {devices/lab_pin.sym} 300 1210 0 0 {name=l131 lab=gate_p}
 C {devices/lab_pin.sym} 260 1240 0 0 {name=l132 lab=ab_p}
 C {devices/lab_pin.sym} 300 1240 0 0 {name=l133 lab=vdd}
 T {class-AB control, 10 uA} 320 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1240 0 0 {name=M_cascode_n_l L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1240 0 0 {name=M_cascode_n_l L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1210 0 0 {name=l134 lab=left_n}
 C {devices/lab_pin.sym} 580 1270 0 0 {name=l135 lab=fold_l}
 C {devices/lab_pin.sym} 540 1240 0 0 {name=l136 lab=cascode_n}
 C {devices/lab_pin.sym} 580 1240 0 0 {name=l137 lab=vss}
 T {long for low systematic offset} 600 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1240 0 0 {name=M_cascode_n_r L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 1240 0 0 {name=M_cascode_n_r L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1210 0 0 {name=l138 lab=gate_n}
 C {devices/lab_pin.sym} 860 1270 0 0 {name=l139 lab=fold_r}
 C {devices/lab_pin.sym} 820 1240 0 0 {name=l140 lab=cascode_n}
 C {devices/lab_pin.sym} 860 1240 0 0 {name=l141 lab=vss}
 T {pair of M_cascode_n_l} 880 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 1240 0 0 {name=M_sink_l L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1120 1240 0 0 {name=M_sink_l L=6 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1210 0 0 {name=l142 lab=fold_l}
 C {devices/lab_pin.sym} 1140 1270 0 0 {name=l143 lab=sink_source_l}
 C {devices/lab_pin.sym} 1100 1240 0 0 {name=l144 lab=left_n}
 C {devices/lab_pin.sym} 1140 1240 0 0 {name=l145 lab=vss}
 T {35 uA, area for noise and offset} 1160 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1240 0 0 {name=M_sink_r L=6 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 1240 0 0 {name=M_sink_r L=6 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1210 0 0 {name=l146 lab=fold_r}
 C {devices/lab_pin.sym} 1420 1270 0 0 {name=l147 lab=sink_source_r}
 C {devices/lab_pin.sym} 1380 1240 0 0 {name=l148 lab=left_n}
@@ -258,7 +258,7 @@ C {devices/lab_pin.sym} 1940 1240 0 0 {name=l155 lab=vss}
 T {pair of R_sink_l} 2000 1280 0 0 0.2 0.2 {}
 T {Output stage} -40 1420 0 0 0.5 0.5 {}
 L 4 -40 1450 2200 1450 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1540 0 0 {name=M_out_p L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1540 0 0 {name=M_out_p L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l156 lab=o1}
 C {devices/lab_pin.sym} 20 1510 0 0 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l158 lab=gate_p}
@@ -270,12 +270,12 @@ C {devices/lab_pin.sym} 300 1570 0 0 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 260 1540 0 0 {name=l162 lab=gate_n}
 C {devices/lab_pin.sym} 300 1540 0 0 {name=l163 lab=vss}
 T {42 uA, narrow to lift gate_n} 320 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 1540 0 0 {name=R_zero_p W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1540 0 0 {name=R_zero_p W=0.35 L=4.55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1510 0 0 {name=l164 lab=gate_p}
 C {devices/lab_pin.sym} 560 1570 0 0 {name=l165 lab=miller_p}
 C {devices/lab_pin.sym} 540 1540 0 0 {name=l166 lab=vss}
 T {6 kOhm, near 1/gm of the output} 600 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1540 0 0 {name=R_zero_n W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 1540 0 0 {name=R_zero_n W=0.35 L=4.55 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1510 0 0 {name=l167 lab=gate_n}
 C {devices/lab_pin.sym} 840 1570 0 0 {name=l168 lab=miller_n}
 C {devices/lab_pin.sym} 820 1540 0 0 {name=l169 lab=vss}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 1400 1570 0 0 {name=l173 lab=o1}
 T {0.6 pF, GBW near 25 MHz} 1440 1580 0 0 0.2 0.2 {}
 T {Feedback network} -40 1720 0 0 0.5 0.5 {}
 L 4 -40 1750 2200 1750 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1840 0 0 {name=R_f W=0.35 L=678.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1840 0 0 {name=R_f W=0.35 L=876.27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1810 0 0 {name=l174 lab=pip}
 C {devices/lab_pin.sym} 0 1870 0 0 {name=l175 lab=fb}
 C {devices/lab_pin.sym} -20 1840 0 0 {name=l176 lab=vss}
@@ -299,19 +299,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1840 0 0 {name=C_f model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 280 1810 0 0 {name=l177 lab=pip}
 C {devices/lab_pin.sym} 280 1870 0 0 {name=l178 lab=fb}
 T {0.2 pF, top plate on pip} 320 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1840 0 0 {name=M_switch_a L=0.5 W=56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 1840 0 0 {name=M_switch_a L=0.5 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 1870 0 0 {name=l179 lab=switch_well}
 C {devices/lab_pin.sym} 580 1810 0 0 {name=l180 lab=pip}
 C {devices/lab_pin.sym} 540 1840 0 0 {name=l181 lab=switch_gate}
 C {devices/lab_pin.sym} 580 1840 0 0 {name=l182 lab=switch_well}
 T {0.9 kOhm for the pair at tt} 600 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1840 0 0 {name=M_switch_b L=0.5 W=56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1840 0 0 {name=M_switch_b L=0.5 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1870 0 0 {name=l183 lab=switch_well}
 C {devices/lab_pin.sym} 860 1810 0 0 {name=l184 lab=branch_500k}
 C {devices/lab_pin.sym} 820 1840 0 0 {name=l185 lab=switch_gate}
 C {devices/lab_pin.sym} 860 1840 0 0 {name=l186 lab=switch_well}
 T {pair of M_switch_a} 880 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 1840 0 0 {name=R_500k W=0.35 L=556.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 1840 0 0 {name=R_500k W=0.35 L=487.86 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 1810 0 0 {name=l187 lab=branch_500k}
 C {devices/lab_pin.sym} 1120 1870 0 0 {name=l188 lab=fb}
 C {devices/lab_pin.sym} 1100 1840 0 0 {name=l189 lab=vss}
@@ -346,29 +346,3 @@ C {devices/lab_pin.sym} 860 2170 0 0 {name=l205 lab=vss}
 C {devices/lab_pin.sym} 820 2140 0 0 {name=l206 lab=range_bar}
 C {devices/lab_pin.sym} 860 2140 0 0 {name=l207 lab=vss}
 T {static, minimum} 880 2180 0 0 0.2 0.2 {}
-T {Wiring estimates} -40 2320 0 0 0.5 0.5 {}
-L 4 -40 2350 2200 2350 {}
-C {devices/capa.sym} 0 2440 0 0 {name=Cw_pip m=1 value=10f}
-C {devices/lab_pin.sym} 0 2410 0 0 {name=l208 lab=pip}
-C {devices/lab_pin.sym} 0 2470 0 0 {name=l209 lab=vss}
-T {pad route} 40 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 280 2440 0 0 {name=Cw_o1 m=1 value=20f}
-C {devices/lab_pin.sym} 280 2410 0 0 {name=l210 lab=o1}
-C {devices/lab_pin.sym} 280 2470 0 0 {name=l211 lab=vss}
-T {to A2 and the feedback network} 320 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 560 2440 0 0 {name=Cw_fb m=1 value=10f}
-C {devices/lab_pin.sym} 560 2410 0 0 {name=l212 lab=fb}
-C {devices/lab_pin.sym} 560 2470 0 0 {name=l213 lab=vss}
-T {feedback return} 600 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 2440 0 0 {name=Cw_vc m=1 value=10f}
-C {devices/lab_pin.sym} 840 2410 0 0 {name=l214 lab=vc}
-C {devices/lab_pin.sym} 840 2470 0 0 {name=l215 lab=vss}
-T {from A3} 880 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1120 2440 0 0 {name=Cw_gate_p m=1 value=5f}
-C {devices/lab_pin.sym} 1120 2410 0 0 {name=l216 lab=gate_p}
-C {devices/lab_pin.sym} 1120 2470 0 0 {name=l217 lab=vss}
-T {local} 1160 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 2440 0 0 {name=Cw_gate_n m=1 value=5f}
-C {devices/lab_pin.sym} 1400 2410 0 0 {name=l218 lab=gate_n}
-C {devices/lab_pin.sym} 1400 2470 0 0 {name=l219 lab=vss}
-T {local} 1440 2480 0 0 0.2 0.2 {}
