@@ -270,12 +270,12 @@ C {devices/lab_pin.sym} 300 1570 0 0 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 260 1540 0 0 {name=l162 lab=gate_n}
 C {devices/lab_pin.sym} 300 1540 0 0 {name=l163 lab=vss}
 T {42 uA, narrow to lift gate_n} 320 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 560 1540 0 0 {name=R_zero_p W=0.35 L=4.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 1540 0 0 {name=R_zero_p W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 1510 0 0 {name=l164 lab=gate_p}
 C {devices/lab_pin.sym} 560 1570 0 0 {name=l165 lab=miller_p}
 C {devices/lab_pin.sym} 540 1540 0 0 {name=l166 lab=vss}
 T {6 kOhm, near 1/gm of the output} 600 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1540 0 0 {name=R_zero_n W=0.35 L=4.55 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 1540 0 0 {name=R_zero_n W=0.35 L=5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1510 0 0 {name=l167 lab=gate_n}
 C {devices/lab_pin.sym} 840 1570 0 0 {name=l168 lab=miller_n}
 C {devices/lab_pin.sym} 820 1540 0 0 {name=l169 lab=vss}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 1400 1570 0 0 {name=l173 lab=o1}
 T {0.6 pF, GBW near 25 MHz} 1440 1580 0 0 0.2 0.2 {}
 T {Feedback network} -40 1720 0 0 0.5 0.5 {}
 L 4 -40 1750 2200 1750 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1840 0 0 {name=R_f W=0.35 L=876.27 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1840 0 0 {name=R_f W=0.35 L=678.51 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1810 0 0 {name=l174 lab=pip}
 C {devices/lab_pin.sym} 0 1870 0 0 {name=l175 lab=fb}
 C {devices/lab_pin.sym} -20 1840 0 0 {name=l176 lab=vss}
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 860 1810 0 0 {name=l184 lab=branch_500k}
 C {devices/lab_pin.sym} 820 1840 0 0 {name=l185 lab=switch_gate}
 C {devices/lab_pin.sym} 860 1840 0 0 {name=l186 lab=switch_well}
 T {pair of M_switch_a} 880 1880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1120 1840 0 0 {name=R_500k W=0.35 L=487.86 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1120 1840 0 0 {name=R_500k W=0.35 L=556.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 1810 0 0 {name=l187 lab=branch_500k}
 C {devices/lab_pin.sym} 1120 1870 0 0 {name=l188 lab=fb}
 C {devices/lab_pin.sym} 1100 1840 0 0 {name=l189 lab=vss}

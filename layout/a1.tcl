@@ -373,8 +373,8 @@ set p_end $x
 # -----------------------------------------------------------------------------
 
 set x 25.0
-set x [resistor XR_zero_p sky130_fd_pr__res_high_po_0p35 0.35 4.55 1 $x n {miller_p gate_p}]
-set x [resistor XR_zero_n sky130_fd_pr__res_high_po_0p35 0.35 4.55 1 $x n {miller_n gate_n}]
+set x [resistor XR_zero_p sky130_fd_pr__res_high_po_0p35 0.35 5 1 $x n {miller_p gate_p}]
+set x [resistor XR_zero_n sky130_fd_pr__res_high_po_0p35 0.35 5 1 $x n {miller_n gate_n}]
 set x [mos XM_out_n     n 10 1 1 $x {o1 vss} gate_n]
 set x [mos XM_float_n_r n 4  1 1 $x {gate_p gate_n} ab_n]
 set x [mos XM_float_n_l n 4  1 1 $x {left_p left_n} ab_n]
@@ -413,8 +413,8 @@ set n_end $x
 # -----------------------------------------------------------------------------
 
 set x [expr {max($p_end, $n_end) + 2.0}]
-set x [resistor XR_f sky130_fd_pr__res_xhigh_po_0p35 0.35 43.63 20 $x p {pip fb}]
-set x [resistor XR_500k sky130_fd_pr__res_high_po_0p35 0.35 40.795 12 $x p {branch_500k fb}]
+set x [resistor XR_f sky130_fd_pr__res_xhigh_po_0p35 0.35 42.21 16 $x p {pip fb}]
+set x [resistor XR_500k sky130_fd_pr__res_high_po_0p35 0.35 39.9 14 $x p {branch_500k fb}]
 set cap_x [expr {max($p_end, $n_end) + 2.0}]
 set cap_top [expr {$n_base - 1.0}]
 mim XC_f 9.85 $cap_x [expr {$cap_top - 10.25}] pip fb
