@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout channel sim signoff plots test clean
+.PHONY: all setup netlists layout layout_image channel sim signoff plots test clean
 
 all: netlists
 
@@ -55,6 +55,11 @@ build/layout/a1.gds: layout/a1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/a1.tcl \
 	    </dev/null >a1.log 2>&1 || { cat a1.log; exit 1; }
 	@test -s $@ || { cat build/layout/a1.log; echo "no $@"; exit 1; }
+
+# the datasheet's picture of the layout, which is generated and never edited
+layout_image: build/layout/a1.gds
+	klayout -zz -r doc/plot_layout.py -rd gds=build/layout/a1.gds -rd png=doc/a1_layout.png
+	@test -s doc/a1_layout.png
 
 # -----------------------------------------------------------------------------
 # Benches and sign-off

@@ -1,11 +1,6 @@
 # =============================================================================
 # a1.tcl: layout of the headstage A1 and its feedback network
 # =============================================================================
-#
-# Run from build/layout with the kit's magicrc. PMOS devices sit above a
-# channel of metal2 tracks, one track per net, and NMOS devices below it.
-# PMOS terminals drop to the tracks in metal1, NMOS terminals rise in metal3,
-# so the two sides never cross on one layer.
 
 if {[catch {
 
@@ -14,9 +9,12 @@ snap internal
 drc off
 
 # -----------------------------------------------------------------------------
-# Geometry
+# Channel
 # -----------------------------------------------------------------------------
 
+# PMOS devices stand above a channel of metal2 tracks, one per net, and NMOS
+# devices hang below it. PMOS terminals drop to the tracks in metal1 and NMOS
+# terminals rise in metal3, so the two sides never meet on one layer.
 set pitch      0.8
 set track_w    0.4
 set gap        2.0
@@ -37,7 +35,8 @@ foreach net $tracks {
 set n_stack [expr {-($index - 1) * $pitch - 1.0}]
 set n_base  [expr {$n_stack - 0.6}]
 
-set extent_x {}
+set extents  {}
+set n_bottom $n_base
 
 # -----------------------------------------------------------------------------
 # Paint and vias
@@ -96,8 +95,14 @@ proc connect {side x y net} {
 }
 
 proc extent {x1 y1 x2 y2} {
-    global extent_x
-    lappend extent_x [list $x1 $y1 $x2 $y2]
+    global extents
+    lappend extents [list $x1 $y1 $x2 $y2]
+}
+
+proc n_extent {x1 y1 x2 y2} {
+    global n_bottom
+    set n_bottom [expr {min($n_bottom, $y1)}]
+    extent $x1 $y1 $x2 $y2
 }
 
 # -----------------------------------------------------------------------------
@@ -159,7 +164,7 @@ proc mos {name side w l nf x nets gate} {
     if {$side eq "p"} {
         extent [expr {$x - 1.0}] $p_base [expr {$x + $nf * $step}] [expr {$pad_y + 0.2}]
     } else {
-        extent [expr {$x - 1.0}] [expr {$pad_y - 0.2}] [expr {$x + $nf * $step}] $n_base
+        n_extent [expr {$x - 1.0}] [expr {$pad_y - 0.2}] [expr {$x + $nf * $step}] $n_base
     }
     return [expr {$x + $nf * $step + $gap}]
 }
@@ -204,7 +209,7 @@ proc resistor {name gen w l nx x side nets} {
     if {$side eq "p"} {
         extent $x $p_base [expr {$x + $width}] [expr {$p_base + $height}]
     } else {
-        extent $x [expr {$n_base - $height}] [expr {$x + $width}] $n_base
+        n_extent $x [expr {$n_base - $height}] [expr {$x + $width}] $n_base
     }
     return [expr {$x + $width + $gap}]
 }
@@ -236,7 +241,8 @@ proc mim {name size x y top bottom} {
 # Wells and taps
 # -----------------------------------------------------------------------------
 
-# n-well with a tap strip along its top, tied to its net at the left edge
+# n-well with tap strips along its top and bottom, tied to its net at the left
+# edge. The bottom strip keeps every p-diffusion within 15 um of a tap (LU.3).
 proc well {net x1 x2 top} {
     global p_base
     set tap_y [expr {$top + 0.8}]
@@ -407,18 +413,18 @@ set x [mos XM_switch_drive_n  n 1    0.5 1 $x {switch_gate vss} range_bar]
 set x [mos XM_aux_p           n 10   1   2 $x {top_r tail_n top_r} vc]
 set x [mos XM_aux_n           n 10   1   2 $x {top_l tail_n top_l} pip]
 set n_end $x
+set n_tap_y [expr {$n_bottom - 0.8}]
 
 # -----------------------------------------------------------------------------
 # Feedback network: Rf with r1 on pip, the 500 kOhm branch, Cf and Clo
 # -----------------------------------------------------------------------------
 
-set x [expr {max($p_end, $n_end) + 2.0}]
-set x [resistor XR_f sky130_fd_pr__res_xhigh_po_0p35 0.35 42.21 16 $x p {pip fb}]
-set x [resistor XR_500k sky130_fd_pr__res_high_po_0p35 0.35 39.9 14 $x p {branch_500k fb}]
-set cap_x [expr {max($p_end, $n_end) + 2.0}]
-set cap_top [expr {$n_base - 1.0}]
-mim XC_f 9.85 $cap_x [expr {$cap_top - 10.25}] pip fb
-mim XC_500k 19.85 [expr {$cap_x + 14.0}] [expr {$cap_top - 20.25}] branch_500k fb
+set x [resistor XR_f sky130_fd_pr__res_xhigh_po_0p35 0.35 21.04 32 [expr {$p_end + 1.0}] p {pip fb}]
+set x [expr {$n_end + 1.0}]
+mim XC_f 9.85 $x [expr {$n_base - 10.25}] pip fb
+set x [expr {$x + 14.0}]
+set x [resistor XR_500k sky130_fd_pr__res_high_po_0p35 0.35 17.307 32 $x n {branch_500k fb}]
+mim XC_500k 19.85 $x [expr {$n_base - 20.25}] branch_500k fb
 
 # Miller capacitors left of the rows
 mim XC_miller_p 17 $miller_x [expr {$p_base}] miller_p o1
@@ -439,17 +445,10 @@ foreach net $tracks {
 # -----------------------------------------------------------------------------
 
 set xmin 1e9; set ymin 1e9; set xmax -1e9; set ymax -1e9
-foreach e $extent_x {
+foreach e $extents {
     lassign $e x1 y1 x2 y2
     set xmin [expr {min($xmin, $x1)}]; set ymin [expr {min($ymin, $y1)}]
     set xmax [expr {max($xmax, $x2)}]; set ymax [expr {max($ymax, $y2)}]
-}
-set n_bottom 1e9
-foreach e $extent_x {
-    lassign $e x1 y1 x2 y2
-    if {$y2 <= $n_base + 0.01 && $x1 > 20 && $x2 < $cap_x} {
-        set n_bottom [expr {min($n_bottom, $y1)}]
-    }
 }
 set ring_x1 [expr {$xmin - 2.0}]
 set ring_x2 [expr {$xmax + 2.0}]
@@ -465,8 +464,7 @@ foreach ring_x [list $ring_x1 $ring_x2] {
     rect mcon [expr {$ring_x - 0.085}] [expr {$ring_y1 + 0.5}] [expr {$ring_x + 0.085}] [expr {$ring_y2 - 0.5}]
     rect m1 [expr {$ring_x - 0.15}] [expr {$ring_y1 - 0.15}] [expr {$ring_x + 0.15}] [expr {$ring_y2 + 0.15}]
 }
-set n_tap_y [expr {$n_bottom - 0.8}]
-strip mvpsd mvpsc 22.0 [expr {$cap_x - 1.0}] $n_tap_y
+strip mvpsd mvpsc 22.0 [expr {$n_end - 1.0}] $n_tap_y
 hwire m2 $track_y(vss) $ring_x1 $span_min(vss)
 via via1 $ring_x1 $track_y(vss)
 vwire m1 22.0 $n_tap_y $track_y(vss)
