@@ -65,15 +65,15 @@ layout_image: build/layout/a1.gds
 # Benches and sign-off
 # -----------------------------------------------------------------------------
 
-channel: setup netlists
+channel: setup netlists layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --out build/channel/$$bench || exit 1; \
 	done
 
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run $(CONFIG)
 
 # datasheet plots from the last sign-off run, which need matplotlib

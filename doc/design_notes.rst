@@ -10,9 +10,10 @@ hauclamp design notes
 ========
 
 Each failure met while the channel was designed is kept here with its cause
-and its fix. Figures come from the schematics (leaf cells netlisted from
-xschem, levels above in hand-written SPICE) and name the bench or deck that
-made them. Development decks were run outside the repository and are not
+and its fix. Figures in sections 2 to 6 come from the schematics (leaf cells
+netlisted from xschem, levels above in hand-written SPICE), and those in
+section 7 from the extracted layout of A1. Every figure names the bench or
+deck that made it. Development decks were run outside the repository and are not
 kept. A row that is still missed lists each recorded attempt in section 6.
 
 2. A1, transimpedance headstage
@@ -238,3 +239,152 @@ lag runs from 12.4 to 25.0 us in steps of 1.8 us, and the search takes the
 smallest code whose pipette has settled, with no added code. The step bench
 then chose lag codes 3, 1, 1 and 5, with tau of 46.8, 50.1, 46.8 and 39.0 us
 and overshoot of 2.9, 7.7, 5.2 and 0.0% at tt, slow, slow_cold and fast.
+
+7. A1 layout
+============
+
+A1 and its feedback network are drawn by ``layout/a1.tcl`` from the kit's
+device generators. PMOS devices stand above one channel of metal2 tracks and
+NMOS devices hang below it, with the input pair in one row of drain stripes
+A B B A A B B A and a dummy finger at each end, and the top sources, cascodes
+and sinks as ABBA quads. The notes below come from ``make layout`` (Magic's
+full rules in the script), ``signoff extract signoff/a1.toml a1`` and
+``signoff run signoff/a1.toml --only drc,lvs``.
+
+7.1 Devices off their placement
+-------------------------------
+
+The generator centres a MOS on its bounding box. With gate contacts on one
+side only, the channel sat 0.18 um (PMOS) and 0.155 um (NMOS) away from the
+point it was placed at, so the script's gate bars overlapped the gate pads by
+a sliver and Magic reported 20 metal1 spacing errors there. The placement now
+adds the offset.
+
+7.2 Paint over the contacts of device cells
+-------------------------------------------
+
+li and mcon painted in the top cell over a resistor's end contact left li
+pieces below the minimum area, and Magic refused li that partly overlapped a
+contact inside a device cell. Flattening the top cell removed both errors,
+but its GDS lacked the implant of the two large snakes, so the hierarchy
+stays. li is painted exactly over
+each end contact of a snake, and a straight resistor is reached through the
+metal1 that the generator draws on it.
+
+7.3 Poly resistors extracted as res_generic_po
+----------------------------------------------
+
+The first LVS run found every poly resistor as res_generic_po. A GDS written
+in the Magic session that ran the generators held no rpm or urpm layer, so
+nothing marked the poly as a high-value resistor. Written after every cell is
+read back from disk, the GDS has both layers, and the script now does that.
+
+7.4 Latch-up distance in the input pair
+---------------------------------------
+
+Magic's full rules found p-diffusion more than 15 um from an n-tap (LU.3) in
+the 18 um fingers of the input pair, whose only tap strip ran above the
+gates. Every n-well now has a second strip below its devices, joined to the
+first at the well's tie.
+
+7.5 Metal2 notches on the tracks and contacts at the ring corners
+-----------------------------------------------------------------
+
+A metal1 drop from a PMOS and a metal3 rise from an NMOS landed side by side
+on one track, and their via pads, taller than the 0.3 um track, left a notch
+of 0.04 um. The tracks are 0.4 um wide now, which covers the pads. The
+contact rows of the substrate ring crossed at its corners (licon.2, mcon.2)
+and now stop 0.5 um short of them.
+
+7.6 Resistor lengths after extraction
+-------------------------------------
+
+The bends of a snake change its extracted length, by an amount that depends
+on the width and on the length of a segment. Rf as 16 segments of 41.91 um
+extracted as 673.71 um, and the 2 um wide resistors as 6 segments of 10.27 um
+as 55.22 um. Each segment length was set from a few extractions, and the
+schematic takes Rf's extracted length. The table below gives the result.
+
+==============  ============  ========  ===============  ==============  ===========
+resistor        model         segments  segment, um      extracted l     schematic L
+==============  ============  ========  ===============  ==============  ===========
+XR_f            res_xhigh_po  32        21.04            678.51          678.51
+XR_500k         res_high_po   32        17.307           556.43          556.5
+XR_top_l, _r    res_high_po   6         10.965           60.095          60
+XR_sink_l, _r   res_high_po   6         10.965           60.095          60
+XR_top_bias     res_high_po   6         9.65             59.0            59
+XR_zero_p, _n   res_high_po   1         5                5.0             5
+==============  ============  ========  ===============  ==============  ===========
+
+7.7 Fixed-width names of the 0.35 um resistors
+----------------------------------------------
+
+Extraction names Rf, the 500 kOhm branch and the zero resistors by their
+fixed-width variants (res_xhigh_po_0p35, res_high_po_0p35). A development
+deck on the kit's own ngspice library gave 3.88 MOhm for Rf under that name
+against 5.01 MOhm for the generic model, and the schematic was first moved to
+the variants with longer resistors. The sign-off's model set defines the
+variants as the generic models at w = 0.35 um, and ``noise`` at tt measures
+Rf as 5.0007 MOhm from the extracted A1, so the schematic keeps the generic
+models at their original lengths.
+
+7.8 Figures from the extracted A1
+---------------------------------
+
+``signoff run signoff/a1.toml`` signs A1 off alone, biased by a 5 uA bench
+source in place of the bias cell, with A2's input as two 100 kOhm kit
+resistors and A3's output as a 100 Ohm kit resistor. It passed DRC (KLayout
+deck and Magic's full rules, no error), LVS, and both rows. The area is
+24,958 um2. The table below gives A1's loop phase margin from that run.
+
+==============  ======  ======  =========  ======
+figure          tt      slow    slow_cold  fast
+==============  ======  ======  =========  ======
+pm_5m, deg      77.86   79.29   79.34      75.92
+pm_500k, deg    69.84   71.16   69.46      68.91
+==============  ======  ======  =========  ======
+
+The channel figures below come from ``signoff sim signoff/hauclamp.toml``,
+one bench at one corner. The schematic column is the revision before the
+layout, with the wiring estimates and the old loads of ``a1_loop`` (an ideal
+200 kOhm and 1 pF for A2's input, 100 Ohm for A3's output). The last column
+simulates the extracted A1.
+
+=====================  =========  =========  ==========  ==========
+figure                 corner     schematic  extracted   row
+=====================  =========  =========  ==========  ==========
+a1_loop pm_5m, deg     tt         77.19      77.88       45 or more
+a1_loop pm_500k, deg   tt         70.33      69.81       45 or more
+bw_5m, kHz             tt         190.1      174.4       30 or more
+bw_500k, kHz           tt         337        320.2       200 or more
+bw_5m, kHz             slow       136.7      128.1       30 or more
+bw_500k, kHz           slow       250.7      240.4       200 or more
+noise, pA rms          tt         6.282      6.281       12 or less
+noise, pA rms          slow       6.589      6.589       12 or less
+=====================  =========  =========  ==========  ==========
+
+The 5 MOhm bandwidth falls by 6 to 8%, near the 5% that the 10 fF of wiring
+from pip to fb adds to Cf. ``pip_load`` gives the capacitance at pip from the
+extracted netlist. It is 73.55 fF in
+all, against an allowance of 500 fF, as the table below lists by net.
+
+=================  ======
+net                fF
+=================  ======
+tail               18.70
+fold_l             10.83
+fb                 10.02
+vss                8.60
+switch_well        8.39
+vc                 3.74
+switch_gate        3.71
+top_l              3.35
+branch_500k        2.75
+tail_n             1.49
+top_r              1.39
+fold_r             0.58
+steer              0.002
+total              73.55
+=================  ======
+
+Rf's r1 terminal is on pip in the extracted netlist (``rf_r1_on_pip`` = 1).

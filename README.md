@@ -36,8 +36,9 @@ series resistance.
 ----------
 
 The table below gives each row at the typical corner (3.3 V, 27 C) and at its
-worst corner, from the `.ci/run` of this revision. Every figure comes from the
-schematics (leaf cells netlisted from xschem, no layout extracted). The last
+worst corner, from the `.ci/run` of the revision before A1 was drawn. Every
+figure in it comes from the schematics (leaf cells netlisted from xschem, no
+layout extracted). The last
 two rows are the project's own, with 30 fixed-seed mismatch samples at tt,
 slow and slow_cold. `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
@@ -84,6 +85,18 @@ are static 3.3 V CMOS levels.
 | comp0 to comp5 | input     | compensation fraction, code / 64                  |
 | lag0 to lag2   | input     | lag trim, 12.4 + 1.8 * code us nominal            |
 
+A1 and its feedback network are now drawn in Magic, and every bench of the
+channel simulates the extracted A1. Its own configuration, `signoff/a1.toml`,
+signs it off alone with zero DRC errors, an LVS match and a phase margin of
+75.9 degrees or more on the 5 MOhm range and 68.9 degrees or more on the
+500 kOhm range over the four corners. A1 covers 24,958 um2 (`a1.area_um2`),
+and the capacitance at pip besides the electrode is 74 fF. The design notes,
+section 7, compare the channel's loop, bandwidth and noise before and after
+extraction. The picture below is generated from the layout
+(`make layout_image`).
+
+![A1 layout](doc/a1_layout.png)
+
 The compensated step at tt and the response of the current output are shown
 below (`make plots` after a sign-off run, from its records).
 
@@ -94,8 +107,8 @@ below (`make plots` after a sign-off run, from its records).
 4. Use
 ------
 
-The project needs `ngspice`, `xschem` and the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off tool. Only a run whose last line reads
+The project needs `ngspice`, `xschem`, `magic`, `netgen`, `klayout` and the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -108,9 +121,10 @@ This one runs the tests of the project's own measurement code:
 
     make test
 
-Both install the Python packages they need. `make sim BENCH=noise CORNER=slow`
-runs one bench at one corner, and `make signoff` runs the whole sign-off.
-`.ci/run` installs everything, builds the netlists from the schematics, runs
+Both install the Python packages they need. `make layout` draws A1 into
+`build/layout/a1.gds`. `make sim BENCH=noise CORNER=slow` runs one bench at
+one corner, and `make signoff` runs the whole sign-off. `.ci/run` installs
+everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`.
 
 5. Files
@@ -121,6 +135,7 @@ The sources are arranged as follows.
 | folder      | contents                                                        |
 |-------------|-----------------------------------------------------------------|
 | cells/      | xschem leaf cells: a1, opamp, bias, mdac, ctrl                  |
+| layout/     | Magic script that draws A1 and its feedback network             |
 | spice/      | hand-written levels above: a2, a3, a4 and the channel hauclamp  |
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
