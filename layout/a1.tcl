@@ -122,11 +122,10 @@ proc generate {gen name params x y {orient 0}} {
     select clear
 }
 
-# The generator centres a device on its bounding box, and with gate contacts
-# on one side only that moves the channel by 0.18 (P) or 0.155 (N) um.
-# MOS with stripe 0 at x. P devices stand on p_base with the gate contacts on
-# top, N devices hang from n_base with the gate contacts below. Stripe nets
-# are listed left to right; an empty gate net leaves the gates to the caller.
+# MOS with stripe 0 at x, P on p_base with its gates contacted on top, N from
+# n_base with its gates contacted below. An empty gate net leaves the gates to
+# the caller. The generator centres a device on its bounding box, which with
+# gate contacts on one side moves the channel by 0.18 (P) or 0.155 (N) um.
 proc mos {name side w l nf x nets gate} {
     global p_base n_base gap gate_pad
     set step [expr {$l + 0.29}]
@@ -338,7 +337,7 @@ set pad_y $gate_pad(XM_in)
 set vc_y [expr {$pad_y + 0.8}]
 set tap_y [well tail $well_start $well_end [expr {$vc_y + 0.2}]]
 
-set step 2.29
+set step [expr {2 + 0.29}]
 set pip_fingers {1 2 7 8 9 10 15 16}
 set vc_fingers  {3 4 5 6 11 12 13 14}
 foreach k $pip_fingers {
@@ -419,6 +418,7 @@ set n_tap_y [expr {$n_bottom - 0.8}]
 # Feedback network: Rf with r1 on pip, the 500 kOhm branch, Cf and Clo
 # -----------------------------------------------------------------------------
 
+# pip on Rf's left end, which extraction gives as r1
 set x [resistor XR_f sky130_fd_pr__res_xhigh_po_0p35 0.35 21.04 32 [expr {$p_end + 1.0}] p {pip fb}]
 set x [expr {$n_end + 1.0}]
 mim XC_f 9.85 $x [expr {$n_base - 10.25}] pip fb
