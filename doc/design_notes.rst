@@ -347,8 +347,9 @@ pm_500k, deg    69.84   71.16   69.46      68.91
 The channel figures below come from ``signoff sim signoff/hauclamp.toml``,
 one bench at one corner. The schematic column is the revision before the
 layout, with the wiring estimates and the old loads of ``a1_loop`` (an ideal
-200 kOhm and 1 pF for A2's input, 100 Ohm for A3's output). The last column
-simulates the extracted A1.
+200 kOhm and 1 pF for A2's input, 100 Ohm for A3's output), and its step
+figures come from that revision's sign-off run. The last column simulates
+the extracted A1.
 
 =====================  =========  =========  ==========  ==========
 figure                 corner     schematic  extracted   row
@@ -361,6 +362,8 @@ bw_5m, kHz             slow       136.7      128.1       30 or more
 bw_500k, kHz           slow       250.7      240.4       200 or more
 noise, pA rms          tt         6.282      6.281       12 or less
 noise, pA rms          slow       6.589      6.589       12 or less
+comp_tau, us           slow       50.1       50.07       70 or less
+comp_overshoot, %      slow       7.7        7.96        10 or less
 =====================  =========  =========  ==========  ==========
 
 The 5 MOhm bandwidth falls by 6 to 8%, near the 5% that the 10 fF of wiring
