@@ -391,3 +391,34 @@ total              73.55
 =================  ======
 
 Rf's r1 terminal is on pip in the extracted netlist (``rf_r1_on_pip`` = 1).
+
+7.9 Mismatch rows of the linearity bench
+----------------------------------------
+
+``linearity`` on the extracted A1 misses the project rows nl_5m_mismatch
+and nl_500k_mismatch at slow and slow_cold, and meets them at tt. The table
+below gives the worst of the 30 fixed-seed samples, each from one run of
+``signoff sim signoff/hauclamp.toml linearity``. The schematic run at slow
+was made on the same revision with A1's layout key removed.
+
+=========  ===========  =============  ================
+corner     A1           nl_5m_pct      nl_500k_pct
+=========  ===========  =============  ================
+slow       schematic    0.0871         0.0931
+slow       extracted    0.1189         0.1248
+slow_cold  extracted    0.1171         0.1176
+tt         extracted    0.0375         0.0382
+=========  ===========  =============  ================
+
+At slow the largest error of each sample in the two runs is uncorrelated
+(correlation coefficient 0.09), so the extracted A1, which has 110 devices
+in place of 48, turns the fixed seeds into new samples. In both runs every
+sample's error bends at the same output level, near 2.0 V at iout, where A2's
+input passes from one pair to the other (architecture, section 6.2). Two of
+the 30 new samples at slow end beyond 1.2 mV (1.43 and 1.21 mV), as 3 of 30
+samples of A2 alone did in the development deck behind the pending row
+a2_mismatch_slow. The bend points to A2's handover rather than to A1, so
+A1's layout was left as it is, and the rows stay missed until A2's input
+covers its range with one pair. The sweep also ends
+one step early in some samples (12 points in place of 13), which shortens
+the endpoint fit. This was seen in both runs and is not mended here.
