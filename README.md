@@ -92,7 +92,9 @@ signs it off alone with zero DRC errors, an LVS match and a phase margin of
 500 kOhm range over the four corners. A1 covers 24,958 um2 (`a1.area_um2`),
 and the capacitance at pip besides the electrode is 74 fF. The design notes,
 section 7, compare the channel's loop, bandwidth and noise before and after
-extraction. The picture below is generated from the layout
+extraction. With the extracted A1 the fixed-seed samples change, and the
+rows nl_5m_mismatch and nl_500k_mismatch are missed at slow (0.119% and
+0.125%) and slow_cold (0.117% and 0.118%), at A2's input handover. The picture below is generated from the layout
 (`make layout_image`).
 
 ![A1 layout](doc/a1_layout.png)
