@@ -9,13 +9,14 @@ CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SCAN_CORNERS ?= tt,slow,slow_cold,fast
 SCAN_CORES   ?= 3
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists channel sim signoff lag_scan plots test clean
+.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan plots test clean
 
 all: netlists
 
@@ -44,18 +45,38 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Layout of A1 from Magic
+# -----------------------------------------------------------------------------
+
+layout: build/layout/a1.gds
+
+# magic exits 0 on most failures, so the script exits 1 itself and the GDS is
+# checked for
+build/layout/a1.gds: layout/a1.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/a1.tcl \
+	    </dev/null >a1.log 2>&1 || { cat a1.log; exit 1; }
+	@test -s $@ || { cat build/layout/a1.log; echo "no $@"; exit 1; }
+
+# the datasheet's picture of the layout, which is generated and never edited
+layout_image: build/layout/a1.gds
+	klayout -zz -r doc/plot_layout.py -rd gds=build/layout/a1.gds -rd png=doc/a1_layout.png
+	@test -s doc/a1_layout.png
+
+# -----------------------------------------------------------------------------
 # Benches and sign-off
 # -----------------------------------------------------------------------------
 
-channel: setup netlists
+channel: setup netlists layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --out build/channel/$$bench || exit 1; \
 	done
 
-sim: setup netlists
+sim: setup netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup netlists
+signoff: setup netlists layout
 	signoff run $(CONFIG)
 
 # Every lag code at each corner, outside CI (13 to 20 minutes a corner). The

@@ -36,15 +36,11 @@ series resistance.
 ----------
 
 The table below gives each row at the typical corner (3.3 V, 27 C) and at its
-worst corner. Every figure comes from the schematics (leaf cells netlisted from
-xschem, no layout extracted). The rows comp_tau, comp_overshoot, pm_a3 and the
-four rows of the lag trim come from `signoff sim` runs of `comp_step` and
-`a3_loop` at each corner with the six-bit lag. noise_5m at tt and slow and
-function at tt and slow_cold were run the same way and did not change at the
-precision shown. The other rows are from the `.ci/run` of the revision with the
-three-bit lag. The mismatch rows are the project's own, with 30 fixed-seed
-samples at tt, slow and slow_cold, and so are the rows of the lag trim.
-`signoff run` writes the full table over every corner to
+worst corner, from the `.ci/run` of the revision before A1 was drawn. Every
+figure in it comes from the schematics (leaf cells netlisted from xschem, no
+layout extracted). The last
+two rows are the project's own, with 30 fixed-seed mismatch samples at tt,
+slow and slow_cold. `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
 | row              | limit          | tt         | worst corner        | status            |
@@ -93,6 +89,20 @@ are static 3.3 V CMOS levels.
 | comp0 to comp5 | input     | compensation fraction, code / 64                  |
 | lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal            |
 
+A1 and its feedback network are now drawn in Magic, and every bench of the
+channel simulates the extracted A1. Its own configuration, `signoff/a1.toml`,
+signs it off alone with zero DRC errors, an LVS match and a phase margin of
+75.9 degrees or more on the 5 MOhm range and 68.9 degrees or more on the
+500 kOhm range over the four corners. A1 covers 24,958 um2 (`a1.area_um2`),
+and the capacitance at pip besides the electrode is 74 fF. The design notes,
+section 7, compare the channel's loop, bandwidth and noise before and after
+extraction. With the extracted A1 the fixed-seed samples change, and the
+rows nl_5m_mismatch and nl_500k_mismatch are missed at slow (0.119% and
+0.125%) and slow_cold (0.117% and 0.118%), at A2's input handover. The picture below is generated from the layout
+(`make layout_image`).
+
+![A1 layout](doc/a1_layout.png)
+
 The compensated step at tt and the response of the current output are shown
 below (`make plots` after a sign-off run, from its records). Both plots come
 from the sign-off run of the revision with the three-bit lag.
@@ -104,8 +114,8 @@ from the sign-off run of the revision with the three-bit lag.
 4. Use
 ------
 
-The project needs `ngspice`, `xschem` and the SKY130 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off tool. Only a run whose last line reads
+The project needs `ngspice`, `xschem`, `magic`, `netgen`, `klayout` and the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
@@ -118,12 +128,13 @@ This one runs the tests of the project's own measurement code:
 
     make test
 
-Both install the Python packages they need. `make sim BENCH=noise CORNER=slow`
-runs one bench at one corner, and `make signoff` runs the whole sign-off.
+Both install the Python packages they need. `make layout` draws A1 into
+`build/layout/a1.gds`. `make sim BENCH=noise CORNER=slow` runs one bench at
+one corner, and `make signoff` runs the whole sign-off.
 `make lag_scan` runs the step bench at every lag code at tt, slow, slow_cold
 and fast, outside CI (about 35 minutes on three cores), and writes the table
-to `doc/lag_scan.rst`.
-`.ci/run` installs everything, builds the netlists from the schematics, runs
+to `doc/lag_scan.rst`. `.ci/run` installs
+everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`.
 
 5. Files
@@ -134,6 +145,7 @@ The sources are arranged as follows.
 | folder      | contents                                                        |
 |-------------|-----------------------------------------------------------------|
 | cells/      | xschem leaf cells: a1, opamp, bias, mdac, ctrl                  |
+| layout/     | Magic script that draws A1 and its feedback network             |
 | spice/      | hand-written levels above: a2, a3, a4 and the channel hauclamp  |
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
