@@ -220,10 +220,10 @@ C {devices/lab_pin.sym} 900 770 0 0 {name=l133 lab=comp}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l134 lab=drive}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l135 lab=vss}
 T {zero nulling resistor} 940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l136 lab=out}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l137 lab=comp}
-T {Miller capacitor, 12 units of 1.82 pF set GBW} 1240 840 0 0 0.2 0.2 {}
+T {Miller capacitor, 9 units of 1.82 pF set GBW} 1240 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 800 0 0 {name=Cw_inp value=20f m=1}
 C {devices/lab_pin.sym} 1500 770 0 0 {name=l138 lab=inp}
 C {devices/lab_pin.sym} 1500 830 0 0 {name=l139 lab=vss}

@@ -15,8 +15,20 @@ xr2   inp  vref vss  sky130_fd_pr__res_high_po w=1 l=306.7
 xr3   vc   inn  vss  sky130_fd_pr__res_high_po w=1 l=306.7
 xr4   inn  fb   vss  sky130_fd_pr__res_high_po w=1 l=306.7
 
+* common-mode taps
+* 150 kOhm from each input to vss holds the inputs at 0.75 (o1 + vref) / 2,
+* 0.6 to 1.5 V over full scale, below the op-amp's handover to its NMOS pair
+* (1.75 V at 3.0 V slow_cold), so that only the PMOS pair works here. Equal
+* taps leave out = vref + (o1 - vc). Three 50 kOhm units each, as in A3.
+xta1  inp  ta1  vss  sky130_fd_pr__res_high_po w=1 l=152.7
+xta2  ta1  ta2  vss  sky130_fd_pr__res_high_po w=1 l=152.7
+xta3  ta2  vss  vss  sky130_fd_pr__res_high_po w=1 l=152.7
+xtb1  inn  tb1  vss  sky130_fd_pr__res_high_po w=1 l=152.7
+xtb2  tb1  tb2  vss  sky130_fd_pr__res_high_po w=1 l=152.7
+xtb3  tb2  vss  vss  sky130_fd_pr__res_high_po w=1 l=152.7
+
 * wiring estimate
-cw_inp  inp  vss  20f
-cw_inn  inn  vss  20f
+cw_inp  inp  vss  30f
+cw_inn  inn  vss  30f
 
 .ends a2
