@@ -22,7 +22,7 @@ xa1     vdd_a1 0 ib1 vc pip o1 fb range  a1
 * electrode and whole cell
 xcell   pip vref  cell
 
-* A2 input
+* A2 input, its common-mode tap included
 * A2 returns this current through its own output, so the load goes to a
 * separate source at vref. Through the 10 Ohm vref source it would reach vc
 * with a gain near A1's open-loop gain times 5e-5, which is above one and turns
@@ -30,6 +30,9 @@ xcell   pip vref  cell
 va2     a2_ref    0        {vref}
 xa2_in  o1        a2_mid   0        sky130_fd_pr__res_high_po w=1 l=306.7
 xa2_ref a2_mid    a2_ref   0        sky130_fd_pr__res_high_po w=1 l=306.7
+xa2_t1  a2_mid    a2_t1    0        sky130_fd_pr__res_high_po w=1 l=152.7
+xa2_t2  a2_t1     a2_t2    0        sky130_fd_pr__res_high_po w=1 l=152.7
+xa2_t3  a2_t2     0        0        sky130_fd_pr__res_high_po w=1 l=152.7
 
 * Middlebrook probe between the amplifier output and the feedback return
 vprobe  fb        o1       dc 0 ac 1

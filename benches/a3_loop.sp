@@ -37,12 +37,15 @@ xa3      vdd 0 ib3 vclamp frac vref out fb fon_b
 vprobe   fb       out    dc 0 ac 1
 iprobe   0        out    dc 0 ac 0
 
-* Load: A1's input gate and A2's 100 kOhm input. The resistor returns to a
-* source of its own, because through the 10 Ohm of the vref pin it would close
-* a second loop into the amplifier's reference input.
-cload    out      0      2p
-vldsrc   load_ref 0      {vref}
-rload    out      load_ref 100k
+* Load: A1's input gate and A2's input, 100 kOhm into a node held by 100 kOhm
+* to iout and the 150 kOhm tap to vss. The resistors return to a source of
+* their own, because through the 10 Ohm of the vref pin they would close a
+* second loop into the amplifier's reference input.
+cload    out      0        2p
+vldsrc   load_ref 0        {vref}
+rload    out      load_mid 100k
+rloadf   load_mid load_ref 100k
+rloadt   load_mid 0        150k
 
 .control
 set wr_singlescale

@@ -27,6 +27,7 @@ import numpy as np
 
 FULL_SCALE_V = 1.2
 SETTLED_REVERSALS = 2
+CONFIRM_CODES = 2
 RF_NOMINAL = 5.0e6
 RANGE_500K_NOMINAL = 5.0e5
 
@@ -222,12 +223,15 @@ def settled(count):
 # Lag trim search
 # -----------------------------------------------------------------------------
 
-def first_settled(settles, start, count):
-    """Smallest code of range(count) for which settles(code) holds.
+def first_settled(settles, start, count, confirm=CONFIRM_CODES):
+    """Smallest code of range(count) that settles with the next confirm
+    codes settling too.
 
-    Settling must be monotonic in the code. Codes are tried from start in
-    doubling strides until the edge is bracketed by two tried codes, then by
-    bisection. Returns the code and {code: result} of every code tried.
+    Codes are tried from start in doubling strides until the edge is
+    bracketed by two tried codes, then by bisection. The codes above the edge
+    are then tried, because a lone settled code can lie below the edge, and
+    the search goes on above any of them that fails. Returns the code and
+    {code: result} of every code tried.
     """
     tried = {}
 
@@ -236,35 +240,45 @@ def first_settled(settles, start, count):
             tried[code] = bool(settles(code))
         return tried[code]
 
-    start = min(max(int(start), 0), count - 1)
-    stride = 1
-    if attempt(start):
-        high = start
-        low = high - stride
-        while low >= 0 and attempt(low):
-            high = low
-            stride *= 2
-            low = max(high - stride, -1)
-        low = max(low, -1)
-    else:
-        low = start
+    def upward(low):
+        stride = 1
         while True:
             high = min(low + stride, count - 1)
             if attempt(high):
-                break
+                return high
             if high == count - 1:
                 raise MeasureError(f"no code up to {count - 1} settles")
             low = high
             stride *= 2
 
-    # low has failed (or lies below code 0) and high has settled
-    while high - low > 1:
-        middle = (low + high) // 2
-        if attempt(middle):
-            high = middle
-        else:
-            low = middle
-    return high, tried
+    def bisect(low, high):
+        # low has failed (or lies below code 0) and high has settled
+        while high - low > 1:
+            middle = (low + high) // 2
+            if attempt(middle):
+                high = middle
+            else:
+                low = middle
+        return high
+
+    start = min(max(int(start), 0), count - 1)
+    if attempt(start):
+        high, stride = start, 1
+        low = high - stride
+        while low >= 0 and attempt(low):
+            high = low
+            stride *= 2
+            low = max(high - stride, -1)
+        high = bisect(max(low, -1), high)
+    else:
+        high = bisect(start, upward(start))
+
+    while True:
+        above = range(high + 1, min(high + confirm, count - 1) + 1)
+        failing = next((code for code in above if not attempt(code)), None)
+        if failing is None:
+            return high, tried
+        high = bisect(failing, upward(failing))
 
 
 # -----------------------------------------------------------------------------

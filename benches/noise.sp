@@ -33,6 +33,11 @@ rtemp    temperature 0 1meg
 
 .control
 
+* Lag code 0 passes the most of vc's noise to the pipette, so it is the
+* worst code for this row.
+alterparam lag_code = 0
+reset
+
 * operating point
 op
 let offset = v(xdut.o1) - v(vref)

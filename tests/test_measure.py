@@ -273,7 +273,7 @@ def test_search_finds_the_edge(edge, start):
     found, results = measure.first_settled(settles, start, 64)
     assert found == edge
     assert results[edge] and (edge == 0 or results[edge - 1] is False)
-    assert len(tried) == len(set(tried)) <= 13
+    assert len(tried) == len(set(tried)) <= 15
 
 
 def test_search_near_its_start_is_short():
@@ -284,7 +284,24 @@ def test_search_near_its_start_is_short():
         return code >= 22
 
     assert measure.first_settled(settles, 21, 64)[0] == 22
-    assert len(tried) == 2
+    assert sorted(tried) == [21, 22, 23, 24]
+
+
+# Wide electrode at slow: 18 and 19 ring, 20 settles alone, 21 and 22 ring,
+# and every code from 23 settles
+LONE_SETTLED = {20} | set(range(23, 64))
+
+
+@pytest.mark.parametrize("start", [0, 16, 19, 20, 21, 24, 31, 63])
+def test_search_passes_over_a_lone_settled_code(start):
+    found, results = measure.first_settled(lambda code: code in LONE_SETTLED, start, 64)
+    assert found == 23
+    assert results[24] and results[25]
+
+
+def test_search_needs_two_settled_codes_above():
+    found, _ = measure.first_settled(lambda code: code in {40, 42} | set(range(50, 64)), 41, 64)
+    assert found == 50
 
 
 def test_search_fails_when_no_code_settles():
