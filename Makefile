@@ -14,9 +14,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SCAN_CORNERS ?= tt,slow,slow_cold,fast
 SCAN_CORES   ?= 3
 
+CROSSINGS        := fast_hot_low,slow_passives_low,fast_passives_high
+CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop power function noise bandwidth \
+                    linearity comp_step pip_load
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan plots test clean
+.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan crossings plots test clean
 
 all: netlists
 
@@ -84,6 +88,18 @@ signoff: setup netlists layout
 lag_scan: setup netlists
 	-signoff sim -j $(SCAN_CORES) benches/records.toml lag_scan --corner $(SCAN_CORNERS) --out build/lag_scan
 	$(PYTHON) doc/write_lag_scan.py build/lag_scan $(SCAN_CORNERS) doc/lag_scan.rst
+
+# Each bench once at the crossings of the specification's ranges, outside CI,
+# without mismatch samples. The table marks every missed row.
+crossings: setup netlists layout
+	rm -rf build/crossings build/crossings.*.log
+	@for bench in $(CROSSING_BENCHES); do \
+	    for corner in $$(echo $(CROSSINGS) | tr , ' '); do \
+	        signoff sim benches/records.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$corner/$$bench >build/crossings.$$corner.$$bench.log 2>&1 & \
+	    done; wait; \
+	done
+	$(PYTHON) doc/write_crossings.py build/crossings $(CROSSINGS)
 
 # datasheet plots from the last sign-off run, which need matplotlib
 plots:

@@ -104,6 +104,9 @@ about 0.2 V over the corners. At slow_cold the PMOS tail left saturation before
 the switch took over, and the offset reached 785 mV at a 2.2 V input. The
 switch gate is now referred to vdd through 40 kOhm and a PMOS diode, so the
 handover follows the PMOS pair's ceiling (1.75 V at slow_cold, 2.30 V at fast).
+A later probe of the op-amp as a follower found the handover spread over
+1.46 to 1.82 V at slow_cold (1% to 90% of the NMOS pair's share), centred at
+1.69 V.
 
 3.4 Resistor mismatch and model bins
 ------------------------------------
@@ -125,6 +128,29 @@ own output of the bias cell (ib1 to ib4).
 ``a2_loop`` met the second loop through the vref source of section 2.1 with
 A4's ladder as the load, and the fix is the same.
 
+3.7 A2's inputs across the handover
+-----------------------------------
+
+A2's op-amp inputs sat at (o1 + vref) / 2, 0.8 to 2.0 V over full scale, so
+at 3.0 V they crossed the handover and the two pairs' offset difference bent
+the transfer curve. With the extracted A1 the mismatch rows of ``linearity``
+were missed at slow and slow_cold (section 7.9). A 150 kOhm tap from each
+input to vss now holds the inputs at 0.75 (o1 + vref) / 2, 0.6 to 1.5 V, and
+equal taps leave the difference exact. The worst of the 30 fixed-seed samples
+is now 0.0013% at tt, 0.0031% at slow and 0.0082% at slow_cold on the 5 MOhm
+range (``signoff sim`` of ``linearity`` at each corner, extracted A1). The
+taps raise A2's share of the input noise from 1.69 to 1.98 pA at tt and to
+2.21 pA at slow (``noise``), and draw 3.5 uA from vref at zero signal.
+
+3.8 Bandwidth of A2 with the taps
+---------------------------------
+
+The taps raise A2's noise gain from 2 to 2.67, and bw_500k at slow fell to
+203.6 kHz against the 200 kHz row (``bandwidth``, extracted A1). The op-amp's
+Miller capacitor was 12 units, far more than A2 needs at that noise gain. It
+is now 9 units, shared by A2, A3 and A4, and bw_500k at slow is 239.3 kHz.
+pm_a2 is 65.9 degrees at fast and pm_a3 stays above 110 degrees.
+
 4. DAC and A4
 =============
 
@@ -145,7 +171,14 @@ across Rfb was chosen from a sweep of 0, 0.1, 0.2, 0.3 and 0.5 pF (54.2,
 60.4, 66.1, 71.4 and 81.0 degrees at tt). ``a4_loop`` now gives 62.5 degrees
 or more.
 
-4.3 Records refused by the margin measurement
+4.3 Phase margin with the faster op-amp
+---------------------------------------
+
+With the op-amp's Miller capacitor at 9 units, ``a4_loop`` gave 54.6 degrees
+at fast and 60.2 degrees at tt at code 0. Cfb is now 0.5 pF, which gives 61.5
+and 68.0 degrees.
+
+4.4 Records refused by the margin measurement
 ---------------------------------------------
 
 The op-amp's dominant pole lies near 10 Hz, so at 10 Hz the loop gain had
@@ -206,7 +239,30 @@ and shunt conductance (25 points took 140 s at tt). The sweep keeps to 13
 points a range. The mismatch rows of the linearity bench take 30 samples at tt,
 slow and slow_cold, which adds about five minutes to the sign-off run.
 
-5.6 One ngspice process per corner
+5.6 False operating points in the linearity sweep
+-------------------------------------------------
+
+With A2's taps in place, 2 of 30 fixed-seed samples of ``linearity`` at
+slow_cold in a review run landed one sweep point on Rf's false solution (pip
+at -5.27 kV), which read 183% and 200%. A point that falls back to gmin or
+source stepping can reach that solution, and the bench checked only the
+operating point before the sweep. Every point is now checked (pip within
+10 mV of vref). A sweep with a bad point is run again from the other end,
+where each point starts from other neighbours, and the bench fails if that
+sweep fails the check too. The sweep also ended one step early in some
+samples (section 7.9), because the stop value fell a rounding error short of
+the last point. It now stops half a step beyond it, and the bench fails
+unless it has 13 points.
+
+5.7 Noise at the worst lag code
+-------------------------------
+
+The lag filters the noise at vc before it reaches the pipette through the
+electrode, so the noise row is worst at lag code 0 (6.82 pA at slow against
+6.58 pA at code 63 in a review run). ``noise`` runs at lag code 0, and gives
+6.42 pA at tt and 6.82 pA at slow on the extracted A1.
+
+5.8 One ngspice process per corner
 ----------------------------------
 
 The six-bit lag search and the rows of the step bench would need more than a
@@ -226,7 +282,7 @@ it took 59.5 s, against 58.2 s for the first build's bench run beside it,
 which searched 8 codes and ran neither the drift case nor the wide electrode.
 ``a3_loop`` takes 43 to 49 s a corner for its 64 codes.
 
-5.7 Search records refused as moving against the step
+5.9 Search records refused as moving against the step
 -----------------------------------------------------
 
 The first runs of the new ``comp_step`` on the schematics failed at tt,
@@ -240,7 +296,7 @@ fails the bench. At fast the search of the specification's cell then counted 3
 reversals at code 18, where it had counted 2, because the loop still rang by
 about 1 mV before the step, and it took code 20.
 
-5.8 A3's lag above R3f times Clag
+5.10 A3's lag above R3f times Clag
 ---------------------------------
 
 The lag that ``comp_step`` measures at tt is 12.32 us at code 0 and 51.08 us
@@ -350,9 +406,19 @@ returns to +21.3 mV. The swings have a period near 150 us and fall to a quarter
 or less each half period. The ringing of an unsettled code (lag code 8 in the
 search at tt) has a period near 105 us. The row now applies the search's own
 rule, at most 2 reversals of more than 5% of the step within 200 us of each
-step, and gives 2 at every corner. The third swing at slow is left open as
-``wide_settling`` in ``signoff/pending``.
-=======
+step, and gives 2 at every corner. The third swing at slow is the decay of a
+damped response, which falls to a quarter each half period and is settled
+within 300 us of the step, with A1 off its rails. The overshoot of the 10 pF
+electrode has no row, and the datasheet states it.
+
+A review run then showed that settling is not monotonic in the lag code for
+the 10 pF electrode. At slow codes 18 and 19 ring, 20 settles, 21 and 22
+ring, and every code from 23 settles, so a bisection could return code 20,
+which overshoots by 20.8% with A1 at its rail for 35 us. The search now takes
+a code only when the next two codes settle too, and it searches on above any
+of them that rings. It chose codes 23 and 25 for the 10 pF electrode at slow
+and slow_cold, in four and five trials.
+
 7. A1 layout
 ============
 
@@ -527,11 +593,62 @@ At slow the largest error of each sample in the two runs is uncorrelated
 (correlation coefficient 0.09), so the extracted A1, which has 110 devices
 in place of 48, turns the fixed seeds into new samples. In both runs every
 sample's error bends at the same output level, near 2.0 V at iout, where A2's
-input passes from one pair to the other (architecture, section 6.2). Two of
+input passes from one pair to the other (section 3.7). Two of
 the 30 new samples at slow end beyond 1.2 mV (1.43 and 1.21 mV), as 3 of 30
 samples of A2 alone did in the development deck behind the pending row
 a2_mismatch_slow. The bend points to A2's handover rather than to A1, so
-A1's layout was left as it is, and the rows stay missed until A2's input
-covers its range with one pair. The sweep also ends
+A1's layout was left as it is. A2's taps (section 3.7) then took the handover
+out of A2's sweep, and the rows are met at every corner. The sweep also ends
 one step early in some samples (12 points in place of 13), which shortens
 the endpoint fit. This was seen in both runs and is not mended here.
+
+8. Crossings
+============
+
+Each bench of the channel was run once outside CI at the crossings of the
+specification's ranges, without mismatch samples, on the extracted A1. The
+corners are defined in ``benches/records.toml``: fast_hot_low is ff at 3.0 V
+and 70 C with res and cap low, slow_passives_low is ss at 3.0 V and 70 C
+with res and cap low, and fast_passives_high is ff at 3.6 V and 0 C with res
+and cap high. Slow and cold (ss at 3.0 V and 0 C with res and cap high) is
+the sign-off corner slow_cold, which CI runs. The command was
+``make crossings``, which took 4 minutes on 8 cores, and the table below is
+what it printed. Rows that the specification sets at the typical corner
+alone read "only tt".
+
+====================  =======  ============  =================  ==================
+Row                   Limit    fast_hot_low  slow_passives_low  fast_passives_high
+====================  =======  ============  =================  ==================
+bw_500k               min 200  417.8         448                231.2
+bw_5m                 min 30   286.3         290                116.7
+comp_drift_overshoot  max 10   0.0006058     1.865e-06          5.052
+comp_drift_tau        max 70   43.6          43.99              46.37
+comp_overshoot        max 10   1.334         1.561              6.698
+comp_tau              max 70   46.6          46.96              48.91
+comp_wide_rail        max 0    0             0                  0
+comp_wide_ringing     max 2    2             2                  2
+function              max 25   23.4          23.4               22.74
+function_clamp        max 2    0.204         0.227              0.162
+function_typical      max 2    only tt       only tt            only tt
+nl_500k               max 0.1  0.00196       0.001141           0.000492
+nl_5m                 max 0.1  0.002107      0.001593           0.0007767
+noise_5m              max 12   7.822         7.813              5.544
+noise_5m_stretch      max 8    7.822         7.813              5.544
+pip_load              max 500  73.55         73.55              73.55
+pm_500k               min 45   70.14         70.91              66.06
+pm_5m                 min 45   74.84         75.05              78.36
+pm_a2                 min 45   67.43         66.43              71.76
+pm_a3                 min 45   125.9         127.5              76.86
+pm_a4                 min 45   55.71         52.84              84.52
+power                 max 3    only tt       only tt            only tt
+rf_orientation        min 1    1             1                  1
+====================  =======  ============  =================  ==================
+
+Every row is met at the three crossings. The tightest figures are the gain
+error at ff and 70 C (23.4% against 25%, Rf 15% low in sheet resistance and
+11% low in temperature), the noise at 3.0 V and 70 C with res low (7.82 pA,
+under the 8 pA stretch row), A4's margin with ss devices and fast passives
+(52.8 degrees) and bw_500k with ff devices and slow passives (231 kHz). At
+fast_hot_low the step bench trims the 10 pF electrode at lag code 53 of 63,
+where the fast sign-off corner needs code 55. No block stopped working, so no
+crossing was added as a row.

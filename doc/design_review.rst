@@ -44,8 +44,8 @@ failing cases are the reviewers' hand calculations.
      - Blocks the comp rows
      - pip carries 0.5 pF or less besides the electrode. The lag is a six-bit
        trim from 12.0 to 49.8 us nominal, set by a search on the loop itself.
-     - ``comp_step`` lag search at every corner. The extracted pip
-       capacitance waits for the A1 layout.
+     - ``comp_step`` lag search at every corner, and the project row
+       pip_load (74 fF from pip to every net in the extracted A1)
    * - 3
      - A2's op-amp inputs follow (o1 + vref) / 2 over 0.8 to 2.0 V, beyond
        either pair alone at 3.0 V slow_cold.
@@ -69,8 +69,8 @@ failing cases are the reviewers' hand calculations.
        gives 0.064% of endpoint error on the 5 MOhm range.
      - Degrades nl_5m
      - r1 on pip in the schematic and the layout.
-     - ``linearity``. The terminal order in the extracted netlist waits for
-       the A1 layout.
+     - ``linearity``, and the project row rf_orientation on the netlist of
+       the extracted A1
    * - 7
      - A transmission gate near vref has about 69 kOhm / (W/L) at 3.0 V
        slow_cold, so a fraction switch at frac would cut the gain of 1.6 by
@@ -136,12 +136,11 @@ with the shortest run that shows it.
        3 samples at slow and 2 at slow_cold (largest 1.59 mV), and in none at
        tt (largest 0.60 mV).
      - Major at slow and slow_cold
-     - The handover follows the PMOS pair's ceiling and sits above vref
-       (1.75 V at slow_cold), and the nominal step is 2 to 4 uV. The handover
-       cannot leave the 0.8 to 2.0 V range at 3.0 V, so the case is still open.
+     - A 150 kOhm tap from each of A2's inputs to vss holds them at
+       0.75 (o1 + vref) / 2, 0.6 to 1.5 V, so only the PMOS pair works in A2
+       (section 6).
      - Project rows nl_5m_mismatch and nl_500k_mismatch, 30 samples at tt,
-       slow and slow_cold, all met (0.093% worst, at slow). The narrow margin
-       stays open as ``a2_mismatch_slow`` in ``signoff/pending``.
+       slow and slow_cold
    * - 3
      - The code chosen from the gain from iout to vc leaves out Rf, so at a
        corner with Rf 20% off the compensation is 60% or 90% of the cell.
@@ -155,9 +154,10 @@ with the shortest run that shows it.
        but the benches simulate the schematic. Added capacitance at pip
        escapes them.
      - Major once A1 is drawn
-     - Not built yet. A1 is not drawn, and the rows are judged on the
-       schematic until the extracted A1 is put back into those benches.
-     - ``a1_layout`` in ``signoff/pending``
+     - A1 is drawn by ``layout/a1.tcl``, and every channel bench simulates
+       the extracted A1 (capacitance only).
+     - ``signoff/a1.toml`` (DRC, LVS, A1's phase margins at every corner) and
+       every row of ``signoff/hauclamp.toml``
 
 4. Review of the changed lag trim
 =================================
@@ -278,8 +278,97 @@ by hand, and one case comes from a run of the first build.
      - Moderate, breaks the CI time
      - Bisection from the code whose measured lag is nearest Rcomp * C, in
        one ngspice process a corner, with the full scan as ``make lag_scan``.
-     - Wall time of ``comp_step`` (design_notes.rst, section 5.6)
+     - Wall time of ``comp_step`` (design_notes.rst, section 5.8)
 
 The reviewer found A3's loop sound with 100 pF or more of lag, and the
 command path's slew and settling sound. ``a3_loop`` runs every one of the 64
 lag codes at every corner.
+
+6. Review of A2's taps, the lag implementation and the gain correction
+======================================================================
+
+A2's input was changed to take the op-amp's handover out of its sweep, the
+lag was built with six bits, and the gain error was corrected for Rf's
+temperature coefficient. A reviewer with the specification, the plan and the
+changed plan broke it with runs of the project's benches on the schematics
+(before A1 was extracted) and decks of its own. The table below lists the
+findings that it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the taps, 2 of 30 fixed-seed samples of ``linearity`` at
+       slow_cold land one sweep point on Rf's false solution (pip at
+       -5.27 kV), which reads 183% and 200%. The bench checked the operating
+       point only before the sweep.
+     - Blocks nl_5m_mismatch and nl_500k_mismatch at slow_cold
+     - Every sweep point is checked (pip within 10 mV of vref, 13 points). A
+       sweep that fails is run again from the other end, and the bench fails
+       if that fails too.
+     - ``linearity`` with 30 samples at tt, slow and slow_cold
+   * - 2
+     - The taps raise A2's noise gain from 2 to 2.67 and cut bw_500k by 17 to
+       21%, to 210.6 kHz at slow against the 200 kHz row.
+     - Degrades a margin
+     - The shared op-amp's Miller capacitor goes from 12 to 9 units, and
+       A4's Cfb from 0.3 to 0.5 pF to keep its margin at code 0.
+     - ``bandwidth`` and ``a2_loop``, ``a4_loop`` at every corner
+   * - 3
+     - Settling is not monotonic in the lag code for the 10 pF electrode. At
+       slow codes 18 and 19 ring, 20 settles, 21 and 22 ring and 23 on
+       settle. A bisection can return code 20, which gives 20.8% overshoot
+       and 35 us of A1 at its rail.
+     - Blocks the wide-electrode rows at slow
+     - A code is taken only when the next two codes settle too, and the
+       search goes on above any that rings.
+     - ``test_search_passes_over_a_lone_settled_code`` and
+       ``comp_step`` at every corner
+   * - 4
+     - Every settled code of the 10 pF electrode overshoots by 15 to 17% at
+       slow, so a search that fails above 10% cannot trim it.
+     - Blocks the wide rows as first written
+     - The overshoot test applies to the specification's cell only. The wide
+       rows bound ringing and A1's rail time, and print tau and overshoot.
+     - Project rows comp_wide_ringing and comp_wide_rail
+   * - 5
+     - The op-amp's handover is spread over 1.46 to 1.82 V at slow_cold
+       (1% to 90% of the NMOS pair's share), centred at 1.69 V, so at A2's
+       top input of 1.50 V the NMOS pair carries 2.5%.
+     - Minor, the worst sample at slow_cold reads 0.0137% in the reviewer's
+       runs
+     - None. The figure is corrected here and in design_notes.rst.
+     - ``linearity`` mismatch rows
+   * - 6
+     - Each channel draws 3.5 uA from vref at zero signal through A2's taps
+       (8 to -1 uA over full scale), 1.75 mA for 500 channels.
+     - Minor, an integration figure
+     - Stated in the pin table.
+     - README pin table
+   * - 7
+     - The A1 and A3 loop benches modelled A2's input as 200 kOhm and
+       100 kOhm to vref, where it is now 160 kOhm to 0.84 V.
+     - Minor
+     - Both benches load their amplifier with A2's tapped network.
+     - ``a1_loop``, ``a3_loop``
+   * - 8
+     - The noise row is worst at lag code 0, where vc's noise is least
+       filtered (6.82 pA at slow against 6.58 pA at code 63).
+     - Minor
+     - ``noise`` runs at lag code 0.
+     - ``noise`` at every corner
+
+The reviewer found the handover out of A2's range, A2's share of the noise
+near the plan (1.98 pA at tt and 2.21 pA at slow), A2's loop margin higher,
+the lag spread over the corners (1.306 of nominal at slow, 0.743 at fast),
+A3's margin over the 64 codes (106 degrees or more), the CPU time of the
+search, and the gain correction (exact on the 500 kOhm range, 22.75% at
+slow_cold) sound. It noted the noise at ff, 3.0 V and 70 C near the stretch
+row (7.82 pA). It did not run the extracted A1, mismatch of the compensated
+step, the offset with compensation on, or the planted faults.
