@@ -646,7 +646,7 @@ rf_orientation        min 1    1             1                  1
 
 Every row is met at the three crossings. The tightest figures are the gain
 error at ff and 70 C (23.4% against 25%, Rf 15% low in sheet resistance and
-11% low in temperature), the noise at 3.0 V and 70 C with res low (7.82 pA,
+10% low in temperature), the noise at 3.0 V and 70 C with res low (7.82 pA,
 under the 8 pA stretch row), A4's margin with ss devices and fast passives
 (52.8 degrees) and bw_500k with ff devices and slow passives (231 kHz). At
 fast_hot_low the step bench trims the 10 pF electrode at lag code 53 of 63,
