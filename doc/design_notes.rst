@@ -515,6 +515,8 @@ source in place of the bias cell, with A2's input as two 100 kOhm kit
 resistors and A3's output as a 100 Ohm kit resistor. It passed DRC (KLayout
 deck and Magic's full rules, no error), LVS, and both rows. The area is
 24,958 um2. The table below gives A1's loop phase margin from that run.
+A2's taps (section 3.7) were added to this load later, and ``signoff sim``
+of the same bench at tt then gave 77.84 and 69.80 degrees.
 
 ==============  ======  ======  =========  ======
 figure          tt      slow    slow_cold  fast

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUN = os.path.join(ROOT, "build", "signoff", "hauclamp", "spec")
-NOTE = "schematic, signoff run, tt (3.3 V, 27 C)"
+NOTE = "A1 extracted, other cells schematic; signoff run, tt (3.3 V, 27 C)"
 
 
 def load(*parts):
