@@ -25,15 +25,26 @@ def load(*parts):
     return np.loadtxt(path, skiprows=1, ndmin=2)
 
 
+def column(path, name):
+    """One vector of a wrdata record, found by its name in the header."""
+    with open(os.path.join(RUN, *path)) as record:
+        names = record.readline().split()
+    if name not in names:
+        sys.exit(f"plot_figures: no {name} in {os.path.join(*path)}")
+    return load(*path)[:, names.index(name)]
+
+
 def compensated_step():
-    rows = load("comp_step", "tt", "steps.dat")
-    time, membrane = rows[:, 0] * 1e6, (rows[:, 1] - 1.4) * 1e3
+    record = ("comp_step", "tt", "steps.dat")
+    time = column(record, "time") * 1e6
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(time, membrane)
+    axis.plot(time, (column(record, "v(pip)") - 1.4) * 1e3, color="0.7", label="pipette")
+    axis.plot(time, (column(record, "v(xcell.vm)") - 1.4) * 1e3, label="membrane")
     axis.set_xlabel("time (us)")
-    axis.set_ylabel("membrane potential (mV)")
+    axis.set_ylabel("potential to the bath (mV)")
     axis.set_title(f"Compensated 100 mV steps, 75% of 4 MOhm\n{NOTE}", fontsize=9)
     axis.grid(True, alpha=0.3)
+    axis.legend()
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "comp_step_tt.png"))
 

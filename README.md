@@ -23,7 +23,8 @@ non-inverting input.
         (comp_on)                                              (-)      |
                                                     pip -------+--[Rf 5M || Cf]---------+
                                                                +--[sw]--[555.6k || Clo]-+
- o1, vc --> A2 (four 100k, gain 1, ref vref) --> iout --> A4 (R-2R, 6 bit, inverting) --> frac
+ o1, vc --> A2 (four 100k, 150k taps to vss, gain 1, ref vref) --> iout
+ iout --> A4 (R-2R, 6 bit, inverting) --> frac
 ```
 
 The current output is iout = vref + Rf * Ip, where Ip flows from the channel
@@ -36,40 +37,67 @@ series resistance.
 ----------
 
 The table below gives each row at the typical corner (3.3 V, 27 C) and at its
-worst corner, from the `.ci/run` of the revision before A1 was drawn. Every
-figure in it comes from the schematics (leaf cells netlisted from xschem, no
-layout extracted). The last
-two rows are the project's own, with 30 fixed-seed mismatch samples at tt,
-slow and slow_cold. `signoff run` writes the full table over every corner to
+worst corner, from the `.ci/run` of this revision. A1 is simulated as
+extracted from its layout (capacitance only) in every bench of the channel,
+and the other blocks (bias, op-amp, DAC, control and the levels above) from
+their schematics. The A2, A3 and A4 loop rows use no A1 and come from the
+schematics alone. The rows below the specification's are the project's own.
+`signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
-| row              | limit          | tt         | worst corner        | status            |
-|------------------|----------------|------------|---------------------|-------------------|
-| noise_5m         | at most 12 pA  | 6.28 pA    | 6.59 pA (slow)      | met               |
-| noise_5m_stretch | at most 8 pA   | 6.28 pA    | 6.59 pA (slow)      | met (stretch)     |
-| bw_5m            | at least 30 kHz | 190 kHz   | 136 kHz (slow_cold) | met               |
-| bw_500k          | at least 200 kHz | 337 kHz  | 251 kHz (slow)      | met               |
-| pm_5m            | at least 45 deg | 77.2 deg  | 74.8 deg (fast)     | met               |
-| pm_500k          | at least 45 deg | 70.3 deg  | 69.2 deg (fast)     | met               |
-| comp_tau         | at most 70 us  | 47.7 us    | 48.7 us (slow)      | met               |
-| comp_overshoot   | at most 10%    | 3.7%       | 6.8% (slow)         | met               |
-| nl_5m            | at most 0.1%   | 0.0004%    | 0.0009% (fast)      | met               |
-| nl_500k          | at most 0.1%   | 0.0002%    | 0.0008% (slow)      | met               |
-| offset_sigma     | at most 3 mV   | 1.13 mV    | tt only, 30 samples | met               |
-| power            | at most 3 mW   | 1.30 mW    | tt only             | met               |
-| function_typical | at most 2%     | 0.016%     | tt only             | met               |
-| function         | at most 25%    | 0.016%     | 15.0% (slow_cold)   | met               |
-| function_clamp   | at most 2 mV   | 0.25 mV    | 0.28 mV (slow_cold) | met               |
-| pm_a2            | at least 45 deg | 69.7 deg  | 66.0 deg (fast)     | met               |
-| pm_a3            | at least 45 deg | 120.4 deg | 115.5 deg (slow_cold) | met             |
-| pm_a4            | at least 45 deg | 67.4 deg  | 62.0 deg (fast)     | met               |
-| model_noise      | at most 10%    | none       | none                | open, no model yet |
-| nl_5m_mismatch   | at most 0.1%   | 0.045%     | 0.093% (slow)       | met, 30 samples   |
-| nl_500k_mismatch | at most 0.1%   | 0.046%     | 0.093% (slow)       | met, 30 samples   |
-| comp_drift_tau   | at most 70 us  | 44.9 us    | 46.1 us (slow)      | met               |
-| comp_drift_overshoot | at most 10% | 1.3%      | 5.3% (slow)         | met               |
-| comp_wide_ringing | at most 2     | 2          | 2 (every corner)    | met               |
-| comp_wide_rail   | at most 0 us   | 0 us       | 0 us (every corner) | met               |
+| row                  | limit            | tt        | worst corner          | status              |
+|----------------------|------------------|-----------|-----------------------|---------------------|
+| noise_5m             | at most 12 pA    | 6.42 pA   | 6.82 pA (slow)        | met                 |
+| noise_5m_stretch     | at most 8 pA     | 6.42 pA   | 6.82 pA (slow)        | met (stretch)       |
+| bw_5m                | at least 30 kHz  | 172 kHz   | 117 kHz (slow_cold)   | met                 |
+| bw_500k              | at least 200 kHz | 316 kHz   | 239 kHz (slow)        | met                 |
+| pm_5m                | at least 45 deg  | 77.9 deg  | 75.9 deg (fast)       | met                 |
+| pm_500k              | at least 45 deg  | 69.8 deg  | 68.8 deg (fast)       | met                 |
+| comp_tau             | at most 70 us    | 47.3 us   | 48.1 us (slow)        | met                 |
+| comp_overshoot       | at most 10%      | 3.4%      | 6.5% (slow)           | met                 |
+| nl_5m                | at most 0.1%     | 0.0011%   | 0.0011% (tt)          | met                 |
+| nl_500k              | at most 0.1%     | 0.0007%   | 0.0008% (slow)        | met                 |
+| offset_sigma         | at most 3 mV     | 1.37 mV   | tt only, 30 samples   | met                 |
+| power                | at most 3 mW     | 1.35 mW   | tt only               | met                 |
+| function_typical     | at most 2%       | 0.48%     | tt only               | met                 |
+| function             | at most 25%      | 0.48%     | 22.75% (slow_cold)    | met                 |
+| function_clamp       | at most 2 mV     | 0.24 mV   | 0.26 mV (slow_cold)   | met                 |
+| pm_a2                | at least 45 deg  | 69.6 deg  | 65.9 deg (fast)       | met                 |
+| pm_a3                | at least 45 deg  | 110.3 deg | 105.9 deg (slow_cold) | met, all 64 codes   |
+| pm_a4                | at least 45 deg  | 68.0 deg  | 61.5 deg (fast)       | met, all 64 codes   |
+| model_noise          | at most 10%      | none      | none                  | open, no model yet  |
+| nl_5m_mismatch       | at most 0.1%     | 0.0013%   | 0.0083% (slow_cold)   | met, 30 samples     |
+| nl_500k_mismatch     | at most 0.1%     | 0.0008%   | 0.0084% (slow_cold)   | met, 30 samples     |
+| comp_drift_tau       | at most 70 us    | 44.5 us   | 45.5 us (slow)        | met                 |
+| comp_drift_overshoot | at most 10%      | 1.0%      | 5.1% (slow)           | met                 |
+| comp_wide_ringing    | at most 2        | 2         | 2 (every corner)      | met                 |
+| comp_wide_rail       | at most 0 us     | 0 us      | 0 us (every corner)   | met                 |
+| pip_load             | at most 500 fF   | 73.6 fF   | one extracted netlist | met                 |
+| rf_orientation       | r1 on pip        | 1         | one extracted netlist | met                 |
+
+function is the transimpedance error with Rf's kit temperature coefficient
+applied at the corner's temperature and sheet resistance. The bench prints the
+simulated figure beside it (15.0% at slow_cold), because the simulator drops
+that coefficient, and the bandwidth and noise benches apply it in the same
+way. With compensation on at code 24 the pipette offset sigma is 3.0 mV
+(`offset`, vos_comp_mv).
+
+A1 has its own configuration, `signoff/a1.toml`, which signs it off alone
+with zero DRC errors (KLayout deck and Magic's full rules), an LVS match and
+its loop phase margin on both ranges at every corner (75.9 degrees or more on
+the 5 MOhm range and 68.9 degrees or more on the 500 kOhm range, biased by a
+bench current source). A1 with its feedback network covers 24,958 um2
+(`a1.area_um2`). The picture below is generated from the layout
+(`make layout_image`).
+
+![A1 layout](doc/a1_layout.png)
+
+The compensated step at tt and the response of the current output are shown
+below (`make plots` after a sign-off run, from its records of this revision).
+
+![compensated step](doc/comp_step_tt.png)
+
+![bandwidth](doc/bandwidth_tt.png)
 
 3. Pins
 -------
@@ -77,39 +105,23 @@ slow and slow_cold. `signoff run` writes the full table over every corner to
 The channel `hauclamp` (spice/hauclamp.spice) has the pins below. Logic inputs
 are static 3.3 V CMOS levels.
 
-| pin            | direction | function                                          |
-|----------------|-----------|---------------------------------------------------|
-| vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                 |
-| vref           | input     | reference and bath potential, 1.4 V               |
-| ibias          | input     | 10 uA bias current into the pin                   |
+| pin            | direction | function                                            |
+|----------------|-----------|-----------------------------------------------------|
+| vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                   |
+| vref           | input     | reference and bath potential, 1.4 V, 3.5 uA load    |
+| ibias          | input     | 10 uA bias current into the pin                     |
 | vclamp         | input     | command, the pipette follows vref - (vclamp - vref) |
-| pip            | input     | pipette electrode                                 |
-| iout           | output    | vref + Rf * Ip, full scale +-1.2 V                |
-| range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm              |
-| comp0 to comp5 | input     | compensation fraction, code / 64                  |
-| lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal            |
+| pip            | input     | pipette electrode                                   |
+| iout           | output    | vref + Rf * Ip, full scale +-1.2 V                  |
+| range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                |
+| comp0 to comp5 | input     | compensation fraction, code / 64                    |
+| lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal              |
 
-A1 and its feedback network are now drawn in Magic, and every bench of the
-channel simulates the extracted A1. Its own configuration, `signoff/a1.toml`,
-signs it off alone with zero DRC errors, an LVS match and a phase margin of
-75.9 degrees or more on the 5 MOhm range and 68.9 degrees or more on the
-500 kOhm range over the four corners. A1 covers 24,958 um2 (`a1.area_um2`),
-and the capacitance at pip besides the electrode is 74 fF. The design notes,
-section 7, compare the channel's loop, bandwidth and noise before and after
-extraction. With the extracted A1 the fixed-seed samples change, and the
-rows nl_5m_mismatch and nl_500k_mismatch are missed at slow (0.119% and
-0.125%) and slow_cold (0.117% and 0.118%), at A2's input handover. The picture below is generated from the layout
-(`make layout_image`).
-
-![A1 layout](doc/a1_layout.png)
-
-The compensated step at tt and the response of the current output are shown
-below (`make plots` after a sign-off run, from its records). Both plots come
-from the sign-off run of the revision with the three-bit lag.
-
-![compensated step](doc/comp_step_tt.png)
-
-![bandwidth](doc/bandwidth_tt.png)
+vref sinks 3.5 uA at zero signal through A2's taps (8 to -1 uA over full
+scale). The lag trim is set once per cell by a search on the loop itself
+(`benches/comp_step.py`): it takes the first code that settles with the
+cell's admittance raised by 5% and whose next two codes settle too. The
+actual lag is 1.31 times nominal at slow and 0.74 times at fast.
 
 4. Use
 ------
@@ -132,8 +144,10 @@ Both install the Python packages they need. `make layout` draws A1 into
 `build/layout/a1.gds`. `make sim BENCH=noise CORNER=slow` runs one bench at
 one corner, and `make signoff` runs the whole sign-off.
 `make lag_scan` runs the step bench at every lag code at tt, slow, slow_cold
-and fast, outside CI (about 35 minutes on three cores), and writes the table
-to `doc/lag_scan.rst`. `.ci/run` installs
+and fast, outside CI (18 minutes on four cores), and writes the table to
+`doc/lag_scan.rst`. `make crossings` runs every bench once at the crossings
+of the specification's ranges, outside CI, and prints the table recorded in
+`doc/design_notes.rst`. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`.
 
