@@ -454,7 +454,7 @@ metal1 that the generator draws on it.
 ----------------------------------------------
 
 The first LVS run found every poly resistor as res_generic_po. A GDS written
-in the Magic session that ran the generators held no rpm or urpm layer, so
+in the Magic run that ran the generators held no rpm or urpm layer, so
 nothing marked the poly as a high-value resistor. Written after every cell is
 read back from disk, the GDS has both layers, and the script now does that.
 
