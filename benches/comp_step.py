@@ -189,10 +189,18 @@ def switch_on(code, time):
 
 def rcomp_at(spice, code):
     spice.command(f"alterparam comp_code = {code}", "reset", "destroy all", "op")
-    zero = spice.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
+    zero = spice.scalars(vc="v(xdut.vc)", ip="i(vpipette)", offset="v(xdut.o1) - v(xdut.vc)")
+    # each code's operating point is checked, because the positive loop also
+    # has a latched DC solution
+    if abs(zero["offset"]) > OFFSET_LIMIT_V:
+        raise BenchError(f"rcomp: A1 output {zero['offset']:.3g} V from vc at code {code}, "
+                         "operating point suspect")
     spice.command("alter itest dc = 20n", "destroy all", "op")
     loaded = spice.scalars(vc="v(xdut.vc)", ip="i(vpipette)")
-    return (loaded["vc"] - zero["vc"]) / (loaded["ip"] - zero["ip"])
+    rcomp = (loaded["vc"] - zero["vc"]) / (loaded["ip"] - zero["ip"])
+    if not rcomp > 0.0:
+        raise BenchError(f"rcomp: {rcomp:.3g} Ohm at code {code}, not a positive compensation")
+    return rcomp
 
 
 def choose_code():
