@@ -1,0 +1,17 @@
+* =============================================================================
+* logic_pins.inc: range, comp and lag pins through 1 kOhm
+* =============================================================================
+
+rrange   range_drv range   1k
+rcomp0   comp0_drv comp0   1k
+rcomp1   comp1_drv comp1   1k
+rcomp2   comp2_drv comp2   1k
+rcomp3   comp3_drv comp3   1k
+rcomp4   comp4_drv comp4   1k
+rcomp5   comp5_drv comp5   1k
+rlag0    lag0_drv  lag0    1k
+rlag1    lag1_drv  lag1    1k
+rlag2    lag2_drv  lag2    1k
+rlag3    lag3_drv  lag3    1k
+rlag4    lag4_drv  lag4    1k
+rlag5    lag5_drv  lag5    1k
