@@ -4,7 +4,7 @@
 
 CELLS   := a1 opamp bias mdac ctrl
 BENCHES := function power noise bandwidth linearity offset comp_step \
-           a1_loop a2_loop a3_loop a4_loop
+           a1_loop a2_loop a3_loop a4_loop model
 CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
 CORNER  ?= tt
@@ -20,7 +20,7 @@ CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop power function noise bandwid
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan crossings plots test clean
+.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan crossings plots datasheet test clean
 
 all: netlists
 
@@ -101,9 +101,26 @@ crossings: setup netlists layout
 	done
 	$(PYTHON) doc/write_crossings.py build/crossings $(CROSSINGS)
 
-# datasheet plots from the last sign-off run, which need matplotlib
-plots:
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+build/plots.stamp: build/setup.stamp
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore "matplotlib==3.11.2"
+	@touch $@
+
+# plots from the last sign-off run's records
+plots: build/plots.stamp
 	$(PYTHON) doc/plot_figures.py
+
+# Tables and plots from a sign-off run of each configuration, which is made
+# first when there is none. The datasheet is generated and never edited.
+datasheet: setup netlists layout build/plots.stamp
+	@test -f build/signoff/hauclamp/report.json || signoff run signoff/hauclamp.toml
+	@test -f build/signoff/a1/report.json || signoff run signoff/a1.toml
+	$(MAKE) layout_image
+	$(PYTHON) doc/plot_figures.py
+	$(PYTHON) doc/write_datasheet.py
 
 test: setup
 	$(PYTHON) -m pytest -q tests

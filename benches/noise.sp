@@ -72,6 +72,10 @@ alter fnoise gain = $&gain_generator
 * input noise with and without the Rf generator
 noise v(iout) itest dec 40 10 10k
 set with_rf = "$&inoise_total"
+set wr_singlescale
+set wr_vecnames
+setplot previous
+wrdata noise_density.dat inoise_spectrum
 alter fnoise gain = 0
 noise v(iout) itest dec 40 10 10k
 set without_rf = "$&inoise_total"

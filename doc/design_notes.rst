@@ -654,3 +654,63 @@ under the 8 pA stretch row), A4's margin with ss devices and fast passives
 fast_hot_low the step bench trims the 10 pF electrode at lag code 53 of 63,
 where the fast sign-off corner needs code 55. No block stopped working, so no
 crossing was added as a row.
+
+9. Behavioural model
+====================
+
+The model (``model/channel.py``) and its sign-off bench ``model``
+(``benches/model_fit.py``) were developed with ``signoff sim`` at the four
+corners on the extracted A1. The figures below come from those runs.
+
+9.1 Noise of vc referred through Rf
+-----------------------------------
+
+The first model referred vc's noise to the input through the same admittance
+as A1's own noise, Rf || Cf together with the capacitance at pip. It gave
+6.81 pA at tt against 6.42 pA on the transistors (6.0%), with vc's share at
+2.93 pA. vc moves o1 and pip alike, and A2 subtracts vc from o1, so Rf carries
+none of vc's noise and only the capacitance at pip turns it into current.
+With that path the share is 1.89 pA and the model gives 6.429 pA against
+6.425 pA. A test with a 100 kOhm Rf now holds the path, because the wrong one
+would add 40 pA there.
+
+9.2 Step compared on different values of Rf
+-------------------------------------------
+
+With Rf at its true value for the corner's temperature, the model chose code
+24 at slow, where the step bench on the transistors chooses 21, and the
+transistors overshot by 51% at the model's code. ngspice runs Rf without its
+temperature coefficient, which makes the simulated Rf 12.7% higher than the
+true one at slow. The bench now gives the model the Rf that the transistors
+simulate for the step comparison, and keeps the true Rf for the gain error and
+the noise. The model's trim then matches the step bench's codes (24 at tt, 21
+at slow and slow_cold, 28 at fast), with taus within 0.6 us of the
+transistors' and overshoots within 0.4 points.
+
+9.3 State update by eigenvectors
+--------------------------------
+
+The state update was first taken from the eigenvectors of the state matrix.
+At code 0, A2's and A4's poles coincide and the fraction state is decoupled,
+so the eigenvector matrix became singular and the update was refused. The
+update is now the exponential of the augmented matrix, by scaling, a Taylor
+series and squaring, which does not depend on the eigenvectors.
+
+9.4 Planted fault of the model
+------------------------------
+
+The model's fault must be a slip in a block whose parameters the model takes,
+caught by a row on a model figure. The first candidate was A1's input pair
+drawn with the per-finger width typed as its total (W = 18 um in place of
+144 um, nf = 8). It raised A1's input noise by about 3.3 times at 10 Hz (831
+against 249 nV/rtHz at tt, in a development deck of A1 alone). The model
+bench on that layout gave an A1 share of 2.22 pA at slow against the
+model_a1_noise row's 2.0 pA (``signoff sim signoff/hauclamp.toml model
+--corner slow`` on a patched copy; the other corners were not run), so it
+would be caught at slow by 11% only. The planted fault is therefore the pair
+with its finger width and length swapped (2/18 in place of 18/2), an
+argument-order slip in the layout script with the schematic changed to match.
+It keeps the gate area but drops the pair's transconductance and pushes its
+tail close to vdd. The model's A1 share then reads 4.13 to 5.13 pA over the
+four corners (``signoff run signoff/hauclamp.toml --only faults``), while the
+unfaulted A1 gives 0.59 to 0.76 pA.

@@ -2,9 +2,11 @@
 # =============================================================================
 # plot_figures.py: datasheet plots from a sign-off run
 # =============================================================================
-"""Writes doc/comp_step_tt.png and doc/bandwidth_tt.png from the records of the
-last `signoff run` (build/signoff/hauclamp/spec).  Needs matplotlib."""
+"""Writes doc/comp_step_tt.png, doc/bandwidth_tt.png and doc/noise_tt.png from
+the records of the last `signoff run` (build/signoff/hauclamp/spec).  Needs
+matplotlib."""
 
+import json
 import os
 import sys
 
@@ -14,8 +16,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import channel as model  # noqa: E402
+
 RUN = os.path.join(ROOT, "build", "signoff", "hauclamp", "spec")
-NOTE = "A1 extracted, other cells schematic; signoff run, tt (3.3 V, 27 C)"
+NOTE = "doc/plot_figures.py, signoff run at tt (3.3 V, 27 C), A1 extracted, other cells schematic"
 
 
 def load(*parts):
@@ -65,6 +70,31 @@ def bandwidth():
     figure.savefig(os.path.join(ROOT, "doc", "bandwidth_tt.png"))
 
 
+def noise():
+    rows = load("noise", "tt", "noise_density.dat")
+    path = os.path.join(RUN, "model", "tt", "channel.json")
+    if not os.path.exists(path):
+        sys.exit(f"plot_figures: no model parameters {path}; run make signoff first")
+    with open(path) as stream:
+        channel = model.Channel(**json.load(stream))
+    frequency = rows[:, 0]
+    densities = model.noise_densities(channel, frequency)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.loglog(frequency, rows[:, 1] * 1e15, color="black", label="transistors, total")
+    total = np.sqrt(sum(density ** 2 for density in densities.values()))
+    axis.loglog(frequency, total * 1e15, color="tab:red", linestyle="--", label="model, total")
+    for name, label in (("rf", "model, Rf"), ("a1", "model, A1"), ("vc", "model, vc"), ("a2", "model, A2")):
+        axis.loglog(frequency, densities[name] * 1e15, linewidth=0.8, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input current noise (fA/rtHz)")
+    axis.set_title(f"Input noise, 5 MOhm range, 5 pF electrode\n{NOTE}", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "noise_tt.png"))
+
+
 if __name__ == "__main__":
     compensated_step()
     bandwidth()
+    noise()

@@ -1,0 +1,192 @@
+..
+   datasheet_template.rst: text of the hauclamp datasheet, tables marked
+   doc/write_datasheet.py fills the marked tables from a sign-off run and
+   writes doc/datasheet.rst. Edit this file, never the output.
+
+==========================================
+hauclamp: whole-cell patch-clamp headstage
+==========================================
+
+1. Channel
+==========
+
+hauclamp is one whole-cell voltage-clamp channel on SKY130 for a
+planar-electrode screening chip. A transimpedance amplifier (A1) holds the
+pipette at the command and returns the pipette current through a 5 MOhm
+res_xhigh_po resistor, or through that resistor in parallel with a
+555.6 kOhm branch on the 500 kOhm range. A difference amplifier (A2) removes
+the clamp potential and gives the current output iout = vref + Rf * Ip. A
+6-bit multiplying DAC with an inverting amplifier (A4) returns a fraction of
+iout, and a summer (A3) adds it to the command through a trimmed single-pole
+lag, which compensates the series resistance by
+Rcomp = 1.6 * (code / 64) * Rf. Code 24 is 75% of a 4 MOhm series resistance.
+
+The channel uses only 5 V MOS devices, res_high_po and res_xhigh_po
+resistors and MIM capacitors. It runs from one supply of 3.0 to 3.6 V over 0
+to 70 C, with every analog signal referred to vref, which is also the bath.
+
+Every figure below names its source. "A1 extracted" means that A1 with its
+feedback network was simulated from its drawn layout (capacitance only) and
+the other blocks from their schematics, with estimated wire loads. "Model"
+means the behavioural model of section 7, fitted at the same corner.
+
+2. Pins
+=======
+
+The channel (spice/hauclamp.spice) has the pins below. Logic inputs are
+static 3.3 V CMOS levels.
+
++----------------+-----------+------------------------------------------------------+
+| pin            | direction | function                                             |
++================+===========+======================================================+
+| vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                    |
++----------------+-----------+------------------------------------------------------+
+| vref           | input     | reference and bath potential, 1.4 V, 3.5 uA load     |
++----------------+-----------+------------------------------------------------------+
+| ibias          | input     | 10 uA bias current into the pin                      |
++----------------+-----------+------------------------------------------------------+
+| vclamp         | input     | command, the pipette follows vref - (vclamp - vref)  |
++----------------+-----------+------------------------------------------------------+
+| pip            | input     | pipette electrode                                    |
++----------------+-----------+------------------------------------------------------+
+| iout           | output    | vref + Rf * Ip, full scale +-1.2 V                   |
++----------------+-----------+------------------------------------------------------+
+| range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                 |
++----------------+-----------+------------------------------------------------------+
+| comp0 to comp5 | input     | compensation fraction, code / 64, off at code 0      |
++----------------+-----------+------------------------------------------------------+
+| lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal               |
++----------------+-----------+------------------------------------------------------+
+
+The compensation is on only when range is 1 and the code is not zero.
+
+3. Conditions
+=============
+
+Every row is held at the four corners below. The cell is R_s 4 MOhm, C_m
+40 pF, R_m 100 MOhm, a 100 MOhm seal and a 5 pF electrode, and command steps
+have a 5 us 10-90% edge.
+
++-----------+---------+------------+--------------+----------------------+
+| corner    | process | supply, V  | temperature  | resistors, MIM       |
++===========+=========+============+==============+======================+
+| tt        | tt      | 3.3        | 27 C         | typical              |
++-----------+---------+------------+--------------+----------------------+
+| slow      | ss      | 3.0        | 70 C         | high                 |
++-----------+---------+------------+--------------+----------------------+
+| slow_cold | ss      | 3.0        | 0 C          | high                 |
++-----------+---------+------------+--------------+----------------------+
+| fast      | ff      | 3.6        | 0 C          | low                  |
++-----------+---------+------------+--------------+----------------------+
+
+ngspice drops res_xhigh_po's temperature coefficient. Every figure that
+depends on Rf's value (the transimpedance, the bandwidth and Rf's share of
+the noise) is corrected with the kit's tc1 = -1.47e-3 - 5e-7 * rs per K and
+tc2 = 2.7e-6 per K2 about 25 C. Rf is 11.2% below its simulated value at
+slow and 6.7% above it at slow_cold.
+
+4. Characteristics
+==================
+
+4.1 Specification
+-----------------
+
+The table gives every row of the specification at each corner, from the
+sign-off run named in section 9. Rows with mismatch samples give the worst of
+their fixed-seed samples, and offset_sigma gives the sigma of 30 samples.
+
+{{rows}}
+
+noise_5m_stretch is the specification's stretch row and gates nothing. It is
+met at every corner.
+
+4.2 Project rows
+----------------
+
+The rows below are the design's own, held in the same sign-off run.
+
+{{project_rows}}
+
+4.3 A1 alone
+------------
+
+A1 is also signed off alone (signoff/a1.toml) with zero DRC errors in the
+KLayout deck and in Magic's full rules, an LVS match, and the rows below.
+
+{{a1_rows}}
+
+5. Power and offset
+===================
+
+The channel draws the power given by the power row of section 4.1, 1.35 mW
+at 3.3 V and tt, from a supply ramp with every amplifier settled.
+
+The pipette offset is taken with the channel clamped at zero command and the
+electrode alone, over the 30 fixed-seed mismatch samples at tt. The row is
+taken with the compensation off, as a pipette offset is nulled in the bath.
+With the compensation on, A2's and A4's offsets reach vc through the fraction
+path and A3's noise gain rises, so the offset grows.
+
+{{offset}}
+
+6. Full scale and compensation range
+====================================
+
+6.1 Usable full scale
+---------------------
+
+{{fullscale}}
+
+6.2 Compensable region
+----------------------
+
+{{region}}
+
+7. Behavioural model
+====================
+
+The Python model (model/channel.py) gives the gain error, the input noise and
+the compensated step from parameters that the sign-off bench ``model``
+(benches/model_fit.py) fits at each corner from block simulations: A1 with
+its feedback network (extracted) in its own loop, A2 driving A4, and A3 with
+a spare op-amp. The bench then runs the noise bench's deck on the whole
+channel and the model's own trim of the compensated step on the
+transistors. The table gives the noise shares, both totals, and the step on
+both, from the sign-off run. The step on the transistors uses Rf as
+simulated, and the model is given the same Rf for it.
+
+{{model}}
+
+The model agrees with the transistors on integrated noise within 0.2% at
+every corner, against the 10% of the model_noise row. A1's share is held to
+the 2.0 pA of the noise budget by the model_a1_noise row.
+
+8. Area
+=======
+
+A1 with its feedback network is drawn. The other blocks are not laid out
+yet, so their area is the summed area of their devices (MOS gate area,
+resistor body, MIM plate) from their netlists, which is an estimate that
+leaves out wiring, spacing and wells.
+
+{{area}}
+
+9. Curves and run
+=================
+
+The tables and the curves come from one ``signoff run`` of each
+configuration in signoff/ at the revision of this file, and the plots from
+its records at tt (``make datasheet``). The plots are generated by
+doc/plot_figures.py and doc/plot_layout.py, and say so.
+
+.. image:: noise_tt.png
+
+.. image:: bandwidth_tt.png
+
+.. image:: comp_step_tt.png
+
+.. image:: comp_region.png
+
+.. image:: a1_layout.png
+
+The leak-subtraction DAC of the specification is not built yet.
