@@ -73,7 +73,10 @@ def printed(path, names):
         for line in stream:
             match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
             if match and match.group(1) in names:
-                found[match.group(1)] = float(match.group(2))
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise DatasheetError(f"{path}: {line.strip()!r} is not a number") from None
     missing = [name for name in names if name not in found]
     if missing:
         raise DatasheetError(f"{path} prints no {', '.join(missing)}")
@@ -93,16 +96,11 @@ def number(value):
 # -----------------------------------------------------------------------------
 
 def grid(header, rows):
-    """An RST grid table."""
-    widths = [max(len(str(line[k])) for line in [header] + rows) for k in range(len(header))]
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-
-    def line(cells):
-        return "|" + "|".join(f" {str(cell):<{width}} " for cell, width in zip(cells, widths)) + "|"
-
-    out = [rule, line(header), rule.replace("-", "=")]
-    for cells in rows:
-        out += [line(cells), rule]
+    """An RST list table."""
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}" if str(cell) else "     -" for cell in cells[1:]]
     return "\n".join(out)
 
 
