@@ -13,6 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 SCAN_CORNERS ?= tt,slow,slow_cold,fast
 SCAN_CORES   ?= 3
+REGION_CPUS  ?= 0,1,2
 
 CROSSINGS        := fast_hot_low,slow_passives_low,fast_passives_high
 CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop power function noise bandwidth \
@@ -20,7 +21,8 @@ CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop power function noise bandwid
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan crossings plots test clean
+.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan comp_region crossings plots \
+        test clean
 
 all: netlists
 
@@ -88,6 +90,16 @@ signoff: setup netlists layout
 lag_scan: setup netlists
 	-signoff sim -j $(SCAN_CORES) benches/records.toml lag_scan --corner $(SCAN_CORNERS) --out build/lag_scan
 	$(PYTHON) doc/write_lag_scan.py build/lag_scan $(SCAN_CORNERS) doc/lag_scan.rst
+
+# The compensable region from the model at each corner, with three points on
+# the transistors, outside CI. The document and its figure (matplotlib) are
+# written whatever the bench's exit status, so that failures stay in them.
+comp_region: setup netlists layout
+	@date +%s >build/comp_region.start
+	-OMP_NUM_THREADS=1 taskset -c $(REGION_CPUS) signoff sim -j $(SCAN_CORES) benches/records.toml comp_region \
+	    --corner $(SCAN_CORNERS) --out build/comp_region
+	$(PYTHON) doc/write_comp_region.py build/comp_region $(SCAN_CORNERS) doc/comp_region.rst doc/comp_region.png \
+	    $$(( $$(date +%s) - $$(cat build/comp_region.start) ))
 
 # Each bench once at the crossings of the specification's ranges, outside CI,
 # without mismatch samples. The table marks every missed row.

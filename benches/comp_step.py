@@ -163,9 +163,9 @@ def channel_deck():
     # one circuit serves the search, the steps and the drift and wide cases.
     return preamble("comp_step: lag search and steps", ["channel.inc", "static_logic.inc", "cell.inc"]) + f"""
 .param range_bit = 1 lag_code = 0 comp_code = 0
-.param cell_electrode = {ELECTRODE:g} cell_admittance = 1 pip_extra = 0
+.param cell_electrode = {ELECTRODE:g} cell_admittance = 1 cell_rs = {CELL_RS:g} pip_extra = 0
 .param cmd_low = 0 cmd_high = {SEARCH_STEP_V:g} cmd_first = {SEARCH_START:g} cmd_second = 1 cmd_edge = {EDGE:g}
-xcell  pip vref cell electrode={{cell_electrode}} admittance={{cell_admittance}}
+xcell  pip vref cell electrode={{cell_electrode}} admittance={{cell_admittance}} rs={{cell_rs}}
 cextra pip vref {{pip_extra}}
 vclamp vclamp 0 dc {{vref}} ac 1 pwl(0 {{vref - cmd_low}} {{cmd_first}} {{vref - cmd_low}}
 + {{cmd_first + cmd_edge}} {{vref - cmd_high}} {{cmd_second}} {{vref - cmd_high}}
@@ -270,8 +270,8 @@ def search_trial(spice, code, lag, electrode):
     pip's own capacitance (A1's input and its wiring), about 0.02 pF.
     """
     time, pip, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{lag}", code, SEARCH_STOP, {
-        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": MARGIN, "pip_extra": 0,
-        "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
+        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": MARGIN, "cell_rs": CELL_RS,
+        "pip_extra": 0, "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
     count = measure.settling(time, pip, SEARCH_START, SEARCH_START + SETTLE_WINDOW, SEARCH_STEP_V)
     print(f"search, {electrode * 1e12:g} pF electrode: lag code {lag}, {count} reversals", file=sys.stderr)
     return count
@@ -298,21 +298,27 @@ def lag_search(spice, code, rcomp, electrode, lags):
     return lag, len(tried)
 
 
-def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0):
-    """-80 to +20 mV and back on the nominal cell, with extra capacitance at pip."""
-    time, pip, membrane, output, _ = transient(spice, name, code, STEPS_STOP, {
-        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": 1, "pip_extra": extra,
-        "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": FIRST_STEP, "cmd_second": SECOND_STEP})
+def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0, rs=CELL_RS,
+          timing=(FIRST_STEP, SECOND_STEP, STEPS_STOP)):
+    """-80 to +20 mV and back on the nominal cell, with extra capacitance at pip.
 
-    up = (time >= FIRST_STEP - 50e-6) & (time < SECOND_STEP)
-    down = time >= SECOND_STEP - 50e-6
-    depolarizing = measure.step_response(time[up], membrane[up], FIRST_STEP, EDGE, 20e-6)
-    hyperpolarizing = measure.step_response(time[down], membrane[down], SECOND_STEP, EDGE, 20e-6)
-    swings = max(measure.settling(time, pip, FIRST_STEP, FIRST_STEP + SETTLE_WINDOW, STEP_V),
-                 measure.settling(time, pip, SECOND_STEP, SECOND_STEP + SETTLE_WINDOW, -STEP_V))
+    A cell with a larger Rs needs a longer timing (first step, second step,
+    end of the record) to settle between the steps.
+    """
+    first, second, stop = timing
+    time, pip, membrane, output, _ = transient(spice, name, code, stop, {
+        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": 1, "cell_rs": rs, "pip_extra": extra,
+        "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": first, "cmd_second": second})
+
+    up = (time >= first - 50e-6) & (time < second)
+    down = time >= second - 50e-6
+    depolarizing = measure.step_response(time[up], membrane[up], first, EDGE, 20e-6)
+    hyperpolarizing = measure.step_response(time[down], membrane[down], second, EDGE, 20e-6)
+    swings = max(measure.settling(time, pip, first, first + SETTLE_WINDOW, STEP_V),
+                 measure.settling(time, pip, second, second + SETTLE_WINDOW, -STEP_V))
 
     vdd = float(os.environ["SIGNOFF_VDD"])
-    steady = time >= FIRST_STEP - 50e-6
+    steady = time >= first - 50e-6
     railed = steady & ((output > vdd - RAIL_MARGIN_V) | (output < RAIL_MARGIN_V))
     rail_time = np.sum(np.diff(time) * railed[:-1])
     return {"tau": max(depolarizing[0], hyperpolarizing[0]),

@@ -1,0 +1,533 @@
+#!/usr/bin/env python3
+# =============================================================================
+# write_comp_region.py: region records to doc/comp_region.rst
+# =============================================================================
+
+import csv
+import json
+import os
+import re
+import sys
+import textwrap
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+import comp_region  # noqa: E402
+import comp_step  # noqa: E402
+import measure  # noqa: E402
+from model import channel as model  # noqa: E402
+from write_lag_scan import netlist_sources  # noqa: E402
+
+BENCH = "comp_region"
+TAU_LIMIT_US = 1e6 * comp_region.TAU_LIMIT
+
+MAP_NUMBERS = ["rs_mohm", "comp_pct", "comp_code", "rcomp_mohm", "comp_set_pct", "beyond_top", "gap_us",
+               "grid_us", "stable_codes", "failures"]
+MAP_OPTIONAL = ["best_code", "best_tau_us", "best_overshoot_pct", "settled_tau_us"]
+ELECTRODE_NUMBERS = ["electrode_pf", "comp_code", "stable_codes", "failures"]
+POINT_NUMBERS = ["model_tau_us", "model_overshoot_pct", "transistor_tau_us", "transistor_overshoot_pct",
+                 "model_reversals", "transistor_reversals", "a1_rail_us", "map_tau_us", "fine_tau_us"]
+
+
+class RecordError(Exception):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+def number(row, key, path, optional=False):
+    text = (row.get(key) or "").strip()
+    if not text and optional:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise RecordError(f"{path}: {key} is {text!r}, not a number") from None
+
+
+def read_csv(path, fields):
+    """Condition line and rows of a record, which must hold every field."""
+    try:
+        with open(path) as stream:
+            condition = stream.readline()
+            rows = list(csv.DictReader(stream))
+    except OSError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not condition.startswith("# "):
+        raise RecordError(f"{path}: no condition line")
+    if not rows:
+        raise RecordError(f"{path}: no rows")
+    missing = [field for field in fields if field not in rows[0]]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    return condition[2:].strip(), rows
+
+
+def read_map(path):
+    condition, rows = read_csv(path, MAP_NUMBERS + MAP_OPTIONAL + ["meeting_codes"])
+    parsed = []
+    for row in rows:
+        entry = {key: number(row, key, path) for key in MAP_NUMBERS}
+        entry.update({key: number(row, key, path, optional=True) for key in MAP_OPTIONAL})
+        entry["meeting_codes"] = row["meeting_codes"]
+        entry["held"] = bool(row["meeting_codes"]) and not entry["beyond_top"]
+        if bool(row["meeting_codes"]) != (entry["best_tau_us"] is not None):
+            raise RecordError(f"{path}: meeting codes {row['meeting_codes']!r} without a best tau, or the reverse")
+        if entry["best_tau_us"] is not None and entry["best_tau_us"] > TAU_LIMIT_US:
+            raise RecordError(f"{path}: a meeting code with tau {entry['best_tau_us']} us")
+        parsed.append(entry)
+    return condition, parsed
+
+
+def read_electrode(path):
+    _, rows = read_csv(path, ELECTRODE_NUMBERS + ["meeting_codes", "best_code", "best_tau_us",
+                                                  "best_overshoot_pct"])
+    parsed = []
+    for row in rows:
+        entry = {key: number(row, key, path) for key in ELECTRODE_NUMBERS}
+        entry.update({key: number(row, key, path, optional=True)
+                      for key in ("best_code", "best_tau_us", "best_overshoot_pct")})
+        entry["meeting_codes"] = row["meeting_codes"]
+        parsed.append(entry)
+    return sorted(parsed, key=lambda entry: entry["electrode_pf"])
+
+
+def read_points(path):
+    _, rows = read_csv(path, ["point", "rs_mohm", "comp_pct", "comp_code", "lag_code", "failure"] + POINT_NUMBERS)
+    for row in rows:
+        for key in POINT_NUMBERS:
+            row[key] = number(row, key, path, optional=True)
+    return rows
+
+
+def read_figures(path):
+    """Figures that the bench printed as "name = value"."""
+    figures = {}
+    try:
+        with open(path) as stream:
+            for line in stream:
+                match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    return figures
+
+
+def read_revision(path):
+    try:
+        with open(path) as stream:
+            return json.load(stream)["revision"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RecordError(f"{path}: {error}") from None
+
+
+# -----------------------------------------------------------------------------
+# Region
+# -----------------------------------------------------------------------------
+
+def held_ranges(rows):
+    """Held compensation at each Rs, as runs of the map's steps."""
+    ranges = {}
+    for rs in sorted({row["rs_mohm"] for row in rows}):
+        steps = sorted((row["comp_pct"], row["held"]) for row in rows if row["rs_mohm"] == rs)
+        runs = []
+        previous = False
+        for comp, held in steps:
+            if held and previous:
+                runs[-1][1] = comp
+            elif held:
+                runs.append([comp, comp])
+            previous = held
+        ranges[rs] = ", ".join(f"{low:g}%" if low == high else f"{low:g}-{high:g}%" for low, high in runs) or "none"
+    return ranges
+
+
+def grid_values(rows, key):
+    return sorted({row[key] for row in rows})
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+def table(header, body):
+    """An RST simple table, whose last column may run on."""
+    cells = [header] + [[str(cell) for cell in line] for line in body]
+    widths = [max(len(line[index]) for line in cells) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule]
+    for count, line in enumerate(cells):
+        lines.append("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+        if count == 0:
+            lines.append(rule)
+    return lines + [rule, ""]
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 79) + [""]
+
+
+def tau_map(rows):
+    """Best tau of each point, top where the compensation needs more than
+    the top code."""
+    compensations = grid_values(rows, "comp_pct")
+    header = ["Rs (MOhm)"] + [f"{comp:g}%" for comp in compensations]
+    body = []
+    for rs in grid_values(rows, "rs_mohm"):
+        line = [f"{rs:g}"]
+        for comp in compensations:
+            row = next(row for row in rows if row["rs_mohm"] == rs and row["comp_pct"] == comp)
+            if row["beyond_top"]:
+                line.append("top")
+            elif row["best_tau_us"] is None:
+                line.append("-")
+            else:
+                line.append(f"{row['best_tau_us']:.1f}")
+        body.append(line)
+    return table(header, body)
+
+
+def held_table(rows):
+    header = ["Rs (MOhm)", "Comp (%)", "Code", "Set (%)", "Lag codes", "Best", "tau (us)", "Overshoot (%)"]
+    body = [[f"{row['rs_mohm']:g}", f"{row['comp_pct']:g}", f"{row['comp_code']:.0f}", f"{row['comp_set_pct']:.1f}",
+             row["meeting_codes"], f"{row['best_code']:.0f}", f"{row['best_tau_us']:.1f}",
+             f"{row['best_overshoot_pct']:.1f}"] for row in rows if row["held"]]
+    return table(header, body) if body else ["No point of the map is held.", ""]
+
+
+def misses(row):
+    """Rows and the settling count that the transistors miss at a point."""
+    found = []
+    if row["transistor_tau_us"] > TAU_LIMIT_US:
+        found.append(f"tau {row['transistor_tau_us']:.1f} us")
+    if row["transistor_overshoot_pct"] > comp_region.OVERSHOOT_LIMIT_PCT:
+        found.append(f"overshoot {row['transistor_overshoot_pct']:.1f}%")
+    if row["transistor_reversals"] > measure.SETTLED_REVERSALS:
+        found.append(f"{row['transistor_reversals']:.0f} reversals")
+    if row["a1_rail_us"] > 0.0:
+        found.append(f"A1 at a rail for {row['a1_rail_us']:.1f} us")
+    return found
+
+
+def agreement(records):
+    compared = [(corner, row) for corner, record in records.items() for row in record["points"]
+                if row["model_tau_us"] is not None and row["transistor_tau_us"] is not None]
+    if not compared:
+        return "No point was compared."
+    tau_corner, tau_row = max(compared, key=lambda item: abs(item[1]["model_tau_us"] / item[1]["transistor_tau_us"] - 1))
+    over_corner, over_row = max(compared, key=lambda item: abs(item[1]["model_overshoot_pct"]
+                                                                - item[1]["transistor_overshoot_pct"]))
+    tau_error = 100 * (tau_row["model_tau_us"] / tau_row["transistor_tau_us"] - 1)
+    over_error = over_row["model_overshoot_pct"] - over_row["transistor_overshoot_pct"]
+    text = (f"The model's tau lies within {abs(tau_error):.1f}% of the transistors' at every point compared "
+            f"({tau_error:+.1f}% at {tau_corner}, {tau_row['point']}), and its overshoot within "
+            f"{abs(over_error):.1f} points ({over_error:+.1f} at {over_corner}, {over_row['point']}).")
+    missed = [f"{corner}, {row['point']} ({', '.join(misses(row))})" for corner, row in compared if misses(row)]
+    if missed:
+        text += (" The transistors miss a row or the settling count that the model's choice meets at "
+                 + "; ".join(missed) + ".")
+    else:
+        text += " The transistors meet both rows and settle at every point."
+    return text
+
+
+def fixed(value, digits=1):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+# -----------------------------------------------------------------------------
+# Figure
+# -----------------------------------------------------------------------------
+
+def plot(rows, corner, revision, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.patches as patches
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    resistances = grid_values(rows, "rs_mohm")
+    compensations = grid_values(rows, "comp_pct")
+    tau = np.full((len(compensations), len(resistances)), np.nan)
+    held = np.zeros_like(tau, dtype=bool)
+    beyond = np.zeros_like(tau, dtype=bool)
+    for row in rows:
+        i, j = compensations.index(row["comp_pct"]), resistances.index(row["rs_mohm"])
+        beyond[i, j] = bool(row["beyond_top"])
+        if row["settled_tau_us"] is not None and not beyond[i, j]:
+            tau[i, j] = row["settled_tau_us"]
+        held[i, j] = row["held"]
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.6), dpi=100)
+    axis.set_facecolor("0.8")
+    mesh = axis.pcolormesh(np.arange(len(resistances) + 1), np.arange(len(compensations) + 1),
+                           np.ma.masked_invalid(tau), cmap="viridis", vmin=30, vmax=150, shading="flat")
+    for i, j in zip(*np.nonzero(beyond)):
+        axis.add_patch(patches.Rectangle((j, i), 1, 1, facecolor="white", edgecolor="0.6", hatch="///",
+                                         linewidth=0))
+
+    # region edge, between held and other cells
+    for i, j in zip(*np.nonzero(held)):
+        for di, dj, line in ((-1, 0, ([j, j + 1], [i, i])), (1, 0, ([j, j + 1], [i + 1, i + 1])),
+                             (0, -1, ([j, j], [i, i + 1])), (0, 1, ([j + 1, j + 1], [i, i + 1]))):
+            ni, nj = i + di, j + dj
+            if not (0 <= ni < len(compensations) and 0 <= nj < len(resistances)) or not held[ni, nj]:
+                axis.plot(*line, color="red", linewidth=2)
+
+    axis.set_xticks(np.arange(len(resistances)) + 0.5, [f"{rs:g}" for rs in resistances], fontsize=8)
+    axis.set_yticks(np.arange(len(compensations)) + 0.5, [f"{comp:g}" for comp in compensations], fontsize=8)
+    axis.set_xlabel("Rs (MOhm)")
+    axis.set_ylabel("compensation (% of Rs)")
+    axis.set_title(f"Best tau at {corner} from the behavioural model\n"
+                   f"make comp_region, run at revision {revision}", fontsize=9)
+    axis.legend(handles=[patches.Patch(facecolor="none", edgecolor="red", linewidth=2, label="region edge"),
+                         patches.Patch(facecolor="0.8", label="no settled code within 10% overshoot"),
+                         patches.Patch(facecolor="white", edgecolor="0.6", hatch="///", label="beyond top code")],
+                loc="upper center", bbox_to_anchor=(0.5, -0.13), ncol=3, fontsize=8, frameon=False)
+    figure.colorbar(mesh, ax=axis, label="best tau (us)", extend="max")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# -----------------------------------------------------------------------------
+# Document
+# -----------------------------------------------------------------------------
+
+def corner_folder(folder, corner):
+    return os.path.join(folder, "spec", BENCH, corner)
+
+
+def write(folder, corners, output, picture, wall_seconds):
+    status = 0
+    records = {}
+    problems = []
+    for corner in corners:
+        where = corner_folder(folder, corner)
+        try:
+            condition, rows = read_map(os.path.join(where, "map.csv"))
+            records[corner] = {
+                "condition": condition, "rows": rows,
+                "electrode": read_electrode(os.path.join(where, "electrode.csv")),
+                "points": read_points(os.path.join(where, "transistor.csv")),
+                "figures": read_figures(os.path.join(where, "command.log")),
+                "revision": read_revision(os.path.join(where, "channel.json"))}
+        except RecordError as error:
+            problems.append(f"No complete record was made at {corner} ({error}).")
+            status = 1
+    revisions = sorted({record["revision"] for record in records.values()})
+
+    lines = [".. " + "=" * 76,
+             ".. comp_region.rst: compensable region from the model, generated",
+             ".. " + "=" * 76,
+             "",
+             "============================",
+             "hauclamp compensable region",
+             "============================",
+             ""]
+    lines += paragraph(
+        "Series-resistance compensation holds the membrane to the comp rows (tau of at most 70 us and "
+        "overshoot of at most 10% for the 100 mV step) only over part of the cells that a screening chip "
+        "meets. This record maps that region over Rs and the compensation set, with every lag code, from "
+        "the behavioural model fitted at each corner, and checks three points of the map on the "
+        "transistors.")
+    lines += paragraph(
+        "This file is generated by ``make comp_region`` (``signoff sim benches/records.toml comp_region`` "
+        "and ``doc/write_comp_region.py``) and is not edited by hand. The run was made at revision "
+        f"{', '.join(revisions) or 'unknown'}. {netlist_sources(folder)[:-1]} for the block fits and the "
+        "transistor points.")
+
+    # conditions
+    lines += ["1. Conditions", "=============", ""]
+    lines += paragraph(
+        "The model is fitted at each corner from block simulations by the functions of the ``model`` bench "
+        "(``benches/model_fit.py``). The map uses Rf at the corner's temperature with the kit's temperature "
+        "coefficient, as the chip sees it. The transistors simulate Rf without that coefficient, so the "
+        "model is compared with them on the Rf that they simulate. The conditions of every step are "
+        "listed below.")
+    cell = model.Cell()
+    lines += table(["Item", "Value"], [
+        ["Command", f"{-1e3 * comp_step.HOLD_V:g} to {1e3 * (comp_step.STEP_V - comp_step.HOLD_V):+g} mV and back, "
+                    f"{0.8e6 * comp_step.EDGE:g} us 10-90% edge"],
+        ["tau", "middle of the edge to 63.2%, worse polarity"],
+        ["Overshoot", "% of the change, worse polarity"],
+        ["Cell", f"Cm {cell.cm * 1e12:g} pF, Rm {cell.rm / 1e6:g} MOhm, seal {cell.seal / 1e6:g} MOhm, "
+                 f"{cell.electrode * 1e12:g} pF electrode"],
+        ["Range", "5 MOhm"],
+        ["Rs", f"{comp_region.RS_MOHM[0]:g} to {comp_region.RS_MOHM[-1]:g} MOhm, {len(comp_region.RS_MOHM)} values"],
+        ["Compensation", f"{comp_region.COMP_PCT[0]:g} to {comp_region.COMP_PCT[-1]:g}% of Rs, "
+                         f"{len(comp_region.COMP_PCT)} values, the code nearest by the model's Rcomp"],
+        ["Lag codes", f"0 to {comp_step.LAG_CODES - 1}, every code"],
+        ["Step spacing", f"{comp_region.GAP_TIME_CONSTANTS} Cm (Rs || Rm), at least "
+                         f"{1e6 * comp_region.MIN_GAP:g} us"],
+        ["Time grid", f"spacing / {comp_region.GRID_POINTS}, {1e6 * comp_region.FINE_GRID:g} to "
+                      f"{1e6 * comp_region.COARSE_GRID:g} us"],
+        ["Meets", f"stable, {measure.SETTLED_REVERSALS} reversals or fewer, tau <= {TAU_LIMIT_US:g} us, "
+                  f"overshoot <= {comp_region.OVERSHOOT_LIMIT_PCT:g}%"]])
+    lines += paragraph(
+        "A code is stable when every eigenvalue of the model's state matrix has a negative real part. "
+        "Unstable codes are not simulated. Reversals are counted on the pipette as ``comp_step`` counts "
+        f"them (swings of more than 5% of the step within {1e6 * comp_step.SETTLE_WINDOW:g} us of each step). "
+        f"A code whose membrane still moves by more than {100 * comp_region.DRIFT_LIMIT:g}% of the step in "
+        "the last eighth of the spacing is counted as unsettled, because its tau would then be read against "
+        "a wrong final value. The command is sampled at the middle of each interval of the grid, so that "
+        "the model's hold adds no delay on a coarse grid.")
+
+    # region
+    lines += ["2. Region", "=========", ""]
+    if records:
+        lines += paragraph(
+            "The table below gives, at each Rs, the compensation steps of the map for which some lag code "
+            "meets both rows and settles. Compensation beyond the DAC's top code is never held.")
+        resistances = grid_values(next(iter(records.values()))["rows"], "rs_mohm")
+        ranges = {corner: held_ranges(record["rows"]) for corner, record in records.items()}
+        lines += table(["Rs (MOhm)"] + list(records),
+                       [[f"{rs:g}"] + [ranges[corner].get(rs, "") for corner in records] for rs in resistances])
+        lines += [f".. image:: {os.path.basename(picture)}", ""]
+        lines += paragraph(
+            "The figure shows the best tau at tt among the codes that settle within the overshoot row, "
+            "whatever their tau. The region lies inside the red edge.")
+
+    # each corner
+    for number, corner in enumerate(corners, start=3):
+        title = f"{number}. {corner}"
+        lines += [title, "=" * len(title), ""]
+        if corner not in records:
+            lines += [f"No record was made at {corner}.", ""]
+            continue
+        record = records[corner]
+        rows = record["rows"]
+        figures = record["figures"]
+        lines += paragraph(
+            f"The tables below come from the model at {record['condition']}. The lag runs from "
+            f"{figures.get('lag_zero_us', float('nan')):.2f} to {figures.get('lag_top_us', float('nan')):.2f} us "
+            f"and the top code gives {figures.get('rcomp_top_mohm', float('nan')):.3g} MOhm. The first gives "
+            "the best tau in us of each point, a dash where no code meets both rows, and top where the "
+            "compensation lies beyond the top code.")
+        lines += tau_map(rows)
+        lines += paragraph("The held points are listed below with every lag code that meets both rows.")
+        lines += held_table(rows)
+        failures = sum(row["failures"] for row in rows)
+        if failures:
+            lines += paragraph(f"{failures:.0f} codes could not be measured, and codes.csv names each one.")
+            status = 1
+
+    # electrode range
+    base = len(corners) + 3
+    title = f"{base}. Electrode range"
+    lines += [title, "=" * len(title), ""]
+    lines += paragraph(
+        f"At Rs of {comp_region.ELECTRODE_RS / 1e6:g} MOhm and {100 * comp_region.ELECTRODE_COMP:g}%, the "
+        f"electrode was swept from {comp_region.ELECTRODES_PF[0]:g} to {comp_region.ELECTRODES_PF[-1]:g} pF in "
+        f"{comp_region.ELECTRODES_PF[1] - comp_region.ELECTRODES_PF[0]:g} pF steps, and the last held step was "
+        f"refined to {comp_region.ELECTRODE_RESOLUTION * 1e12:g} pF. The table below gives the largest electrode for which some lag code "
+        "still meets both rows and settles, and the lag codes that hold the specification's 5 pF.")
+    body = []
+    for corner, record in records.items():
+        held = [entry for entry in record["electrode"] if entry["meeting_codes"]]
+        nominal = next((entry for entry in record["electrode"] if entry["electrode_pf"] == 5.0), None)
+        if held:
+            largest = max(held, key=lambda entry: entry["electrode_pf"])
+            below = all(entry["meeting_codes"] for entry in record["electrode"]
+                        if entry["electrode_pf"] <= largest["electrode_pf"])
+            body.append([corner, f"{largest['comp_code']:.0f}", f"{largest['electrode_pf']:.2f}",
+                         largest["meeting_codes"], fixed(largest["best_tau_us"]),
+                         fixed(largest["best_overshoot_pct"]), "yes" if below else "no",
+                         nominal["meeting_codes"] if nominal else ""])
+        else:
+            body.append([corner, "", "none", "", "", "", "", ""])
+            status = 1
+    lines += table(["Corner", "Code", "Largest (pF)", "Lag codes", "tau (us)", "Overshoot (%)",
+                    "All below", "At 5 pF"], body)
+
+    # transistors
+    title = f"{base + 1}. Transistors against the model"
+    lines += [title, "=" * len(title), ""]
+    lines += paragraph(
+        "Three points of the map were run on the channel with ``comp_step``'s deck and steps, with the "
+        "cell's Rs as a parameter. The small point is the smallest Rs of the corner's region at its highest "
+        "held compensation, the specification point is 4 MOhm at 75%, and the edge point is the largest Rs "
+        "of the region at its highest held compensation. Each point must also be held by the model on the "
+        "Rf that the transistors simulate, which can move a point at the edge out of the region, and "
+        "otherwise the next point inward is taken. The code is the one nearest the compensation on that "
+        "Rf, and the lag code is the model's best meeting code there. The first step waits half a spacing "
+        "for the compensation, switched on at 5 us, to settle, and the model runs the same times on a "
+        "0.1 us grid. The points are listed below.")
+    body = []
+    for corner, record in records.items():
+        for row in record["points"]:
+            body.append([corner, row["point"], row["rs_mohm"], row["comp_pct"], row["comp_code"], row["lag_code"],
+                         row.get("first_us", ""), row.get("gap_us", ""), row["failure"]])
+            if row["failure"]:
+                status = 1
+    lines += table(["Corner", "Point", "Rs (MOhm)", "Comp (%)", "Code", "Lag", "First step (us)",
+                    "Spacing (us)", "Failure"], body)
+    lines += paragraph(
+        "The results are side by side below, M for the model and T for the transistors. A1 rail is A1's time "
+        "within 0.15 V of a rail on the transistors.")
+    body = []
+    for corner, record in records.items():
+        for row in record["points"]:
+            if row["failure"] and row["transistor_tau_us"] is None:
+                continue
+            body.append([corner, row["point"], fixed(row["model_tau_us"]), fixed(row["transistor_tau_us"]),
+                         fixed(row["model_overshoot_pct"]), fixed(row["transistor_overshoot_pct"]),
+                         fixed(row["model_reversals"], 0), fixed(row["transistor_reversals"], 0),
+                         fixed(row["a1_rail_us"])])
+    lines += table(["Corner", "Point", "tau M (us)", "tau T (us)", "Overshoot M (%)", "Overshoot T (%)",
+                    "Reversals M", "Reversals T", "A1 rail (us)"], body)
+    lines += paragraph(agreement(records))
+    grid_errors = [abs(row["map_tau_us"] - row["fine_tau_us"]) for record in records.values()
+                   for row in record["points"] if row["map_tau_us"] is not None and row["fine_tau_us"] is not None]
+    if grid_errors:
+        lines += paragraph(
+            f"At the same points, the map's tau on its own grid differs from the model on a 0.1 us grid by "
+            f"{max(grid_errors):.2f} us at most.")
+
+    # run
+    title = f"{base + 2}. Run"
+    lines += [title, "=" * len(title), ""]
+    body = [[corner, f"{record['figures'].get('fit_seconds', float('nan')):.0f}",
+             f"{record['figures'].get('map_seconds', float('nan')):.0f}",
+             f"{record['figures'].get('elapsed_seconds', float('nan')):.0f}",
+             f"{record['figures'].get('simulation_failures', float('nan')):.0f}",
+             f"{record['figures'].get('measurement_failures', float('nan')):.0f}"]
+            for corner, record in records.items()]
+    lines += paragraph("The table below gives each corner's run time in seconds, from the start of its "
+                       "block fits, and its failures.")
+    lines += table(["Corner", "Fits", "Map", "All", "Simulation failures", "Measurement failures"], body)
+    if wall_seconds is not None:
+        lines += paragraph(f"The corners ran three at a time, and the whole run took {wall_seconds / 60:.1f} "
+                           "minutes.")
+    for problem in problems:
+        lines += paragraph(problem)
+
+    with open(output, "w") as stream:
+        stream.write("\n".join(lines).rstrip() + "\n")
+    if "tt" in records:
+        plot(records["tt"]["rows"], "tt", records["tt"]["revision"], picture)
+    else:
+        status = 1
+    return status
+
+
+def main(arguments):
+    if len(arguments) not in (4, 5):
+        print("usage: write_comp_region.py RUN_FOLDER CORNERS OUTPUT PICTURE [WALL_SECONDS]", file=sys.stderr)
+        return 2
+    folder, corners, output, picture = arguments[0], arguments[1].split(","), arguments[2], arguments[3]
+    wall_seconds = float(arguments[4]) if len(arguments) == 5 else None
+    try:
+        return write(folder, corners, output, picture, wall_seconds)
+    except RecordError as error:
+        print(f"write_comp_region: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
