@@ -49,12 +49,12 @@ SPECIFICATION_POINT = (4, 75)
 POINT_TRIALS = 6
 
 CODE_FIELDS = ["rs_mohm", "comp_pct", "comp_code", "lag_code", "lag_us", "stable", "reversals", "tau_us",
-               "overshoot_pct", "drift_pct", "meets", "failure"]
+               "overshoot_pct", "drift_pct", "o1_low_v", "o1_high_v", "settled", "meets", "failure"]
 MAP_FIELDS = ["rs_mohm", "comp_pct", "comp_code", "rcomp_mohm", "comp_set_pct", "beyond_top", "gap_us",
-              "grid_us", "stable_codes", "meeting_codes", "best_code", "best_tau_us", "best_overshoot_pct",
-              "settled_tau_us", "failures"]
-ELECTRODE_FIELDS = ["electrode_pf", "comp_code", "stable_codes", "meeting_codes", "best_code", "best_tau_us",
-                    "best_overshoot_pct", "settled_tau_us", "failures"]
+              "grid_us", "stable_codes", "railed_codes", "meeting_codes", "best_code", "best_tau_us",
+              "best_overshoot_pct", "settled_tau_us", "failures"]
+ELECTRODE_FIELDS = ["electrode_pf", "comp_code", "stable_codes", "railed_codes", "meeting_codes", "best_code",
+                    "best_tau_us", "best_overshoot_pct", "settled_tau_us", "failures"]
 POINT_FIELDS = ["point", "rs_mohm", "comp_pct", "comp_code", "rcomp_mohm", "lag_code", "first_us", "gap_us",
                 "model_tau_us", "model_overshoot_pct", "model_reversals", "transistor_tau_us",
                 "transistor_overshoot_pct", "transistor_reversals", "a1_rail_us", "map_tau_us",
@@ -117,7 +117,7 @@ def model_step(channel, cell, code, lag, record):
     command = model.ramp_steps(time + record.grid / 2, -comp_step.HOLD_V, -comp_step.HOLD_V + comp_step.STEP_V,
                                record.first, record.second, comp_step.EDGE)
     states = model.simulate(channel, cell, code, lag, time, command)
-    membrane, pip = states[:, model.MEMBRANE], states[:, model.PIP]
+    membrane, pip, output = states[:, model.MEMBRANE], states[:, model.PIP], states[:, model.O1]
 
     up = (time >= record.first - 50e-6) & (time < record.second)
     down = time >= record.second - 50e-6
@@ -128,17 +128,35 @@ def model_step(channel, cell, code, lag, record):
                     measure.settling(time, pip, record.second, record.second + window, -comp_step.STEP_V))
     drift = max(tail_drift(time[up], membrane[up], record.first, record.second),
                 tail_drift(time[down], membrane[down], record.second, time[-1]))
+    steady = time >= record.first - 50e-6
     return {"tau": max(depolarizing[0], hyperpolarizing[0]),
             "overshoot": max(depolarizing[1], hyperpolarizing[1]),
-            "reversals": reversals, "drift": drift}
+            "reversals": reversals, "drift": drift,
+            "o1_low": float(np.min(output[steady])), "o1_high": float(np.max(output[steady]))}
 
 
-def settles(step):
-    return measure.settled(step["reversals"]) and step["drift"] <= DRIFT_LIMIT
+def headroom():
+    """A1's output window from vref, comp_step's rail margin inside each rail."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    return comp_step.RAIL_MARGIN_V - vref, vdd - comp_step.RAIL_MARGIN_V - vref
 
 
-def meets(step):
-    return settles(step) and step["tau"] <= TAU_LIMIT and step["overshoot"] <= OVERSHOOT_LIMIT_PCT
+def within(step, window):
+    return window[0] < step["o1_low"] and step["o1_high"] < window[1]
+
+
+def settles(step, window):
+    """Settled, and inside A1's output window.
+
+    The model has no rails, so a step that takes A1's output within the rail
+    margin is refused: the transistors clip there and overshoot far more.
+    """
+    return measure.settled(step["reversals"]) and step["drift"] <= DRIFT_LIMIT and within(step, window)
+
+
+def meets(step, window):
+    return settles(step, window) and step["tau"] <= TAU_LIMIT and step["overshoot"] <= OVERSHOOT_LIMIT_PCT
 
 
 # -----------------------------------------------------------------------------
@@ -154,11 +172,12 @@ def beyond_top(channel, target):
     return target > top + (top - model.rcomp(channel, model.CODES - 2)) / 2
 
 
-def code_rows(channel, cell, code, record):
+def code_rows(channel, cell, code, record, window):
     """One row for each lag code. Unstable codes are not simulated."""
     rows = []
     for lag in range(comp_step.LAG_CODES):
-        row = {"lag_code": lag, "lag_us": f"{1e6 * model.lag(channel, lag):.2f}", "meets": 0, "failure": ""}
+        row = {"lag_code": lag, "lag_us": f"{1e6 * model.lag(channel, lag):.2f}", "settled": 0, "meets": 0,
+               "failure": ""}
         row["stable"] = int(model.stable(channel, cell, code, lag))
         if row["stable"]:
             try:
@@ -170,7 +189,9 @@ def code_rows(channel, cell, code, record):
             else:
                 row.update(reversals=step["reversals"], tau_us=f"{1e6 * step['tau']:.2f}",
                            overshoot_pct=f"{step['overshoot']:.2f}", drift_pct=f"{100 * step['drift']:.3f}",
-                           meets=int(meets(step)), step=step)
+                           o1_low_v=f"{step['o1_low']:.3f}", o1_high_v=f"{step['o1_high']:.3f}",
+                           settled=int(settles(step, window)), meets=int(meets(step, window)),
+                           railed=int(not within(step, window)), step=step)
         rows.append(row)
     return rows
 
@@ -190,9 +211,9 @@ def summary(rows):
     """Meeting codes, the best of them, and the fastest settled code within
     the overshoot row whatever its tau."""
     meeting = [row for row in rows if row["meets"]]
-    settled = [row for row in rows if "step" in row and settles(row["step"])
-               and row["step"]["overshoot"] <= OVERSHOOT_LIMIT_PCT]
+    settled = [row for row in rows if row["settled"] and row["step"]["overshoot"] <= OVERSHOOT_LIMIT_PCT]
     found = {"stable_codes": sum(row["stable"] for row in rows),
+             "railed_codes": sum(row.get("railed", 0) for row in rows),
              "meeting_codes": code_ranges([row["lag_code"] for row in meeting]),
              "failures": sum(1 for row in rows if row["failure"])}
     if meeting:
@@ -212,7 +233,7 @@ def failed_by_simulation(rows):
 # Map over Rs and compensation
 # -----------------------------------------------------------------------------
 
-def sweep_map(channel, folder):
+def sweep_map(channel, window, folder):
     points = {}
     failures = {"simulation": 0, "measurement": 0}
     with open(os.path.join(folder, "map.csv"), "w", newline="") as map_stream, \
@@ -229,7 +250,7 @@ def sweep_map(channel, folder):
             for comp_pct in COMP_PCT:
                 target = comp_pct / 100 * cell.rs
                 code = nearest_code(channel, target)
-                rows = code_rows(channel, cell, code, record)
+                rows = code_rows(channel, cell, code, record, window)
                 for row in rows:
                     code_writer.writerow({"rs_mohm": rs_mohm, "comp_pct": comp_pct, "comp_code": code, **row})
                 found, meeting = summary(rows)
@@ -268,14 +289,14 @@ def region_edge(points):
 # Electrode range at the specification's Rs and 75%
 # -----------------------------------------------------------------------------
 
-def electrode_held(channel, electrode, code):
+def electrode_held(channel, window, electrode, code):
     cell = model.Cell(rs=ELECTRODE_RS, electrode=electrode)
-    rows = code_rows(channel, cell, code, record_for(cell))
+    rows = code_rows(channel, cell, code, record_for(cell), window)
     found, meeting = summary(rows)
     return bool(meeting), found, rows
 
 
-def sweep_electrode(channel, folder):
+def sweep_electrode(channel, window, folder):
     """Largest electrode for which a lag code meets both rows.
 
     The coarse sweep keeps every electrode's result, and the last held step
@@ -291,7 +312,7 @@ def sweep_electrode(channel, folder):
 
         def one(electrode_pf):
             nonlocal failures
-            held, found, rows = electrode_held(channel, electrode_pf * 1e-12, code)
+            held, found, rows = electrode_held(channel, window, electrode_pf * 1e-12, code)
             failures += failed_by_simulation(rows)
             writer.writerow({"electrode_pf": f"{electrode_pf:.3f}", "comp_code": code, **found})
             stream.flush()
@@ -346,23 +367,23 @@ def candidates(points):
             "edge": sorted(held, key=lambda key: (-key[0], -key[1]))[:POINT_TRIALS]}
 
 
-def choose(simulated, keys):
+def choose(simulated, window, keys):
     """First point that the model holds on the simulated Rf, with its code
     and best lag code there. A point at the region's edge can be lost to
     the few percent by which the simulated Rf differs."""
     for rs_mohm, comp_pct in keys:
         cell = model.Cell(rs=rs_mohm * 1e6)
         code = nearest_code(simulated, comp_pct / 100 * cell.rs)
-        found, meeting = summary(code_rows(simulated, cell, code, record_for(cell)))
+        found, meeting = summary(code_rows(simulated, cell, code, record_for(cell), window))
         if meeting:
             return rs_mohm, comp_pct, code, found["best_code"]
     return None
 
 
-def transistor_point(spice, channel, name, keys, points):
+def transistor_point(spice, channel, window, name, keys, points):
     """One point of the map on the transistors, with the model beside it."""
     simulated = simulated_rf(channel)
-    choice = choose(simulated, keys)
+    choice = choose(simulated, window, keys)
     if choice is None:
         tried = ", ".join(f"{rs:g} MOhm at {comp:g}%" for rs, comp in keys) or "none"
         return {"point": name, "failure": f"no point that the model holds on the simulated Rf (tried {tried})"}
@@ -395,11 +416,11 @@ def transistor_point(spice, channel, name, keys, points):
     return row
 
 
-def transistor_points(channel, points, folder):
+def transistor_points(channel, window, points, folder):
     rows = []
     with Spice("channel", comp_step.channel_deck()) as spice:
         for name, keys in candidates(points).items():
-            row = transistor_point(spice, channel, name, keys, points)
+            row = transistor_point(spice, channel, window, name, keys, points)
             print(f"point: {row}", file=sys.stderr, flush=True)
             rows.append(row)
     with open(os.path.join(folder, "transistor.csv"), "w", newline="") as stream:
@@ -440,7 +461,8 @@ def run():
     figure("fit_seconds", clock.monotonic() - started)
 
     # map
-    points, failures = sweep_map(channel, folder)
+    window = headroom()
+    points, failures = sweep_map(channel, window, folder)
     held = [key for key, point in points.items() if point["held"]]
     figure("region_points", len(held))
     figure("map_points", len(points))
@@ -451,7 +473,7 @@ def run():
     figure("map_seconds", clock.monotonic() - started)
 
     # electrode range
-    code, electrode, complete, electrode_failures = sweep_electrode(channel, folder)
+    code, electrode, complete, electrode_failures = sweep_electrode(channel, window, folder)
     failures["simulation"] += electrode_failures
     figure("electrode_comp_code", code)
     if electrode is not None:
@@ -460,7 +482,7 @@ def run():
     figure("electrode_seconds", clock.monotonic() - started)
 
     # transistors
-    rows = transistor_points(channel, points, folder)
+    rows = transistor_points(channel, window, points, folder)
     for row in rows:
         for key in ("model_tau_us", "transistor_tau_us", "model_overshoot_pct", "transistor_overshoot_pct"):
             if row.get(key):

@@ -305,6 +305,17 @@ at code 63, 2.6% above R3f times Clag from the kit's values (12.01 and
 probe (12.23 us at 1 kHz in a development deck). The step is 0.615 us at tt,
 0.81 us at slow and 0.46 us at fast.
 
+5.11 The model's step beyond A1's rails
+---------------------------------------
+
+The first run of ``comp_region`` took 10 MOhm at 75% (comp code 52, lag code
+28) as its edge point at slow, where the model gave a tau of 69.1 us and 3.0%
+of overshoot. The transistors gave 66.1 us and 15.5%, with A1 at a rail for
+26.0 us. At slow_cold the same point (lag code 30) overshot by 22.4% with
+45.5 us at a rail. The model has no rails, and its A1 output fell to 0.11 V at
+slow. The map now refuses a code whose A1 output in the model comes within
+0.15 V of a rail, the rail margin of ``comp_step``.
+
 6. Rows and attempts
 ====================
 

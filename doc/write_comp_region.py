@@ -130,21 +130,31 @@ def read_revision(path):
 # Region
 # -----------------------------------------------------------------------------
 
+def runs(steps):
+    """Runs of held values, from (value, held) pairs in any order."""
+    found = []
+    previous = False
+    for value, held in sorted(steps):
+        if held and previous:
+            found[-1][1] = value
+        elif held:
+            found.append([value, value])
+        previous = held
+    return found
+
+
 def held_ranges(rows):
     """Held compensation at each Rs, as runs of the map's steps."""
     ranges = {}
     for rs in sorted({row["rs_mohm"] for row in rows}):
-        steps = sorted((row["comp_pct"], row["held"]) for row in rows if row["rs_mohm"] == rs)
-        runs = []
-        previous = False
-        for comp, held in steps:
-            if held and previous:
-                runs[-1][1] = comp
-            elif held:
-                runs.append([comp, comp])
-            previous = held
-        ranges[rs] = ", ".join(f"{low:g}%" if low == high else f"{low:g}-{high:g}%" for low, high in runs) or "none"
+        held = runs((row["comp_pct"], row["held"]) for row in rows if row["rs_mohm"] == rs)
+        ranges[rs] = ", ".join(f"{low:g}%" if low == high else f"{low:g}-{high:g}%" for low, high in held) or "none"
     return ranges
+
+
+def held_electrodes(entries):
+    held = runs((entry["electrode_pf"], bool(entry["meeting_codes"])) for entry in entries)
+    return ", ".join(f"{low:.2f}-{high:.2f}" for low, high in held) or "none"
 
 
 def grid_values(rows, key):
@@ -367,16 +377,19 @@ def write(folder, corners, output, picture, wall_seconds):
                          f"{1e6 * comp_region.MIN_GAP:g} us"],
         ["Time grid", f"spacing / {comp_region.GRID_POINTS}, {1e6 * comp_region.FINE_GRID:g} to "
                       f"{1e6 * comp_region.COARSE_GRID:g} us"],
-        ["Meets", f"stable, {measure.SETTLED_REVERSALS} reversals or fewer, tau <= {TAU_LIMIT_US:g} us, "
-                  f"overshoot <= {comp_region.OVERSHOOT_LIMIT_PCT:g}%"]])
+        ["Settles", f"stable, {measure.SETTLED_REVERSALS} reversals or fewer, A1's output "
+                    f"{comp_step.RAIL_MARGIN_V:g} V inside each rail"],
+        ["Meets", f"settles, tau <= {TAU_LIMIT_US:g} us, overshoot <= {comp_region.OVERSHOOT_LIMIT_PCT:g}%"]])
     lines += paragraph(
         "A code is stable when every eigenvalue of the model's state matrix has a negative real part. "
         "Unstable codes are not simulated. Reversals are counted on the pipette as ``comp_step`` counts "
         f"them (swings of more than 5% of the step within {1e6 * comp_step.SETTLE_WINDOW:g} us of each step). "
         f"A code whose membrane still moves by more than {100 * comp_region.DRIFT_LIMIT:g}% of the step in "
         "the last eighth of the spacing is counted as unsettled, because its tau would then be read against "
-        "a wrong final value. The command is sampled at the middle of each interval of the grid, so that "
-        "the model's hold adds no delay on a coarse grid.")
+        "a wrong final value. The model has no rails, so a code that takes A1's output (o1) within the rail "
+        "margin of ``comp_step`` is refused, because the transistors clip there and overshoot far more "
+        "than the model (design notes, section 5.11). The command is sampled at the middle of each "
+        "interval of the grid, so that the model's hold adds no delay on a coarse grid.")
 
     # region
     lines += ["2. Region", "=========", ""]
@@ -425,25 +438,24 @@ def write(folder, corners, output, picture, wall_seconds):
         f"At Rs of {comp_region.ELECTRODE_RS / 1e6:g} MOhm and {100 * comp_region.ELECTRODE_COMP:g}%, the "
         f"electrode was swept from {comp_region.ELECTRODES_PF[0]:g} to {comp_region.ELECTRODES_PF[-1]:g} pF in "
         f"{comp_region.ELECTRODES_PF[1] - comp_region.ELECTRODES_PF[0]:g} pF steps, and the last held step was "
-        f"refined to {comp_region.ELECTRODE_RESOLUTION * 1e12:g} pF. The table below gives the largest electrode for which some lag code "
-        "still meets both rows and settles, and the lag codes that hold the specification's 5 pF.")
+        f"refined to {comp_region.ELECTRODE_RESOLUTION * 1e12:g} pF. The table below gives the electrodes "
+        "held over the sweep and the largest electrode for which some lag code still meets both rows and "
+        "settles, with the lag codes, tau and overshoot there. The last column gives the lag codes that "
+        "hold the specification's 5 pF.")
     body = []
     for corner, record in records.items():
         held = [entry for entry in record["electrode"] if entry["meeting_codes"]]
         nominal = next((entry for entry in record["electrode"] if entry["electrode_pf"] == 5.0), None)
         if held:
             largest = max(held, key=lambda entry: entry["electrode_pf"])
-            below = all(entry["meeting_codes"] for entry in record["electrode"]
-                        if entry["electrode_pf"] <= largest["electrode_pf"])
-            body.append([corner, f"{largest['comp_code']:.0f}", f"{largest['electrode_pf']:.2f}",
-                         largest["meeting_codes"], fixed(largest["best_tau_us"]),
-                         fixed(largest["best_overshoot_pct"]), "yes" if below else "no",
-                         nominal["meeting_codes"] if nominal else ""])
+            body.append([corner, f"{largest['comp_code']:.0f}", held_electrodes(record["electrode"]),
+                         f"{largest['electrode_pf']:.2f}", largest["meeting_codes"], fixed(largest["best_tau_us"]),
+                         fixed(largest["best_overshoot_pct"]), nominal["meeting_codes"] if nominal else ""])
         else:
             body.append([corner, "", "none", "", "", "", "", ""])
             status = 1
-    lines += table(["Corner", "Code", "Largest (pF)", "Lag codes", "tau (us)", "Overshoot (%)",
-                    "All below", "At 5 pF"], body)
+    lines += table(["Corner", "Code", "Held (pF)", "Largest (pF)", "Lag codes", "tau (us)", "Overshoot (%)",
+                    "At 5 pF"], body)
 
     # transistors
     title = f"{base + 1}. Transistors against the model"

@@ -17,6 +17,7 @@ import write_comp_region  # noqa: E402
 from model import channel as model  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+WINDOW = (-1.25, 1.75)
 
 
 def quiet(**changes):
@@ -56,7 +57,7 @@ def test_uncompensated_tau_at_20_mohm():
     short = comp_region.model_step(channel, cell, 0, 0, comp_region.Record(200e-6, 700e-6, 1200e-6, 1e-6))
     assert short["tau"] < 0.5 * 666.7e-6
     assert short["drift"] > comp_region.DRIFT_LIMIT
-    assert not comp_region.settles(short)
+    assert not comp_region.settles(short, WINDOW)
 
 
 def test_coarse_grid_adds_no_delay():
@@ -65,6 +66,16 @@ def test_coarse_grid_adds_no_delay():
     coarse = comp_region.model_step(quiet(), cell, 24, 10, comp_region.record_for(cell, grid=2e-6))
     assert coarse["tau"] == pytest.approx(fine["tau"], abs=0.1e-6)
     assert coarse["overshoot"] == pytest.approx(fine["overshoot"], abs=0.05)
+
+
+def test_a1_output_carries_the_seal_current():
+    # pip alone on a 100 MOhm seal: o1 = pip (1 + Rf / seal), so -80 and
+    # +20 mV give -84 and +21 mV
+    channel = quiet(cf=1e-18, c_pip=1e-18, lag_zero=0.1e-6, lag_step=1e-9)
+    cell = model.Cell(rs=1e12, cm=1e-18, rm=1e12, electrode=1e-18)
+    step = comp_region.model_step(channel, cell, 0, 0, comp_region.record_for(cell, grid=0.1e-6))
+    assert step["o1_low"] == pytest.approx(-0.084, abs=0.5e-3)
+    assert step["o1_high"] == pytest.approx(0.021, abs=0.5e-3)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -91,15 +102,28 @@ def test_tail_drift_refuses_a_flat_or_short_record():
 # Rows and codes
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("tau, overshoot, reversals, drift, expected", [
-    (69.9e-6, 9.9, 2, 0.001, True),
-    (70.1e-6, 9.9, 2, 0.001, False),
-    (69.9e-6, 10.1, 2, 0.001, False),
-    (69.9e-6, 9.9, 3, 0.001, False),
-    (69.9e-6, 9.9, 2, 0.01, False)])
-def test_meets_both_rows_and_settles(tau, overshoot, reversals, drift, expected):
-    step = {"tau": tau, "overshoot": overshoot, "reversals": reversals, "drift": drift}
-    assert comp_region.meets(step) is expected
+@pytest.mark.parametrize("tau, overshoot, reversals, drift, output, expected", [
+    (69.9e-6, 9.9, 2, 0.001, (-1.2, 1.7), True),
+    (70.1e-6, 9.9, 2, 0.001, (-1.2, 1.7), False),
+    (69.9e-6, 10.1, 2, 0.001, (-1.2, 1.7), False),
+    (69.9e-6, 9.9, 3, 0.001, (-1.2, 1.7), False),
+    (69.9e-6, 9.9, 2, 0.01, (-1.2, 1.7), False),
+    (69.9e-6, 9.9, 2, 0.001, (-1.3, 1.7), False),
+    (69.9e-6, 9.9, 2, 0.001, (-1.2, 1.8), False)])
+def test_meets_both_rows_and_settles(tau, overshoot, reversals, drift, output, expected):
+    step = {"tau": tau, "overshoot": overshoot, "reversals": reversals, "drift": drift,
+            "o1_low": output[0], "o1_high": output[1]}
+    assert comp_region.meets(step, WINDOW) is expected
+
+
+def test_headroom_from_the_corner(monkeypatch):
+    # 0.15 V inside each rail at 3.0 V, from vref at 1.4 V
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.4")
+    assert comp_region.headroom() == pytest.approx((-1.25, 1.45), abs=1e-12)
+    monkeypatch.delenv("SIGNOFF_VREF")
+    with pytest.raises(KeyError):
+        comp_region.headroom()
 
 
 def test_nearest_code_and_top():
@@ -122,10 +146,12 @@ def test_code_ranges():
 def synthetic_rows(taus, overshoots):
     rows = []
     for code, (tau, overshoot) in enumerate(zip(taus, overshoots)):
-        row = {"lag_code": code, "stable": 1, "meets": 0, "failure": ""}
+        row = {"lag_code": code, "stable": 1, "settled": 0, "meets": 0, "failure": ""}
         if tau is not None:
-            row["step"] = {"tau": tau, "overshoot": overshoot, "reversals": 1, "drift": 0.0}
-            row["meets"] = int(comp_region.meets(row["step"]))
+            row["step"] = {"tau": tau, "overshoot": overshoot, "reversals": 1, "drift": 0.0, "o1_low": -0.5,
+                           "o1_high": 0.5}
+            row["settled"] = int(comp_region.settles(row["step"], WINDOW))
+            row["meets"] = int(comp_region.meets(row["step"], WINDOW))
         rows.append(row)
     return rows
 
@@ -214,3 +240,10 @@ def test_agreement_names_the_worst_point_and_its_sign(order):
     assert "within 20.0%" in text and "(-20.0% at tt, small)" in text
     assert "within 3.0 points (-3.0 at tt, edge)" in text
     assert "at tt, edge (3 reversals)" in text
+
+
+def test_held_electrodes_with_a_refined_top():
+    entries = [{"electrode_pf": value, "meeting_codes": codes} for value, codes in
+               [(4.5, "0-2"), (3.5, ""), (6.0, ""), (4.0, "0-1"), (5.0, "2-4"), (5.5, "4-6"), (5.75, "6")]]
+    assert write_comp_region.held_electrodes(entries) == "4.00-5.75"
+    assert write_comp_region.held_electrodes(entries[1:3]) == "none"
