@@ -401,6 +401,14 @@ def write(folder, corners, output, picture, wall_seconds):
         ranges = {corner: held_ranges(record["rows"]) for corner, record in records.items()}
         lines += table(["Rs (MOhm)"] + list(records),
                        [[f"{rs:g}"] + [ranges[corner].get(rs, "") for corner in records] for rs in resistances])
+        edges = [corner for corner, record in records.items() for row in record["points"]
+                 if row["point"] == "edge" and row["transistor_tau_us"] is not None and misses(row)]
+        if edges:
+            where = "every corner" if len(edges) == len(records) else ", ".join(edges)
+            lines += paragraph(
+                f"At {where} the transistors miss the settling count or a row at the edge point that "
+                "the model holds (section 8), so the large-Rs end of the region from the model is optimistic "
+                "there.")
         lines += [f".. image:: {os.path.basename(picture)}", ""]
         lines += paragraph(
             "The figure shows the best tau at tt among the codes that settle within the overshoot row, "

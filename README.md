@@ -145,7 +145,11 @@ Both install the Python packages they need. `make layout` draws A1 into
 one corner, and `make signoff` runs the whole sign-off.
 `make lag_scan` runs the step bench at every lag code at tt, slow, slow_cold
 and fast, outside CI (18 minutes on four cores), and writes the table to
-`doc/lag_scan.rst`. `make crossings` runs every bench once at the crossings
+`doc/lag_scan.rst`. `make comp_region` maps the membrane's tau and overshoot
+against Rs, compensation and lag code from the model fitted at the same four
+corners, runs three points of the map on the transistors, outside CI (7
+minutes on three cores), and writes `doc/comp_region.rst` and
+`doc/comp_region.png`. `make crossings` runs every bench once at the crossings
 of the specification's ranges, outside CI, and prints the table recorded in
 `doc/design_notes.rst`. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
@@ -164,4 +168,4 @@ The sources are arranged as follows.
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
 | tests/      | tests of the measurement code and the planted faults            |
-| doc/        | design review, design notes and the lag scan                    |
+| doc/        | design review, design notes, lag scan and compensable region    |
