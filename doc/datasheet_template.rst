@@ -140,7 +140,89 @@ path and A3's noise gain rises, so the offset grows.
 6.2 Compensable region
 ----------------------
 
-{{region}}
+The compensable region is recorded in doc/comp_region.rst (``make
+comp_region``, from the model fitted at each corner, with three points of each
+corner's map on the transistors). The table gives, at each series resistance,
+the compensation for which some lag code holds tau at most 70 us and
+overshoot at most 10% for the 100 mV step, with the specification's 5 pF
+electrode. Above 10 MOhm no point is held, and from about 9 MOhm at 90% the
+fraction lies beyond the DAC's top code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rs, MOhm
+     - tt
+     - slow
+     - slow_cold
+     - fast
+   * - 2
+     - 30 to 70%
+     - 40 to 65%
+     - 40 to 60%
+     - 20 to 75%
+   * - 3
+     - 50 to 75%
+     - 60 to 70%
+     - 50 to 70%
+     - 50 to 80%
+   * - 4
+     - 60 to 75%
+     - 60 to 75%
+     - 60 to 75%
+     - 60 to 75%
+   * - 5
+     - 65 to 80%
+     - 65 to 75%
+     - 65 to 75%
+     - 65 to 75%
+   * - 6
+     - 70 to 75%
+     - 70 to 75%
+     - 65 to 75%
+     - 70 to 80%
+   * - 7
+     - 70 to 80%
+     - 75%
+     - 75%
+     - 70 to 80%
+   * - 8 to 10
+     - 75% at 10 MOhm only
+     - 75% at 8 MOhm
+     - 75% at 8 and 9 MOhm
+     - 75 to 80% at 8 MOhm
+
+The model agrees with the transistors within 1% on tau and 0.5 points on
+overshoot at the small and the specification's points. At the large-Rs edge
+of each corner's region the transistors ring once more than the model (three
+reversals against two) and overshoot by up to 4.3 points more, so the region's
+large-Rs end is optimistic by about one step of Rs.
+
+The electrode range that the lag holds at 4 MOhm and 75% is given below, from
+the same record. It is narrow at slow and slow_cold, where the shortest lag
+is 15.2 to 15.8 us and only two or three lag codes hold the 5 pF electrode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - electrode held, pF
+   * - tt
+     - 2.0 to 11.9
+   * - slow
+     - 4.0 to 6.5
+   * - slow_cold
+     - 4.0 to 6.0
+   * - fast
+     - 2.0 to 11.5
+
+The project rows comp_wide_ringing and comp_wide_rail show on the transistors
+that the same trim settles a 10 pF electrode at every corner without railing
+A1. The table gives that trim from ``comp_step`` in the sign-off run. Where
+its overshoot passes the 10% of comp_overshoot, the 10 pF electrode lies
+outside the range above, as the model predicts.
+
+{{wide}}
 
 7. Behavioural model
 ====================

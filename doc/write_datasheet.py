@@ -85,8 +85,8 @@ def printed(path, names):
 
 def number(value):
     value = float(value)
-    if value == 0.0:
-        return "0"
+    if value.is_integer():
+        return f"{int(value)}"
     digits = max(0, 2 - int(math.floor(math.log10(abs(value)))))
     return f"{value:.{min(digits, 4)}f}"
 
@@ -182,6 +182,15 @@ def model_table():
     return grid(["figure", *CORNERS], rows)
 
 
+def wide_table():
+    names = ["lag_code_wide", "tau_wide_us", "overshoot_wide_pct", "reversals_wide", "a1_rail_wide_us"]
+    labels = ["lag code", "tau, us", "overshoot, %", "reversals", "A1 at a rail, us"]
+    found = {corner: printed(os.path.join(SIGNOFF, "hauclamp", "spec", "comp_step", corner, "command.log"), names)
+             for corner in CORNERS}
+    rows = [[label, *(number(found[corner][name]) for corner in CORNERS)] for name, label in zip(names, labels)]
+    return grid(["10 pF electrode, 4 MOhm at 75%", *CORNERS], rows)
+
+
 # -----------------------------------------------------------------------------
 # Area
 # -----------------------------------------------------------------------------
@@ -242,6 +251,7 @@ def main():
             "a1_rows": rows_table(a1_rows, a1_values, "a1", "A1 extracted, alone on a bench bias"),
             "offset": offset_table(),
             "model": model_table(),
+            "wide": wide_table(),
             "area": area_table(a1_area),
         }
         with open(TEMPLATE) as stream:

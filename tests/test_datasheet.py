@@ -42,8 +42,8 @@ def test_sigma_row_is_read_as_one_value():
 
 
 def test_numbers_keep_three_figures():
-    assert [datasheet.number(v) for v in (6.42457, 172.3, 0.0011, -2.66, 0)] == ["6.42", "172", "0.0011",
-                                                                                   "-2.66", "0"]
+    assert [datasheet.number(v) for v in (6.42457, 172.3, 0.0011, -2.66, 0, 37.0)] == ["6.42", "172", "0.0011",
+                                                                                         "-2.66", "0", "37"]
 
 
 # -----------------------------------------------------------------------------
