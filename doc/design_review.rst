@@ -92,13 +92,15 @@ failing cases are the reviewers' hand calculations.
      - Minor, the row is taken with compensation off
      - Offset budget of 1.2 mV for A1 and 0.5 mV for each op-amp. The bench
        also prints the offset at code 24.
-     - ``offset``, figure vos_comp_mv
+     - ``offset``, figure vos_comp_mv over the 30 samples, reported in
+       the datasheet (sigma 3.0 mV at code 24)
    * - 10
      - The lag capacitors need 30 to 150 pF of MIM.
      - Minor, area is reported
      - R3f stays at 400 kOhm for the noise at vc, with 30 to 125 pF of lag
        capacitance (61,600 um2 of single MIM).
-     - Area report in the datasheet, not built yet
+     - Area in the datasheet: A1 from its layout, the other blocks as the
+       summed device area of their netlists (an estimate)
 
 Three facts were found while the plan was written. A4 must invert, or A3's
 inversion makes Rcomp negative. The kit's res_xhigh_po body is silent in

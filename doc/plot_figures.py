@@ -20,7 +20,7 @@ sys.path.insert(0, ROOT)
 from model import channel as model  # noqa: E402
 
 RUN = os.path.join(ROOT, "build", "signoff", "hauclamp", "spec")
-NOTE = "doc/plot_figures.py, signoff run at tt (3.3 V, 27 C), A1 extracted, other cells schematic"
+NOTE = "doc/plot_figures.py from the signoff run at tt (3.3 V, 27 C)\nA1 extracted, other cells schematic"
 
 
 def load(*parts):
@@ -42,7 +42,7 @@ def column(path, name):
 def compensated_step():
     record = ("comp_step", "tt", "steps.dat")
     time = column(record, "time") * 1e6
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.plot(time, (column(record, "v(pip)") - 1.4) * 1e3, color="0.7", label="pipette")
     axis.plot(time, (column(record, "v(xcell.vm)") - 1.4) * 1e3, label="membrane")
     axis.set_xlabel("time (us)")
@@ -55,7 +55,7 @@ def compensated_step():
 
 
 def bandwidth():
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name, label in (("bw_5m.dat", "5 MOhm"), ("bw_500k.dat", "500 kOhm")):
         rows = load("bandwidth", "tt", name)
         magnitude = np.abs(rows[:, 1] + 1j * rows[:, 2])
@@ -79,7 +79,7 @@ def noise():
         channel = model.Channel(**json.load(stream))
     frequency = rows[:, 0]
     densities = model.noise_densities(channel, frequency)
-    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.loglog(frequency, rows[:, 1] * 1e15, color="black", label="transistors, total")
     total = np.sqrt(sum(density ** 2 for density in densities.values()))
     axis.loglog(frequency, total * 1e15, color="tab:red", linestyle="--", label="model, total")

@@ -37,11 +37,16 @@ series resistance.
 ----------
 
 The table below gives each row at the typical corner (3.3 V, 27 C) and at its
-worst corner, from the `.ci/run` of this revision. A1 is simulated as
+worst corner, from the `.ci/run` of this revision. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner with its source and
+condition, with the power, the offset with and without compensation, the
+usable full scale, the compensable region and the area. A1 is simulated as
 extracted from its layout (capacitance only) in every bench of the channel,
 and the other blocks (bias, op-amp, DAC, control and the levels above) from
 their schematics. The A2, A3 and A4 loop rows use no A1 and come from the
-schematics alone. The rows below the specification's are the project's own.
+schematics alone. model_noise and model_a1_noise come from the behavioural
+model, fitted at each corner to block simulations of the same cells. The rows
+below the specification's are the project's own.
 `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
@@ -65,13 +70,14 @@ schematics alone. The rows below the specification's are the project's own.
 | pm_a2                | at least 45 deg  | 69.6 deg  | 65.9 deg (fast)       | met                 |
 | pm_a3                | at least 45 deg  | 110.3 deg | 105.9 deg (slow_cold) | met, all 64 codes   |
 | pm_a4                | at least 45 deg  | 68.0 deg  | 61.5 deg (fast)       | met, all 64 codes   |
-| model_noise          | at most 10%      | none      | none                  | open, no model yet  |
+| model_noise          | at most 10%      | 0.07%     | 0.11% (slow)          | met, model          |
 | nl_5m_mismatch       | at most 0.1%     | 0.0013%   | 0.0083% (slow_cold)   | met, 30 samples     |
 | nl_500k_mismatch     | at most 0.1%     | 0.0008%   | 0.0084% (slow_cold)   | met, 30 samples     |
 | comp_drift_tau       | at most 70 us    | 44.5 us   | 45.5 us (slow)        | met                 |
 | comp_drift_overshoot | at most 10%      | 1.0%      | 5.1% (slow)           | met                 |
 | comp_wide_ringing    | at most 2        | 2         | 2 (every corner)      | met                 |
 | comp_wide_rail       | at most 0 us     | 0 us      | 0 us (every corner)   | met                 |
+| model_a1_noise       | at most 2.0 pA   | 0.72 pA   | 0.76 pA (slow)        | met, model          |
 | pip_load             | at most 500 fF   | 73.6 fF   | one extracted netlist | met                 |
 | rf_orientation       | r1 on pip        | 1         | one extracted netlist | met                 |
 
@@ -81,6 +87,17 @@ simulated figure beside it (15.0% at slow_cold), because the simulator drops
 that coefficient, and the bandwidth and noise benches apply it in the same
 way. With compensation on at code 24 the pipette offset sigma is 3.0 mV
 (`offset`, vos_comp_mv).
+
+The behavioural model, `model/channel.py`, gives the gain error, the input
+noise of each source and the compensated step with the lag. The sign-off bench
+`model` (`benches/model_fit.py`) fits its parameters at each corner from block
+simulations (A1 extracted in its own loop, A2 driving A4, A3 with a spare
+op-amp), runs the noise bench's deck on the whole channel, and compares the
+two: the model's integrated noise is within 0.11% of the transistors' at every
+corner. It also runs the model's own trim of the compensated step on the
+transistors, where tau agrees within 0.5 us and overshoot within 0.4 points
+(figures that gate nothing). A1's share of the noise is held to its 2.0 pA
+budget by the project row model_a1_noise.
 
 A1 has its own configuration, `signoff/a1.toml`, which signs it off alone
 with zero DRC errors (KLayout deck and Magic's full rules), an LVS match and
@@ -92,8 +109,11 @@ bench current source). A1 with its feedback network covers 24,958 um2
 
 ![A1 layout](doc/a1_layout.png)
 
-The compensated step at tt and the response of the current output are shown
-below (`make plots` after a sign-off run, from its records of this revision).
+The input noise, the compensated step and the response of the current output
+at tt are shown below (`make plots` after a sign-off run, from its records of
+this revision, with the model's noise of each source beside the transistors').
+
+![input noise](doc/noise_tt.png)
 
 ![compensated step](doc/comp_step_tt.png)
 
@@ -151,7 +171,9 @@ corners, runs three points of the map on the transistors, outside CI (7
 minutes on three cores), and writes `doc/comp_region.rst` and
 `doc/comp_region.png`. `make crossings` runs every bench once at the crossings
 of the specification's ranges, outside CI, and prints the table recorded in
-`doc/design_notes.rst`. `.ci/run` installs
+`doc/design_notes.rst`. `make datasheet` writes `doc/datasheet.rst` and its
+plots from the last sign-off run, and makes that run first when there is
+none. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`.
 
@@ -166,6 +188,7 @@ The sources are arranged as follows.
 | layout/     | Magic script that draws A1 and its feedback network             |
 | spice/      | hand-written levels above: a2, a3, a4 and the channel hauclamp  |
 | benches/    | ngspice benches, the step bench and the measurement code        |
+| model/      | behavioural model of the channel and the fits of its parameters |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
-| tests/      | tests of the measurement code and the planted faults            |
-| doc/        | design review, design notes, lag scan and compensable region    |
+| tests/      | tests of the measurement code and the model, the planted faults |
+| doc/        | datasheet, design review, design notes and the recorded sweeps  |
