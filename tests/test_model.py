@@ -11,7 +11,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
+from channels import quiet  # noqa: E402
 from model import channel as model  # noqa: E402
 from model import fit  # noqa: E402
 from model.channel import ModelError  # noqa: E402
@@ -19,18 +21,6 @@ from model.channel import ModelError  # noqa: E402
 KT_25C = 1.380649e-23 * 298.15
 BAND = model.NOISE_HIGH - model.NOISE_LOW
 CUBE_BAND = (model.NOISE_HIGH ** 3 - model.NOISE_LOW ** 3) / 3
-
-
-def quiet(**changes):
-    """A channel at 25 C, where Rf has no temperature correction, with
-    every noise source but the ones given made negligible."""
-    values = dict(temperature_c=25.0, rf=5e6, rf_sheet=2000.0, cf=0.2e-12, r_low=555.6e3, c_pip=0.3e-12,
-                  a1_white=1e-15, a1_corner=0.0, a1_unity=20e6,
-                  a2_gain=1.0, a2_pole=2e6, a2_white=1e-15, a2_corner=0.0,
-                  r3a=400e3, r3f=400e3, r3b=250e3, lag_zero=12e-6, lag_step=0.6e-6,
-                  opamp_white=1e-15, opamp_corner=0.0, a4_gain=1.0, a4_pole=2e6)
-    values.update(changes)
-    return model.Channel(**values)
 
 
 # -----------------------------------------------------------------------------
