@@ -101,6 +101,20 @@ crossings: setup netlists layout
 	done
 	$(PYTHON) doc/write_crossings.py build/crossings $(CROSSINGS)
 
+# Usable full scale at every command, supply and range at each corner, outside
+# CI (twelve runs of 18 to 26 minutes, 95 minutes on three cores). The record is
+# written whatever the runs' exit status, so that failed points stay in it.
+FULLSCALE_CORNERS  ?= tt,slow,slow_cold,fast
+FULLSCALE_SUPPLIES ?= 3.0,3.3,3.6
+FULLSCALE_CORES    ?= 3
+
+.PHONY: fullscale_sweep
+fullscale_sweep: setup netlists layout
+	-signoff sim -j $(FULLSCALE_CORES) benches/records.toml fullscale --corner $(FULLSCALE_CORNERS) \
+	    --at vdd=$(FULLSCALE_SUPPLIES) --out build/fullscale_sweep
+	$(PYTHON) doc/write_fullscale_sweep.py build/fullscale_sweep $(FULLSCALE_CORNERS) \
+	    $(FULLSCALE_SUPPLIES) doc/fullscale_sweep.rst
+
 # datasheet plots from the last sign-off run, which need matplotlib
 plots:
 	$(PYTHON) doc/plot_figures.py
