@@ -63,7 +63,10 @@ failing cases are the reviewers' hand calculations.
        2.75 or 0.05 V.
      - Full scale holds only at a 0 mV command at 3.0 V
      - None at 3.0 V. The linearity row stays at a 0 mV command.
-     - Full-scale sweep against command and supply, not built yet
+     - ``make fullscale_sweep`` (doc/fullscale_sweep.rst): A1's output
+       reaches within 20 to 40 mV of the rails, so the full 1.2 V holds at
+       every command, supply and corner, with 14 mV of linear range to spare
+       at -150 mV and 3.0 V
    * - 6
      - With Rf's r1 terminal on o1, the kit's substrate voltage coefficient
        gives 0.064% of endpoint error on the 5 MOhm range.

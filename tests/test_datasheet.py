@@ -27,7 +27,7 @@ def test_worst_sample_of_a_max_row(order):
     cells = datasheet.corner_cells(rows, {"max": 0.1})
     assert cells[0] == "0.0090 (worst of 2)"
     assert cells[1] == "0.0040"
-    assert cells[2:] == ["", ""]
+    assert cells[2:] == ["-", "-"]
 
 
 @pytest.mark.parametrize("order", [(61.5, 70.2), (70.2, 61.5)])

@@ -169,7 +169,10 @@ and fast, outside CI (18 minutes on four cores), and writes the table to
 against Rs, compensation and lag code from the model fitted at the same four
 corners, runs three points of the map on the transistors, outside CI (7
 minutes on three cores), and writes `doc/comp_region.rst` and
-`doc/comp_region.png`. `make crossings` runs every bench once at the crossings
+`doc/comp_region.png`. `make fullscale_sweep` runs the DC transfer at every
+command from -150 to +150 mV, at 3.0, 3.3 and 3.6 V, on both ranges and at
+the four corners, outside CI (95 minutes on three cores), and writes
+`doc/fullscale_sweep.rst`. `make crossings` runs every bench once at the crossings
 of the specification's ranges, outside CI, and prints the table recorded in
 `doc/design_notes.rst`. `make datasheet` writes `doc/datasheet.rst` and its
 plots from the last sign-off run, and makes that run first when there is
