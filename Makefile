@@ -94,7 +94,7 @@ lag_scan: setup netlists
 # The compensable region from the model at each corner, with three points on
 # the transistors, outside CI. The document and its figure (matplotlib) are
 # written whatever the bench's exit status, so that failures stay in them.
-comp_region: setup netlists layout
+comp_region: setup netlists layout build/plots.stamp
 	@date +%s >build/comp_region.start
 	-OMP_NUM_THREADS=1 taskset -c $(REGION_CPUS) signoff sim -j $(SCAN_CORES) benches/records.toml comp_region \
 	    --corner $(SCAN_CORNERS) --out build/comp_region
