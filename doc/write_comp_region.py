@@ -8,7 +8,6 @@ import json
 import os
 import re
 import sys
-import textwrap
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -18,7 +17,7 @@ import comp_region  # noqa: E402
 import comp_step  # noqa: E402
 import measure  # noqa: E402
 from model import channel as model  # noqa: E402
-from write_lag_scan import netlist_sources  # noqa: E402
+from rst_text import netlist_sources, paragraph, table  # noqa: E402
 
 BENCH = "comp_region"
 TAU_LIMIT_US = 1e6 * comp_region.TAU_LIMIT
@@ -164,23 +163,6 @@ def grid_values(rows, key):
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
-
-def table(header, body):
-    """An RST simple table, whose last column may run on."""
-    cells = [header] + [[str(cell) for cell in line] for line in body]
-    widths = [max(len(line[index]) for line in cells) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule]
-    for count, line in enumerate(cells):
-        lines.append("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
-        if count == 0:
-            lines.append(rule)
-    return lines + [rule, ""]
-
-
-def paragraph(text):
-    return textwrap.wrap(text, 79) + [""]
-
 
 def tau_map(rows):
     """Best tau of each point, top where the compensation needs more than

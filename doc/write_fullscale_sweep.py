@@ -5,7 +5,6 @@
 
 import os
 import sys
-import textwrap
 
 import numpy as np
 
@@ -13,6 +12,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import fullscale  # noqa: E402
+from rst_text import netlist_sources, paragraph, table  # noqa: E402
 from model import fullscale as headroom  # noqa: E402
 
 RANGES = [("5m", "5 MOhm"), ("500k", "500 kOhm")]
@@ -86,16 +86,7 @@ def run_minutes(folder, corners, supplies):
     return (max(ends) - min(starts)) / 60
 
 
-def netlist_sources(folder):
-    names = sorted(os.listdir(os.path.join(folder, "netlists")))
-    drawn = [name[:-len(".spice")] for name in names if not name.endswith(".schematic.spice")]
-    schematic = [name[:-len(".schematic.spice")] for name in names if name.endswith(".schematic.spice")]
-    text = "Every transistor figure comes from ngspice"
-    if drawn:
-        text += f" with {', '.join(drawn)} extracted from the layout (capacitance only)"
-    if schematic:
-        text += (" and " if drawn else " with ") + f"{', '.join(schematic)} netlisted from xschem"
-    return text + "."
+
 
 
 # -----------------------------------------------------------------------------
@@ -142,22 +133,6 @@ def deviations(model, points, corner, range_name, supplies):
 # -----------------------------------------------------------------------------
 # Tables
 # -----------------------------------------------------------------------------
-
-def table(rows, header):
-    cells = [header] + [[str(value) for value in row] for row in rows]
-    widths = [max(len(line[k]) for line in cells) for k in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule]
-    for number, line in enumerate(cells):
-        lines.append("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
-        if number == 0:
-            lines.append(rule)
-    return lines + [rule, ""]
-
-
-def paragraph(text):
-    return textwrap.wrap(text, 79) + [""]
-
 
 def edge_cell(reach):
     if reach.edge is None:
@@ -268,7 +243,7 @@ def main(arguments):
                        "pipette is A1's (o1 out of swing), and one set by the transfer alone is A2's.")
 
     lines += ["3. Conditions", "=============", ""]
-    lines += paragraph(netlist_sources(folder))
+    lines += paragraph(netlist_sources(folder, "Every transistor figure"))
     lines += paragraph("The bench (``benches/fullscale.sp``) drives pip from a voltage source through "
                        "10 MOhm on the 5 MOhm range and 1 MOhm on the 500 kOhm range, with the "
                        "specification's cell and electrode at pip and compensation off. At each command "
@@ -299,8 +274,8 @@ def main(arguments):
                 records = [record for record in records if not isinstance(record, str)]
                 row += [worst(records, "full_scale"), worst(records, "edge")]
             rows.append(row)
-    lines += table(rows, ["Corner", "vdd (V)", "5 MOhm FS (V)", "5 MOhm linear (V)",
-                          "500 kOhm FS (V)", "500 kOhm linear (V)"])
+    lines += table(["Corner", "vdd (V)", "5 MOhm FS (V)", "5 MOhm linear (V)",
+                    "500 kOhm FS (V)", "500 kOhm linear (V)"], rows)
 
     lines += paragraph("The tables below give the linear range of every point in volts, with the "
                        "block that ends it. The usable full scale is the smaller of that and 1.2 V. "
@@ -323,7 +298,7 @@ def main(arguments):
                     else:
                         row += [edge_cell(record.positive), edge_cell(record.negative)]
                 rows.append(row)
-            lines += table(rows, header)
+            lines += table(header, rows)
 
     # model
     lines += ["5. Headroom model", "=================", ""]
@@ -346,7 +321,7 @@ def main(arguments):
                                                  for name in ("o1_high", "o1_low", "iout_high", "iout_low")])
     lines += paragraph(f"The table below gives the fitted limits at {' and '.join(fit_supplies)} V. "
                        "A limit that never ended a fitted sweep is not seen and never binds in the model.")
-    lines += table(rows, ["Corner", "Range", "o1_high (V)", "o1_low (V)", "iout_high (V)", "iout_low (V)"])
+    lines += table(["Corner", "Range", "o1_high (V)", "o1_low (V)", "iout_high (V)", "iout_low (V)"], rows)
 
     lines += paragraph("The table below gives the model's largest error against the transistors, for "
                        "the linear range and for the usable full scale, at the supplies left out of the "
@@ -367,8 +342,8 @@ def main(arguments):
                 held_worst = [max(held_worst[0], linear), max(held_worst[1], full), held_worst[2] + count,
                               held_worst[3] and capped]
         rows.append(row)
-    lines += table(rows, ["Corner", "Range", "Left out, linear (mV)", "Left out, FS (mV)", "Points",
-                          "Fitted, linear (mV)", "Fitted, FS (mV)", "Points"])
+    lines += table(["Corner", "Range", "Left out, linear (mV)", "Left out, FS (mV)", "Points",
+                    "Fitted, linear (mV)", "Fitted, FS (mV)", "Points"], rows)
     if held_worst[2]:
         text = (f"Over the {held_worst[2]} polarities left out of the fit, the model's linear range is "
                 f"within {1000 * held_worst[0]:.1f} mV of the transistors. ")
@@ -398,8 +373,8 @@ def main(arguments):
                 row += [f"{positive.min():.3f} ({linear[:, 0].min():.3f})",
                         f"{negative.min():.3f} ({linear[:, 1].min():.3f})"]
             rows.append(row)
-    lines += table(rows, ["Corner", "vdd (V)", "5 MOhm + (V)", "5 MOhm - (V)",
-                          "500 kOhm + (V)", "500 kOhm - (V)"])
+    lines += table(["Corner", "vdd (V)", "5 MOhm + (V)", "5 MOhm - (V)",
+                    "500 kOhm + (V)", "500 kOhm - (V)"], rows)
 
     # failures and run time
     lines += ["6. Failures and run time", "========================", ""]
@@ -408,7 +383,7 @@ def main(arguments):
                            "reason from its run or its measurement.")
         rows = [[corner, supply, dict(RANGES)[range_name], "" if command_mv is None else str(command_mv), reason]
                 for (corner, supply, range_name, command_mv), reason in failures]
-        lines += table(rows, ["Corner", "vdd (V)", "Range", "Command (mV)", "Failure"])
+        lines += table(["Corner", "vdd (V)", "Range", "Command (mV)", "Failure"], rows)
     else:
         lines += paragraph("No point failed, and the model was fitted at every corner and range.")
     if minutes is None:

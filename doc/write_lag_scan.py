@@ -8,6 +8,8 @@ import os
 import sys
 import textwrap
 
+from rst_text import netlist_sources
+
 COLUMNS = [("lag_code", "Code"), ("lag_us", "Lag (us)"), ("search_reversals", "Search"),
            ("tau_us", "tau (us)"), ("overshoot_pct", "Overshoot (%)"), ("reversals", "Reversals"),
            ("a1_rail_us", "A1 rail (us)"), ("failure", "Failure")]
@@ -45,19 +47,6 @@ def summary(rows):
     else:
         text += " No code failed."
     return text
-
-
-def netlist_sources(folder):
-    """Which cells the scan simulated from their layout and which from xschem."""
-    names = sorted(os.listdir(os.path.join(folder, "netlists")))
-    drawn = [name[:-len(".spice")] for name in names if not name.endswith(".schematic.spice")]
-    schematic = [name[:-len(".schematic.spice")] for name in names if name.endswith(".schematic.spice")]
-    text = "Every figure comes from ngspice"
-    if drawn:
-        text += f" with {', '.join(drawn)} extracted from the layout (capacitance only)"
-    if schematic:
-        text += (" and " if drawn else " with ") + f"{', '.join(schematic)} netlisted from xschem"
-    return text + "."
 
 
 def table(rows):
