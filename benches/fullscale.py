@@ -10,12 +10,15 @@ Records are read from $SIGNOFF_DIR, and the smallest figure over the records
 of a glob is printed.
 """
 
-import glob
 import os
 import sys
 from dataclasses import dataclass
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
 
 FULL_SCALE_V = 1.2
 TRANSFER_TOLERANCE_V = 0.001 * FULL_SCALE_V
@@ -30,10 +33,6 @@ CLAMP = "v(vclamp)"
 SUPPLY = "v(vdd)"
 COLUMNS = (CURRENT, IOUT, PIPETTE, O1, BATH, CLAMP, SUPPLY)
 MINIMUM_POINTS = 5
-
-
-class MeasureError(Exception):
-    pass
 
 
 @dataclass
@@ -192,24 +191,7 @@ def main(arguments):
     if not arguments:
         print("usage: fullscale.py FIGURE=GLOB ...", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    status = 0
-    for argument in arguments:
-        figure, _, pattern = argument.partition("=")
-        paths = sorted(glob.glob(os.path.join(folder, pattern)))
-        try:
-            if not figure or not pattern:
-                raise MeasureError(f"bad argument {argument!r}")
-            if not paths:
-                raise MeasureError(f"no record matches {pattern}")
-            values = figures(paths)
-        except MeasureError as error:
-            print(f"fullscale: {figure}: {error}", file=sys.stderr)
-            status = 1
-            continue
-        for unit, value in values.items():
-            print(f"{figure}_{unit} = {value:.4g}")
-    return status
+    return measure.run("fullscale", figures, arguments)
 
 
 if __name__ == "__main__":

@@ -393,13 +393,12 @@ KINDS = {"margin": figure_margin, "bandwidth": figure_bandwidth, "endpoint": fig
          "transimpedance": figure_transimpedance, "bandwidth_rf": figure_bandwidth_rf}
 
 
-def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in KINDS:
-        print("usage: measure.py KIND FIGURE=GLOB ..., KIND one of " + ", ".join(KINDS), file=sys.stderr)
-        return 2
+def run(name, measure_paths, arguments):
+    """Prints the figures of each FIGURE=GLOB argument, the records read from
+    $SIGNOFF_DIR. Returns 1 when any figure could not be measured."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     status = 0
-    for argument in arguments[1:]:
+    for argument in arguments:
         figure, _, pattern = argument.partition("=")
         paths = sorted(glob.glob(os.path.join(folder, pattern)))
         try:
@@ -407,14 +406,21 @@ def main(arguments):
                 raise MeasureError(f"bad argument {argument!r}")
             if not paths:
                 raise MeasureError(f"no record matches {pattern}")
-            values = KINDS[arguments[0]](paths)
+            values = measure_paths(paths)
         except MeasureError as error:
-            print(f"measure: {figure}: {error}", file=sys.stderr)
+            print(f"{name}: {figure}: {error}", file=sys.stderr)
             status = 1
             continue
         for unit, value in values.items():
             print(f"{figure}_{unit} = {value:.4g}")
     return status
+
+
+def main(arguments):
+    if len(arguments) < 2 or arguments[0] not in KINDS:
+        print("usage: measure.py KIND FIGURE=GLOB ..., KIND one of " + ", ".join(KINDS), file=sys.stderr)
+        return 2
+    return run("measure", KINDS[arguments[0]], arguments[1:])
 
 
 if __name__ == "__main__":

@@ -184,6 +184,7 @@ def a3_block():
                                                  "model_a3.inc"])) as spice:
         spice.command("alterparam comp_code = 0", "alterparam lag_code = 0", "reset", "op")
         checked_offset(spice, "v(vc) - v(vref)", "A3 block")
+        checked_offset(spice, "v(spare) - v(vref)", "spare op-amp")
         zero = spice.scalars(vc="v(vc)", current="i(vclamp)")
 
         # R3a from its current, R3f from the gain
