@@ -22,7 +22,7 @@ xa1     vdd_a1 0 ib1 vc pip o1 fb range  a1
 * electrode and whole cell
 xcell   pip vref  cell
 
-* A2 input, its common-mode tap included
+* A2 input, its common-mode tap and Rw from A5's output at rest included
 * A2 returns this current through its own output, so the load goes to a
 * separate source at vref. Through the 10 Ohm vref source it would reach vc
 * with a gain near A1's open-loop gain times 5e-5, which is above one and turns
@@ -33,6 +33,7 @@ xa2_ref a2_mid    a2_ref   0        sky130_fd_pr__res_high_po w=1 l=306.7
 xa2_t1  a2_mid    a2_t1    0        sky130_fd_pr__res_high_po w=1 l=152.7
 xa2_t2  a2_t1     a2_t2    0        sky130_fd_pr__res_high_po w=1 l=152.7
 xa2_t3  a2_t2     0        0        sky130_fd_pr__res_high_po w=1 l=152.7
+xa2_rw  a2_mid    a2_ref   0        sky130_fd_pr__res_high_po w=1 l=1533.5
 
 * Middlebrook probe between the amplifier output and the feedback return
 vprobe  fb        o1       dc 0 ac 1
@@ -63,52 +64,28 @@ if abs($err_5m) lt 20 and abs($err_500k) lt 20
   echo "o1_err_5m_mv = $err_5m"
   echo "o1_err_500k_mv = $err_500k"
   echo "idd_a1_ua = $idd_a1"
-  set wr_singlescale
-  set wr_vecnames
+  set loop_start = 1
+  set loop_output = o1
 
   * ---------------------------------------------------------------------------
   * Loop gain, 5 MOhm range
   * ---------------------------------------------------------------------------
 
   alter vrange dc = 3.3
-  ac dec 20 1 1g
-  set voltage_plot = $curplot
-  let tv = -v(o1) / v(fb)
-
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 20 1 1g
-  let ib = -i(vprobe)
-  let ia = 1 - ib
-  let ti = -ia / ib
-  let tv1 = {$voltage_plot}.tv
-  let t = (tv1 * ti - 1) / (tv1 + ti + 2)
+  set loop_record = loop_5m
+  source $ROOT/benches/loop_probe.inc
   let gain_db = 20 * log10(abs(t[0]))
   echo "a1_loop_gain_db_5m = $&gain_db"
-  wrdata loop_5m.dat t
 
   * ---------------------------------------------------------------------------
   * Loop gain, 500 kOhm range
   * ---------------------------------------------------------------------------
 
   alter vrange dc = 0
-  alter vprobe acmag=1
-  alter iprobe acmag=0
-  ac dec 20 1 1g
-  set voltage_plot = $curplot
-  let tv = -v(o1) / v(fb)
-
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 20 1 1g
-  let ib = -i(vprobe)
-  let ia = 1 - ib
-  let ti = -ia / ib
-  let tv1 = {$voltage_plot}.tv
-  let t = (tv1 * ti - 1) / (tv1 + ti + 2)
+  set loop_record = loop_500k
+  source $ROOT/benches/loop_probe.inc
   let gain_db = 20 * log10(abs(t[0]))
   echo "a1_loop_gain_db_500k = $&gain_db"
-  wrdata loop_500k.dat t
 else
   echo "a1_loop: operating point fails, o1 is $err_5m mV (5 MOhm) and $err_500k mV (500 kOhm) from vref"
 end

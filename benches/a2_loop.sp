@@ -14,17 +14,18 @@ vamp   vdd      vdd_a2  0
 vref   vref_src 0       {vref}
 rref   vref_src vref    10
 ibias  vdd      ibias   10u
-xbias  vdd 0 ibias vdd ib2 vdd vdd bias
+xbias  vdd 0 ibias vdd ib2 vdd vdd vdd bias
 
 * -----------------------------------------------------------------------------
 * A2 between A1, A3 and A4
 * -----------------------------------------------------------------------------
 
-* A1 and A3 outputs at rest
-ro1  vref  o1  100
-rvc  vref  vc  100
+* A1, A3 and A5 outputs at rest
+ro1    vref  o1    100
+rvc    vref  vc    100
+rleak  vref  leak  100
 
-xa2  vdd_a2 0 ib2 o1 vc vref out fb a2
+xa2  vdd_a2 0 ib2 o1 vc leak vref out fb a2
 
 * A4 ladder input and pin
 * The ladder returns to A4's summing node, driven here from its own source.
@@ -50,21 +51,10 @@ if abs(out_err_mv) lt 10
 
   * The sweep starts below the dominant pole (a few hertz), so T is still
   * real at its first point.
-  ac dec 20 0.1 1g
-  let tv = -v(out) / v(fb)
-
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 20 0.1 1g
-  let ib = -i(vprobe)
-  let ia = 1 - ib
-  let ti = -ia / ib
-  let tv1 = ac1.tv
-  let t = (tv1 * ti - 1) / (tv1 + ti + 2)
-
-  set wr_singlescale
-  set wr_vecnames
-  wrdata loop_a2.dat t
+  set loop_start = 0.1
+  set loop_output = out
+  set loop_record = loop_a2
+  source $ROOT/benches/loop_probe.inc
 else
   echo "a2_loop: operating point fails, out is $&out_err_mv mV from vref"
 end

@@ -11,7 +11,7 @@ vdd      vdd      0      {vdd}
 vrefsrc  vref_src 0      {vref}
 rvref    vref_src vref   10
 ibias    vdd      ibias  10u
-xbias    vdd 0 ibias vdd vdd ib3 vdd bias
+xbias    vdd 0 ibias vdd vdd ib3 vdd vdd bias
 
 * command and fraction sources, as the pin driver and A4
 vclsrc   vcl_src  0      {vref}
@@ -37,19 +37,21 @@ xa3      vdd 0 ib3 vclamp frac vref out fb fon_b
 vprobe   fb       out    dc 0 ac 1
 iprobe   0        out    dc 0 ac 0
 
-* Load: A1's input gate and A2's input, 100 kOhm into a node held by 100 kOhm
-* to iout and the 150 kOhm tap to vss. The resistors return to a source of
-* their own, because through the 10 Ohm of the vref pin they would close a
-* second loop into the amplifier's reference input.
+* Load: A1's input gate, A2's input, 100 kOhm into a node held by 100 kOhm
+* to iout and the 150 kOhm tap to vss, and A5's ladder, 200 kOhm to its
+* summing node. The resistors return to a source of their own, because
+* through the 10 Ohm of the vref pin they would close a second loop into the
+* amplifier's reference input.
 cload    out      0        2p
 vldsrc   load_ref 0        {vref}
 rload    out      load_mid 100k
 rloadf   load_mid load_ref 100k
 rloadt   load_mid 0        150k
+rladder  out      load_ref 200k
 
 .control
-set wr_singlescale
-set wr_vecnames
+set loop_start = 0.1
+set loop_output = out
 let code = 0
 while code < 64
   alterparam lag_code = $&code
@@ -60,21 +62,8 @@ while code < 64
     echo "a3_loop: output not at vref at lag code $&code, offset $&offset V"
     quit 1
   end
-  alter vprobe acmag = 1
-  alter iprobe acmag = 0
-  ac dec 20 0.1 1g
-  let tv = -v(out) / v(fb)
-  set voltage_plot = $curplot
-  alter vprobe acmag = 0
-  alter iprobe acmag = 1
-  ac dec 20 0.1 1g
-  let ib = -i(vprobe)
-  let ia = 1 - ib
-  let ti = -ia / ib
-  let tv1 = {$voltage_plot}.tv
-  let t = (tv1 * ti - 1) / (tv1 + ti + 2)
-  set record = loop_lag$&code
-  wrdata {$record}.dat t
+  set loop_record = loop_lag$&code
+  source $ROOT/benches/loop_probe.inc
   let code = code + 1
 end
 .endc

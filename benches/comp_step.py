@@ -17,6 +17,14 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["a2", "a3", "a4", "hauclamp"]
 
+# leak subtraction, before break-in
+LEAK_W = 0.2
+LEAK_CODES = 64
+SEAL = 100e6
+OPEN = 1e15
+LEAK_HOLDS = (-0.08, 0.02)
+TEST_CURRENT = 20e-9
+
 # compensation code
 TARGET_RCOMP = 3.0e6
 CELL_RS = 4.0e6
@@ -149,12 +157,14 @@ def preamble(title, includes):
     return "\n".join(lines)
 
 
-def rcomp_deck():
-    # Electrode alone, so that no DC path at pip closes the positive loop
-    return preamble("comp_step: Rcomp at each code", ["channel.inc", "static_logic.inc"]) + """
-.param range_bit = 1 lag_code = 10 comp_code = 0
-vclamp vclamp 0 {vref}
+def before_break_in_deck():
+    # The electrode and the seal, as before break-in. The Rcomp measurement
+    # opens the seal, so that no DC path at pip closes the positive loop.
+    return preamble("comp_step: leak and Rcomp before break-in", ["channel.inc", "static_logic.inc"]) + f"""
+.param range_bit = 1 lag_code = 10 comp_code = 0 leak_code = 0 seal = {SEAL:g}
+vclamp vclamp 0 {{vref}}
 celectrode pip vref 5p
+rseal  pip vref {{seal}}
 itest  0 pip dc 0"""
 
 
@@ -184,6 +194,62 @@ def switch_on(code, time):
 
 
 # -----------------------------------------------------------------------------
+# Leak code before break-in
+# -----------------------------------------------------------------------------
+
+def checked_op(spice, where):
+    spice.command("destroy all", "op")
+    offset = spice.scalars(offset="v(xdut.o1) - v(xdut.vc)")["offset"]
+    if abs(offset) > OFFSET_LIMIT_V:
+        raise BenchError(f"{where}: A1 output {offset:.3g} V from vc, operating point suspect")
+
+
+def hold(spice, volts):
+    """iout and the pipette against the bath at a holding level."""
+    vref = float(os.environ["SIGNOFF_VREF"])
+    spice.command(f"alter vclamp dc = {vref - volts:.6g}")
+    checked_op(spice, f"hold at {1e3 * volts:g} mV")
+    found = spice.scalars(iout="v(iout) - v(vref)", pip="v(pip) - v(vref)")
+    return found["iout"], found["pip"]
+
+
+def leak_slope(spice):
+    """iout per pipette volt between the two holds: the transimpedance times
+    the DC conductance at pip, less what the leak code subtracts."""
+    (low_iout, low_pip), (high_iout, high_pip) = (hold(spice, volts) for volts in LEAK_HOLDS)
+    return (high_iout - low_iout) / (high_pip - low_pip)
+
+
+def transimpedance(spice):
+    """iout per pipette current at the current holding level, 5 MOhm range."""
+    checked_op(spice, "transimpedance")
+    zero = spice.scalars(iout="v(iout)", ip="i(vpipette)")
+    spice.command(f"alter itest dc = {TEST_CURRENT:g}", "destroy all", "op")
+    loaded = spice.scalars(iout="v(iout)", ip="i(vpipette)")
+    spice.command("alter itest dc = 0")
+    gain = (loaded["iout"] - zero["iout"]) / (loaded["ip"] - zero["ip"])
+    if not gain > 0.0:
+        raise BenchError(f"transimpedance {gain:.3g} Ohm, not positive")
+    return gain
+
+
+def leak_search(spice):
+    """Leak code nearest the DC conductance at pip, with the compensation off.
+
+    Code k takes w k / 64 from iout per pipette volt, so the code is 64 / w
+    times the slope at code 0. Returns the code and the slopes at code 0 and
+    at that code.
+    """
+    spice.command("alterparam comp_code = 0", "alterparam leak_code = 0", "reset")
+    before = leak_slope(spice)
+    code = int(round(LEAK_CODES * before / LEAK_W))
+    if not 0 < code < LEAK_CODES - 1:
+        raise BenchError(f"leak: {before:.4g} V/V at code 0 asks for code {code}, at an end of the range")
+    spice.command(f"alterparam leak_code = {code}", "reset")
+    return code, before, leak_slope(spice)
+
+
+# -----------------------------------------------------------------------------
 # Compensation code from the measured Rcomp
 # -----------------------------------------------------------------------------
 
@@ -203,29 +269,29 @@ def rcomp_at(spice, code):
     return rcomp
 
 
-def choose_code():
-    """Code whose measured Rcomp is nearest 3.0 MOhm.
+def choose_code(spice):
+    """Code whose measured Rcomp is nearest 3.0 MOhm, with the seal open and
+    the leak at code 0.
 
     Rcomp is linear in the code, so one measurement at code 24 points to the
     code, and the codes either side confirm it.
     """
-    with Spice("rcomp", rcomp_deck()) as spice:
-        spice.command("op")
-        offset = spice.scalars(offset="v(xdut.o1) - v(xdut.vc)")["offset"]
-        if abs(offset) > OFFSET_LIMIT_V:
-            raise BenchError(f"rcomp: A1 output {offset:.3g} V from vc, operating point suspect")
+    vref = float(os.environ["SIGNOFF_VREF"])
+    spice.command(f"alter vclamp dc = {vref:.6g}", "alter itest dc = 0", f"alterparam seal = {OPEN:g}",
+                  "alterparam leak_code = 0", "alterparam comp_code = 0", "reset")
+    checked_op(spice, "rcomp")
 
-        table = {FIRST_CODE: rcomp_at(spice, FIRST_CODE)}
-        estimate = round(FIRST_CODE * TARGET_RCOMP / table[FIRST_CODE])
-        for code in (estimate - 1, estimate, estimate + 1):
-            if 1 <= code <= 63 and code not in table:
-                table[code] = rcomp_at(spice, code)
-        for _ in range(63):
-            code = min(table, key=lambda k: abs(table[k] - TARGET_RCOMP))
-            beyond = code + (1 if table[code] < TARGET_RCOMP else -1)
-            if beyond in table or not 1 <= beyond <= 63:
-                return code, table
-            table[beyond] = rcomp_at(spice, beyond)
+    table = {FIRST_CODE: rcomp_at(spice, FIRST_CODE)}
+    estimate = round(FIRST_CODE * TARGET_RCOMP / table[FIRST_CODE])
+    for code in (estimate - 1, estimate, estimate + 1):
+        if 1 <= code <= 63 and code not in table:
+            table[code] = rcomp_at(spice, code)
+    for _ in range(63):
+        code = min(table, key=lambda k: abs(table[k] - TARGET_RCOMP))
+        beyond = code + (1 if table[code] < TARGET_RCOMP else -1)
+        if beyond in table or not 1 <= beyond <= 63:
+            return code, table
+        table[beyond] = rcomp_at(spice, beyond)
     raise BenchError("no code settles the Rcomp search")
 
 
@@ -270,8 +336,8 @@ def search_trial(spice, code, lag, electrode):
     pip's own capacitance (A1's input and its wiring), about 0.02 pF.
     """
     time, pip, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{lag}", code, SEARCH_STOP, {
-        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": MARGIN, "cell_rs": CELL_RS,
-        "pip_extra": 0, "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
+        "lag_code": lag, "leak_code": 0, "cell_electrode": electrode, "cell_admittance": MARGIN,
+        "cell_rs": CELL_RS, "pip_extra": 0, "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
     count = measure.settling(time, pip, SEARCH_START, SEARCH_START + SETTLE_WINDOW, SEARCH_STEP_V)
     print(f"search, {electrode * 1e12:g} pF electrode: lag code {lag}, {count} reversals", file=sys.stderr)
     return count
@@ -299,16 +365,22 @@ def lag_search(spice, code, rcomp, electrode, lags):
 
 
 def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0, rs=CELL_RS,
-          timing=(FIRST_STEP, SECOND_STEP, STEPS_STOP)):
+          timing=(FIRST_STEP, SECOND_STEP, STEPS_STOP), leak=0):
     """-80 to +20 mV and back on the nominal cell, with extra capacitance at pip.
 
     A cell with a larger Rs needs a longer timing (first step, second step,
-    end of the record) to settle between the steps.
+    end of the record) to settle between the steps. The membrane's error at
+    the -80 mV hold is the membrane less the command over the 20 us before
+    the first step, so that a membrane beyond the command reads negative.
     """
     first, second, stop = timing
     time, pip, membrane, output, _ = transient(spice, name, code, stop, {
-        "lag_code": lag, "cell_electrode": electrode, "cell_admittance": 1, "cell_rs": rs, "pip_extra": extra,
-        "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": first, "cmd_second": second})
+        "lag_code": lag, "leak_code": leak, "cell_electrode": electrode, "cell_admittance": 1, "cell_rs": rs,
+        "pip_extra": extra, "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": first,
+        "cmd_second": second})
+    vref = float(os.environ["SIGNOFF_VREF"])
+    held = (time >= first - 20e-6) & (time <= first)
+    hold_error = np.mean(membrane[held]) - vref + HOLD_V
 
     up = (time >= first - 50e-6) & (time < second)
     down = time >= second - 50e-6
@@ -324,7 +396,7 @@ def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0, rs=CELL_RS,
     return {"tau": max(depolarizing[0], hyperpolarizing[0]),
             "overshoot": max(depolarizing[1], hyperpolarizing[1]),
             "tau_depolarizing": depolarizing[0], "tau_hyperpolarizing": hyperpolarizing[0],
-            "reversals": swings, "rail": rail_time}
+            "reversals": swings, "rail": rail_time, "hold_error": hold_error}
 
 
 # -----------------------------------------------------------------------------
@@ -336,7 +408,12 @@ def figure(name, value):
 
 
 def trim():
-    code, table = choose_code()
+    with Spice("before", before_break_in_deck()) as spice:
+        leak_code, leak_before, leak_after = leak_search(spice)
+        code, table = choose_code(spice)
+    figure("leak_code", leak_code)
+    figure("leak_slope_before", leak_before)
+    figure("leak_slope_after", leak_after)
     rcomp = table[code]
     figure("comp_code", code)
     figure("rcomp_mohm", rcomp / 1e6)
@@ -358,6 +435,7 @@ def trim():
         figure("tau_hyperpolarizing_us", 1e6 * nominal["tau_hyperpolarizing"])
         figure("reversals", nominal["reversals"])
         figure("a1_rail_us", 1e6 * nominal["rail"])
+        figure("membrane_hold_error_mv", 1e3 * nominal["hold_error"])
         if nominal["overshoot"] > OVERSHOOT_LIMIT_PCT:
             raise BenchError(f"lag code {lag}, the first that settles with the margin, overshoots by "
                              f"{nominal['overshoot']:.3g}% at the nominal pip, above comp_overshoot's "
@@ -369,6 +447,12 @@ def trim():
         figure("overshoot_drift_pct", drift["overshoot"])
         figure("reversals_drift", drift["reversals"])
         figure("a1_rail_drift_us", 1e6 * drift["rail"])
+
+        # the leak as set before break-in, which the compensation no longer sees
+        leak = steps(spice, "steps_leak", code, lag, leak=leak_code)
+        figure("membrane_hold_error_leak_mv", 1e3 * leak["hold_error"])
+        figure("tau_leak_us", 1e6 * leak["tau"])
+        figure("overshoot_leak_pct", leak["overshoot"])
 
         # wide electrode
         wide_lag, wide_trials = lag_search(spice, code, rcomp, WIDE_ELECTRODE, lags)
@@ -387,7 +471,8 @@ def trim():
 
 def scan():
     """Every lag code on the specification's cell, written to scan.csv."""
-    code, table = choose_code()
+    with Spice("before", before_break_in_deck()) as spice:
+        code, table = choose_code(spice)
     fields = ["lag_code", "lag_us", "search_reversals", "tau_us", "overshoot_pct", "reversals",
               "a1_rail_us", "failure"]
     failures = 0

@@ -16,8 +16,9 @@
 vdd      vdd    0  {vdd}
 xcell    pip    vref cell
 
-* command: -50 mV at the pipette from 260 us to 420 us, 5 us 10-90% edges
-vclamp   vclamp 0  pwl(0 {vref} 260u {vref} 266.25u {vref+0.05} 420u {vref+0.05} 426.25u {vref})
+* command: -50 mV at the pipette until 420 us, so that the cell is settled at
+* its holding level when the leak code is set, then 0 mV with a 5 us 10-90% edge
+vclamp   vclamp 0  pwl(0 {vref+0.05} 420u {vref+0.05} 426.25u {vref})
 
 * Test currents out of pip, through a 1 GOhm source: +-200 nA on the 5 MOhm
 * range, +-2 uA and +-2.4 uA on the 500 kOhm range
@@ -47,13 +48,22 @@ vcomp3   comp3_drv 0 pwl(0 0 650u 0 650.1u {hi})
 vcomp4   comp4_drv 0 pwl(0 0 650u 0 650.1u {hi})
 vcomp5   comp5_drv 0 pwl(0 0 650u 0 650.1u {hi} 820u {hi} 820.1u 0)
 
-* lag code 10, 18.0 us nominal
+* Lag code 24, 26.4 us nominal. Every code from 20 up settles at the four
+* corners in doc/lag_scan.rst, while code 10 rings at slow_cold.
 vlag0    lag0_drv  0 0
-vlag1    lag1_drv  0 {hi}
+vlag1    lag1_drv  0 0
 vlag2    lag2_drv  0 0
 vlag3    lag3_drv  0 {hi}
-vlag4    lag4_drv  0 0
+vlag4    lag4_drv  0 {hi}
 vlag5    lag5_drv  0 0
+
+* leak code 16 from 300 us, during the hold, and for the rest of the run
+vleak0   leak0_drv 0 0
+vleak1   leak1_drv 0 0
+vleak2   leak2_drv 0 0
+vleak3   leak3_drv 0 0
+vleak4   leak4_drv 0 pwl(0 0 300u 0 300.1u {hi})
+vleak5   leak5_drv 0 0
 
 * simulator temperature, for Rf's coefficient in the post step
 btemp    temperature 0 v = temper
@@ -63,12 +73,12 @@ rtemp    temperature 0 1meg
 save v(iout) v(pip) v(xdut.o1) v(xdut.vc) i(vpipette) v(vref) v(temperature)
 tran 0.1u 3600u 0 0.5u
 
-* operating point
+* operating point, A1's output within 20 mV of its input at the hold
 meas tran o1_start   find v(xdut.o1) at=130u
-meas tran bath_start find v(vref)    at=130u
-let offset = o1_start - bath_start
+meas tran vc_start   find v(xdut.vc) at=130u
+let offset = o1_start - vc_start
 if abs(offset) > 0.02
-  echo "function: A1 output $&o1_start V at 130 us, not at vref"
+  echo "function: A1 output $&o1_start V at 130 us, $&offset V from vc"
   quit 1
 end
 
@@ -94,20 +104,26 @@ let gain_err_sim_pct = max(err_5m, err_500k)
 meas tran temperature_c find v(temperature) at=130u
 
 * pipette against the command
-meas tran pip_idle   avg v(pip) from=130u  to=150u
-meas tran pip_step   avg v(pip) from=400u  to=420u
+meas tran pip_hold   avg v(pip) from=130u  to=150u
+meas tran pip_leak   avg v(pip) from=400u  to=420u
 meas tran pip_fsp    avg v(pip) from=730u  to=750u
 meas tran pip_fsn    avg v(pip) from=780u  to=800u
 meas tran pip_before avg v(pip) from=1460u to=1500u
 meas tran pip_after  avg v(pip) from=3550u to=3600u
 meas tran bath       avg v(vref) from=130u  to=150u
-let clamp_idle   = 1e3 * abs(pip_idle - bath)
-let clamp_step   = 1e3 * abs(pip_step - (bath - 0.05))
+let clamp_hold   = 1e3 * abs(pip_hold - (bath - 0.05))
+let clamp_leak   = 1e3 * abs(pip_leak - (bath - 0.05))
 let clamp_fsp    = 1e3 * abs(pip_fsp - bath)
 let clamp_fsn    = 1e3 * abs(pip_fsn - bath)
 let clamp_before = 1e3 * abs(pip_before - bath)
 let clamp_after  = 1e3 * abs(pip_after - bath)
-let clamp_err_mv = max(max(max(clamp_idle, clamp_step), max(clamp_fsp, clamp_fsn)), max(clamp_before, clamp_after))
+let clamp_err_mv = max(max(max(clamp_hold, clamp_leak), max(clamp_fsp, clamp_fsn)), max(clamp_before, clamp_after))
+
+* leak step at the -50 mV hold, referred to the input through the 5 MOhm
+* range as simulated
+meas tran iout_noleak avg v(iout) from=270u to=298u
+meas tran iout_leak   avg v(iout) from=390u to=420u
+let leak_step_pa = 1e12 * (iout_leak - iout_noleak) / gain_5m
 
 * A1 recovered after the overload
 meas tran o1_end   find v(xdut.o1) at=3600u
@@ -124,8 +140,9 @@ let gain_500k_kohm = gain_500k / 1e3
 echo "gain_5m_mohm = $&gain_5m_mohm"
 echo "gain_500k_kohm = $&gain_500k_kohm"
 echo "clamp_err_mv = $&clamp_err_mv"
-echo "clamp_idle_mv = $&clamp_idle"
-echo "clamp_step_mv = $&clamp_step"
+echo "clamp_hold_mv = $&clamp_hold"
+echo "clamp_leak_mv = $&clamp_leak"
+echo "leak_step_pa = $&leak_step_pa"
 echo "clamp_fullscale_pos_mv = $&clamp_fsp"
 echo "clamp_fullscale_neg_mv = $&clamp_fsn"
 echo "clamp_before_overload_mv = $&clamp_before"

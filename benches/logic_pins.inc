@@ -1,5 +1,5 @@
 * =============================================================================
-* logic_pins.inc: range, comp and lag pins through 1 kOhm
+* logic_pins.inc: range, comp, lag and leak pins through 1 kOhm
 * =============================================================================
 
 rrange   range_drv range   1k
@@ -15,3 +15,9 @@ rlag2    lag2_drv  lag2    1k
 rlag3    lag3_drv  lag3    1k
 rlag4    lag4_drv  lag4    1k
 rlag5    lag5_drv  lag5    1k
+rleak0   leak0_drv leak0   1k
+rleak1   leak1_drv leak1   1k
+rleak2   leak2_drv leak2   1k
+rleak3   leak3_drv leak3   1k
+rleak4   leak4_drv leak4   1k
+rleak5   leak5_drv leak5   1k

@@ -3,7 +3,7 @@
 # measure.py: figures from bench records
 # =============================================================================
 """Bench post-processing: phase margin, -3 dB bandwidth, endpoint nonlinearity,
-step response, settling and the lag trim search.
+DAC steps, step response, settling and the lag trim search.
 
     python3 benches/measure.py margin FIGURE=GLOB ...
     python3 benches/measure.py bandwidth FIGURE=GLOB ...
@@ -120,6 +120,30 @@ def endpoint_nonlinearity(x, y):
         raise MeasureError("the sweep has no span")
     line = y[0] + (y[-1] - y[0]) * (x - x[0]) / (x[-1] - x[0])
     return 100.0 * np.max(np.abs(y - line)) / FULL_SCALE_V
+
+
+# -----------------------------------------------------------------------------
+# DAC transfer
+# -----------------------------------------------------------------------------
+
+def dac_linearity(values):
+    """Step, DNL and INL of a DAC's output at codes 0, 1, 2 and so on.
+
+    The step is the endpoint span over the number of steps, and the output
+    must rise with the code. DNL is each step against it less one, and INL
+    each code's distance from the endpoint line, both in steps.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise MeasureError("a DAC transfer needs three codes or more")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a DAC transfer holds a value that is not finite")
+    step = (values[-1] - values[0]) / (values.size - 1)
+    if not step > 0.0:
+        raise MeasureError("the DAC output does not rise with the code")
+    dnl = np.diff(values) / step - 1.0
+    inl = (values - values[0]) / step - np.arange(values.size)
+    return step, dnl, inl
 
 
 # -----------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 
 vrefsrc  vref      0        {vref}
 ibias    vdd       ibias    10u
-xbias    vdd 0 ibias ib1 ib2 vdd vdd                             bias
+xbias    vdd 0 ibias ib1 ib2 vdd vdd vdd                         bias
 
 * A3's output at rest, about 100 Ohm, and the electrode
 vvc      vc_src    0        dc {vref} ac 0
@@ -20,8 +20,9 @@ rrange   range_src range    1k
 
 xa1      vdd 0 ib1 vc pip o1 o1 range                            a1
 
-* A2 as o1's load
-xa2      vdd 0 ib2 o1 vc vref iout iout                          a2
+* A2 as o1's load, A5's output at rest
+xa2      vdd 0 ib2 o1 vc leak vref iout iout                     a2
+rleak    vref      leak     100
 ciout    iout      0        10p
 cw_o1    o1        0        50f
 cw_vc    vc        0        50f

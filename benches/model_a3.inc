@@ -4,7 +4,7 @@
 
 vrefsrc  vref      0        {vref}
 ibias    vdd       ibias    10u
-xbias    vdd 0 ibias vdd ib2 ib3 vdd                             bias
+xbias    vdd 0 ibias vdd ib2 ib3 vdd vdd                         bias
 
 xctrl    vdd 0 range comp0 comp1 comp2 comp3 comp4 comp5
 +        lag0 lag1 lag2 lag3 lag4 lag5 fon_b

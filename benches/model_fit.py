@@ -32,6 +32,8 @@ FIT_BAND = (1e3, 10e3)
 UNITY_BAND = (100e3, 3e6)
 POLE_PROBE_HZ = 300e3
 A4_CODES = [8, 24, 40, 63]
+LEAK_CODES = [8, 24, 40, 63]
+LEAK_COMPARED = 31
 LAG_CODES = [0, 21, 42, 63]
 
 # compensated step, as comp_step runs it
@@ -157,8 +159,29 @@ def a2a4_block():
         found["a4_pole"] = fit.single_pole(POLE_PROBE_HZ, -fit_fraction(found["a4_gain"], A4_CODES[-1]),
                                            complex(response["a4_re"], response["a4_im"]))
 
-        # A2's output noise, at code 0 as in the noise row
+        # leak through A5 and Rw, against A2's own rejection of vc at code 0
         spice.command("alter vo1 acmag = 0", "alterparam comp_code = 0", "reset")
+        slopes = {}
+        for code in [0] + LEAK_CODES:
+            spice.command(f"alter vvc dc = {spice_vref():.6g}", f"alterparam leak_code = {code}", "reset", "op")
+            checked_offset(spice, "v(leak) - v(vref)", f"A5 block, code {code}")
+            low = spice.scalars(iout="v(iout)", leak="v(leak)")
+            spice.command(f"alter vvc dc = {spice_vref() + TEST_VOLTAGE:.6g}", "op")
+            high = spice.scalars(iout="v(iout)", leak="v(leak)")
+            slopes[code] = ((high["iout"] - low["iout"]) / TEST_VOLTAGE, (high["leak"] - low["leak"]) / TEST_VOLTAGE)
+        taken = [slopes[0][0] - slopes[code][0] for code in LEAK_CODES]
+        found["leak_w"], worst = fit.proportional(np.array(LEAK_CODES), np.array(taken))
+        figure("fit_leak_code_worst_pct", 100 * worst)
+
+        # A5's pole at the top code
+        spice.command(f"alter vvc dc = {spice_vref():.6g}", "alter vvc acmag = 1", "op", "destroy all",
+                      f"ac lin 1 {POLE_PROBE_HZ:g} {POLE_PROBE_HZ:g}")
+        response = spice.scalars(real="real(v(leak) / v(vc))", imaginary="imag(v(leak) / v(vc))")
+        found["a5_pole"] = fit.single_pole(POLE_PROBE_HZ, slopes[LEAK_CODES[-1]][1],
+                                           complex(response["real"], response["imaginary"]))
+
+        # A2's output noise, at codes 0 as in the noise row
+        spice.command("alter vvc acmag = 0", "alterparam leak_code = 0", "alterparam comp_code = 0", "reset")
         frequency, density = noise_record(spice, "a2_noise", "v(iout)", "vo1", "onoise")
         found["a2_white"], found["a2_corner"], worst = fit.white_flicker(frequency, density)
     figure("fit_a2_noise_worst_pct", 100 * worst)
@@ -274,6 +297,18 @@ def transistor_noise():
     return printed
 
 
+def transistor_leak(code):
+    """Conductance that the leak code takes from iout on the channel, with the
+    seal at pip and the compensation off, referred through the simulated
+    5 MOhm range."""
+    with Spice("leak", comp_step.before_break_in_deck()) as spice:
+        spice.command("alterparam leak_code = 0", "reset")
+        before = comp_step.leak_slope(spice)
+        spice.command(f"alterparam leak_code = {code}", "reset")
+        after = comp_step.leak_slope(spice)
+        return (before - after) / comp_step.transimpedance(spice)
+
+
 def transistor_steps(code, lag):
     with Spice("channel", comp_step.channel_deck()) as spice:
         return comp_step.steps(spice, "steps", code, lag)
@@ -364,9 +399,12 @@ def run():
     figure("in_a2_transistor_pa", transistors["in_a2_pa"])
     figure("noise_err_pct", 100 * abs(shares["total"] * 1e12 / transistors["in_rms_pa"] - 1.0))
 
-    # The simulator drops Rf's temperature coefficient, so the step is
-    # compared on the Rf that the transistors simulate.
+    # The simulator drops Rf's temperature coefficient, so the leak and the
+    # step are compared on the Rf that the transistors simulate.
     simulated = dataclasses.replace(channel, rf=channel.rf / model.rf_factor(channel))
+    figure("leak_w", channel.leak_w)
+    figure("leak_31_ns", 1e9 * model.leak_conductance(simulated, LEAK_COMPARED))
+    figure("leak_31_transistor_ns", 1e9 * transistor_leak(LEAK_COMPARED))
     code, lag = model_trim(simulated)
     figure("comp_code", code)
     figure("rcomp_mohm", model.rcomp(simulated, code) / 1e6)

@@ -67,44 +67,69 @@ let rf_mohm = rf_true / 1e6
 let rf_sim_mohm = rf_sim / 1e6
 echo "rf_mohm = $&rf_mohm"
 echo "rf_simulated_mohm = $&rf_sim_mohm"
-alter fnoise gain = $&gain_generator
 
-* input noise with and without the Rf generator
-noise v(iout) itest dec 40 10 10k
-set with_rf = "$&inoise_total"
+set gain_text = "$&gain_generator"
 set wr_singlescale
 set wr_vecnames
-setplot previous
-wrdata noise_density.dat inoise_spectrum
-alter fnoise gain = 0
-noise v(iout) itest dec 40 10 10k
-set without_rf = "$&inoise_total"
 
-* A2's share: the same noise taken at A2's input, o1 - vc
-noise v(xdut.o1, xdut.vc) itest dec 40 10 10k
-set before_a2 = "$&inoise_total"
+* Leak code 0 gives the row. Code 63 adds vc's noise through A5 and Rw at
+* the largest gain, and gets a figure of its own.
+foreach leak 0 63
+  alterparam leak_code = $leak
+  reset
+  op
+  let offset = v(xdut.o1) - v(vref)
+  if abs(offset) > 0.02
+    echo "noise: A1 output not at vref at leak code $leak, offset $&offset V"
+    quit 1
+  end
 
-let total = $with_rf
-let rest = $without_rf
-let before = $before_a2
-if before > rest
-  echo "noise: more noise at A2's input than at iout, $&before A against $&rest A"
-  quit 1
+  * input noise with and without the Rf generator
+  alter fnoise gain = $gain_text
+  noise v(iout) itest dec 40 10 10k
+  set with_rf = "$&inoise_total"
+  if $leak = 0
+    setplot previous
+    wrdata noise_density.dat inoise_spectrum
+  end
+  alter fnoise gain = 0
+  noise v(iout) itest dec 40 10 10k
+  set without_rf = "$&inoise_total"
+
+  * A2's share: the same noise taken at A2's input, o1 - vc
+  noise v(xdut.o1, xdut.vc) itest dec 40 10 10k
+  set before_a2 = "$&inoise_total"
+
+  let total = $with_rf
+  let rest = $without_rf
+  let before = $before_a2
+  if before > rest
+    echo "noise: more noise at A2's input than at iout, $&before A against $&rest A"
+    quit 1
+  end
+
+  * What enters after A1 reaches the input through Rf's simulated value, so
+  * its share is referred again with Rf at this temperature. At leak code 63
+  * that share holds the leak path too.
+  let rf_factor = $rf_factor_text
+  let a2_sim = sqrt(rest * rest - before * before)
+  let a2 = a2_sim / rf_factor
+  let in_rms_pa = sqrt(total * total - a2_sim * a2_sim + a2 * a2) * 1e12
+  if $leak = 0
+    let in_rms_sim_pa = total * 1e12
+    let in_rf_pa = sqrt(total * total - rest * rest) * 1e12
+    let in_a2_pa = a2 * 1e12
+    let in_rest_pa = sqrt(rest * rest - a2_sim * a2_sim + a2 * a2) * 1e12
+    echo "in_rms_pa = $&in_rms_pa"
+    echo "in_rms_a2_at_simulated_rf_pa = $&in_rms_sim_pa"
+    echo "in_rf_pa = $&in_rf_pa"
+    echo "in_a2_pa = $&in_a2_pa"
+    echo "in_amplifiers_pa = $&in_rest_pa"
+  else
+    let in_after_a1_pa = a2 * 1e12
+    echo "in_rms_leak_pa = $&in_rms_pa"
+    echo "in_after_a1_leak_pa = $&in_after_a1_pa"
+  end
 end
-* A2's noise reaches the input through Rf's simulated value, so its share
-* is referred again with Rf at this temperature
-let rf_factor = $rf_factor_text
-let a2_sim = sqrt(rest * rest - before * before)
-let a2 = a2_sim / rf_factor
-let in_rms_pa = sqrt(total * total - a2_sim * a2_sim + a2 * a2) * 1e12
-let in_rms_sim_pa = total * 1e12
-let in_rf_pa = sqrt(total * total - rest * rest) * 1e12
-let in_a2_pa = a2 * 1e12
-let in_rest_pa = sqrt(rest * rest - a2_sim * a2_sim + a2 * a2) * 1e12
-echo "in_rms_pa = $&in_rms_pa"
-echo "in_rms_a2_at_simulated_rf_pa = $&in_rms_sim_pa"
-echo "in_rf_pa = $&in_rf_pa"
-echo "in_a2_pa = $&in_a2_pa"
-echo "in_amplifiers_pa = $&in_rest_pa"
 .endc
 .end

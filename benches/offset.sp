@@ -1,5 +1,5 @@
 * =============================================================================
-* offset.sp: pipette offset, compensation off and at code 24
+* offset.sp: pipette offset with the compensation and leak codes
 * =============================================================================
 
 .include ../spice/a2.spice
@@ -29,15 +29,21 @@ end
 let vos_mv = (v(pip) - v(vref)) * 1e3
 echo "vos_mv = $&vos_mv"
 
-* Compensation at code 24, switched on in a transient from the state above.
-* An operating point at code 24 can land on the latched state of the positive
-* loop, which the channel never reaches from power-up.
+* Compensation at code 24, switched on in a transient from the state above,
+* then the leak at code 16 from 500 us. An operating point at code 24 can
+* land on the latched state of the positive loop, which the channel never
+* reaches from power-up.
 alter @vcomp3[pwl] = [ 0 0 50u 0 50.1u 3.3 ]
 alter @vcomp4[pwl] = [ 0 0 50u 0 50.1u 3.3 ]
-tran 0.5u 500u 0 1u
-meas tran pip_comp  avg v(pip)  from=450u to=500u
-meas tran bath_comp avg v(vref) from=450u to=500u
+alter @vleak4[pwl] = [ 0 0 500u 0 500.1u 3.3 ]
+tran 0.5u 900u 0 1u
+meas tran pip_comp   avg v(pip)  from=450u to=500u
+meas tran bath_comp  avg v(vref) from=450u to=500u
+meas tran pip_modes  avg v(pip)  from=850u to=900u
+meas tran bath_modes avg v(vref) from=850u to=900u
 let vos_comp_mv = (pip_comp - bath_comp) * 1e3
+let vos_modes_mv = (pip_modes - bath_modes) * 1e3
 echo "vos_comp_mv = $&vos_comp_mv"
+echo "vos_modes_mv = $&vos_modes_mv"
 .endc
 .end

@@ -1,8 +1,8 @@
 * =============================================================================
-* static_logic.inc: range, comp and lag codes from parameters
+* static_logic.inc: range, comp, lag and leak codes from parameters
 * =============================================================================
 
-.param range_bit = 1  comp_code = 0  lag_code = 10  logic_high = 3.3
+.param range_bit = 1  comp_code = 0  lag_code = 10  leak_code = 0  logic_high = 3.3
 
 vrange   range_drv 0 {logic_high * range_bit}
 vcomp0   comp0_drv 0 {logic_high * (floor(comp_code / 1)  - 2 * floor(comp_code / 2))}
@@ -17,3 +17,9 @@ vlag2    lag2_drv  0 {logic_high * (floor(lag_code / 4)   - 2 * floor(lag_code /
 vlag3    lag3_drv  0 {logic_high * (floor(lag_code / 8)   - 2 * floor(lag_code / 16))}
 vlag4    lag4_drv  0 {logic_high * (floor(lag_code / 16)  - 2 * floor(lag_code / 32))}
 vlag5    lag5_drv  0 {logic_high * (floor(lag_code / 32)  - 2 * floor(lag_code / 64))}
+vleak0   leak0_drv 0 {logic_high * (floor(leak_code / 1)   - 2 * floor(leak_code / 2))}
+vleak1   leak1_drv 0 {logic_high * (floor(leak_code / 2)   - 2 * floor(leak_code / 4))}
+vleak2   leak2_drv 0 {logic_high * (floor(leak_code / 4)   - 2 * floor(leak_code / 8))}
+vleak3   leak3_drv 0 {logic_high * (floor(leak_code / 8)   - 2 * floor(leak_code / 16))}
+vleak4   leak4_drv 0 {logic_high * (floor(leak_code / 16)  - 2 * floor(leak_code / 32))}
+vleak5   leak5_drv 0 {logic_high * (floor(leak_code / 32)  - 2 * floor(leak_code / 64))}

@@ -20,6 +20,9 @@ the clamp potential and gives the current output iout = vref + Rf * Ip. A
 iout, and a summer (A3) adds it to the command through a trimmed single-pole
 lag, which compensates the series resistance by
 Rcomp = 1.6 * (code / 64) * Rf. Code 24 is 75% of a 4 MOhm series resistance.
+A second DAC of the same circuit (A5), driven from the clamp potential vc,
+subtracts a set leak conductance from iout before the fraction is taken, so
+iout = vref + Rf * Ip - 0.2 * (leak code / 64) * (vc - vref).
 
 The channel uses only 5 V MOS devices, res_high_po and res_xhigh_po
 resistors and MIM capacitors. It runs from one supply of 3.0 to 3.6 V over 0
@@ -28,7 +31,7 @@ to 70 C, with every analog signal referred to vref, which is also the bath.
 Every figure below names its source. "A1 extracted" means that A1 with its
 feedback network was simulated from its drawn layout (capacitance only) and
 the other blocks from their schematics, with estimated wire loads. "Model"
-means the behavioural model of section 7, fitted at the same corner.
+means the behavioural model of section 8, fitted at the same corner.
 
 2. Pins
 =======
@@ -56,6 +59,8 @@ static 3.3 V CMOS levels.
 | comp0 to comp5 | input     | compensation fraction, code / 64, off at code 0      |
 +----------------+-----------+------------------------------------------------------+
 | lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal               |
++----------------+-----------+------------------------------------------------------+
+| leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm          |
 +----------------+-----------+------------------------------------------------------+
 
 The compensation is on only when range is 1 and the code is not zero.
@@ -92,7 +97,7 @@ slow and 6.7% above it at slow_cold.
 -----------------
 
 The table gives every row of the specification at each corner, from the
-sign-off run named in section 9. Rows with mismatch samples give the worst of
+sign-off run named in section 10. Rows with mismatch samples give the worst of
 their fixed-seed samples, and offset_sigma gives the sigma of 30 samples. A
 dash marks a corner at which the row is not taken.
 
@@ -119,21 +124,53 @@ KLayout deck and in Magic's full rules, an LVS match, and the rows below.
 5. Power and offset
 ===================
 
-The channel draws the power given by the power row of section 4.1, 1.35 mW
-at 3.3 V and tt, from a supply ramp with every amplifier settled.
+The channel draws the power given by the power row of section 4.1, at 3.3 V
+and tt, from a supply ramp with every amplifier settled.
 
 The pipette offset is taken with the channel clamped at zero command and the
 electrode alone, over the 30 fixed-seed mismatch samples at tt. The row is
 taken with the compensation off, as a pipette offset is nulled in the bath.
 With the compensation on, A2's and A4's offsets reach vc through the fraction
-path and A3's noise gain rises, so the offset grows.
+path and A3's noise gain rises, so the offset grows. The specification's row
+names no mode, so the project row offset_modes also holds the offset to
+3 mV with the compensation at code 24 and the leak at code 16.
 
 {{offset}}
 
-6. Full scale and compensation range
+6. Leak subtraction
+===================
+
+A5 takes b = leak code / 64 of vc - vref, inverted, and A2 adds a fifth of
+it to iout through a 500 kOhm resistor (Rw) matched by a second Rw from vref
+to its inverting input. The subtracted conductance is w * b / Rf with
+w = 0.2, from 0 to 39.4 nS in steps of 0.625 nS on the 5 MOhm range and ten
+times that on the 500 kOhm range. It follows vc, the potential at which A1
+holds the pipette, and acts before A4 takes the compensation's fraction.
+
+The leak code is set before break-in, with the electrode and the seal alone
+at the pipette and the compensation off. The bench ``leak`` measures the DC
+conductance from holds at -80 and +20 mV at code 0, takes the nearest code,
+measures again, and then steps through every code with the pipette 100 mV
+above the bath. The code then stays for the whole cell, so that the
+compensation sees the cell's current but not the seal's. The step bench
+``comp_step`` gives the membrane's error at a -80 mV hold with 75%
+compensation, at leak code 0 and at the code found before break-in (negative
+is beyond the command), and ``noise`` takes the input noise at leak code 63
+as well as at code 0. ``function`` sets the leak code during a -50 mV hold
+with the specification's cell and gives the step that iout keeps, referred to
+the input. The table gives these figures from the sign-off run, on the
+transistors with A1 extracted. The conductances are referred through the
+simulated 5 MOhm range, which carries no temperature coefficient, so the
+codes differ between corners with the sheet resistance.
+
+{{leak}}
+
+The offset with the leak at code 16 is given in section 5.
+
+7. Full scale and compensation range
 ====================================
 
-6.1 Usable full scale
+7.1 Usable full scale
 ---------------------
 
 The usable full scale is recorded in doc/fullscale_sweep.rst (``make
@@ -152,7 +189,7 @@ of the rails, and A2 limits the other polarity at 1.35 V or more. The
 headroom model of model/fullscale.py, fitted to the 3.0 and 3.6 V points,
 agrees with the 3.3 V points within 17.5 mV of linear range.
 
-6.2 Compensable region
+7.2 Compensable region
 ----------------------
 
 The compensable region is recorded in doc/comp_region.rst (``make
@@ -239,18 +276,19 @@ outside the range above, as the model predicts.
 
 {{wide}}
 
-7. Behavioural model
+8. Behavioural model
 ====================
 
-The Python model (model/channel.py) gives the gain error, the input noise and
-the compensated step from parameters that the sign-off bench ``model``
-(benches/model_fit.py) fits at each corner from block simulations: A1 with
-its feedback network (extracted) in its own loop, A2 driving A4, and A3 with
-a spare op-amp. The bench then runs the noise bench's deck on the whole
-channel and the model's own trim of the compensated step on the
-transistors. The table gives the noise shares, both totals, and the step on
-both, from the sign-off run. The step on the transistors uses Rf as
-simulated, and the model is given the same Rf for it.
+The Python model (model/channel.py) gives the gain error, the input noise,
+the leak subtraction and the compensated step from parameters that the
+sign-off bench ``model`` (benches/model_fit.py) fits at each corner from
+block simulations: A1 with its feedback network (extracted) in its own loop,
+A2 driving A4 with A5 beside it, and A3 with a spare op-amp. The bench then
+runs the noise bench's deck on the whole channel, the leak at code 31 and the
+model's own trim of the compensated step on the transistors. The table gives
+the noise shares, both totals, the leak and the step on both, from the
+sign-off run. The leak and the step on the transistors use Rf as simulated,
+and the model is given the same Rf for them.
 
 {{model}}
 
@@ -258,7 +296,7 @@ The model agrees with the transistors on integrated noise within 0.2% at
 every corner, against the 10% of the model_noise row. A1's share is held to
 the 2.0 pA of the noise budget by the model_a1_noise row.
 
-8. Area
+9. Area
 =======
 
 A1 with its feedback network is drawn. The other blocks are not laid out
@@ -268,8 +306,8 @@ leaves out wiring, spacing and wells.
 
 {{area}}
 
-9. Curves and run
-=================
+10. Curves and run
+==================
 
 The tables and the curves come from one ``signoff run`` of each
 configuration in signoff/ at the revision of this file, and the plots from
@@ -299,5 +337,3 @@ doc/plot_figures.py and doc/plot_layout.py, and say so.
 
    Layout of A1 with its feedback network (doc/plot_layout.py, from
    ``make layout_image``).
-
-The leak-subtraction DAC of the specification is not built yet.

@@ -377,3 +377,108 @@ search, and the gain correction (exact on the 500 kOhm range, 22.75% at
 slow_cold) sound. It noted the noise at ff, 3.0 V and 70 C near the stretch
 row (7.82 pA). It did not run the extracted A1, mismatch of the compensated
 step, the offset with compensation on, or the planted faults.
+
+7. Review of the leak subtraction and the electrode neutralization
+=================================================================
+
+The plan beyond the specification adds a leak-subtraction DAC (A5), an
+electrode-capacitance neutralization (C-fast, A6) with its own injection
+capacitor, and an order in which a user sets the three compensations. One
+reviewer with the specification, the whole plan, the earlier findings and the
+reference paper worked it by reading, by hand calculation and by running the
+project's fitted model (no SPICE). The findings are numbered on from the
+fifteen of the plan's earlier reviews. The leak subtraction is built, and
+C-fast is not, so the findings that need it name the C-fast runs that will
+cover them, and ``signoff/pending`` lists C-fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With the electrode neutralized, the membrane follows
+       1 / (1 + s (tau_r + tau_L) + s^2 tau_s tau_L). At the shortest lag of
+       today's range (12 us) the damping is 0.59, and the model overshoots by
+       14.0% at tt, 15.8% at slow and 11.4% at fast, worse at every longer
+       code, so no lag code meets comp_overshoot once C-fast is set.
+     - Blocks the compensated step with C-fast on
+     - With C-fast on the lag reaches down to about 0.5 us nominal in steps
+       of about 0.25 us, and the lag search starts from Rcomp times the
+       capacitance left over. The compensated-step rows are kept at C-fast
+       code 0 and at the searched code.
+     - Not built. The C-fast step rows at 80% and for the 10 pF electrode
+       will cover it.
+   * - 17
+     - With the seal current still in iout, the C-fast search's zero-charge
+       rule lands about G tau_eff from the electrode, 0.15 to 0.19 pF for the
+       specification's seal. Subtracting the whole cell's 19.6 nS (code 31)
+       at a -80 mV hold with 75% compensation leaves the membrane 3.0 mV
+       short, against 1.7 mV beyond with no subtraction and 0.8 mV short with
+       the seal alone (code 16).
+     - Degrades a margin
+     - The leak is set first, before break-in, with the electrode and the
+       seal alone at the pipette and the compensation off, and stays for the
+       whole cell. C-fast follows with the seal subtracted, then Rs and the
+       lag after break-in.
+     - The leak search in ``leak`` (project row leak_residual at every
+       corner) and in ``comp_step``, which prints the membrane's error at the
+       -80 mV hold with the leak at code 0 and at the searched code. The
+       C-fast part waits on the C-fast search.
+   * - 18
+     - Six bits of at most 0.2 pF reach at most 12.8 pF, and the driver's
+       swing of vref +- 1.2 V allows alpha of 2.67 at most, so Cinj must be
+       at least 6.4 pF. With Cinj = 5 pF the range stops at 8.3 pF, short of
+       the 10.7 pF of the project's 10 pF electrode.
+     - Blocks the wide-electrode rows with C-fast on
+     - Cinj between 7 and 10 pF, at least 11 pF neutralized at the low MIM
+       corner, and a seventh bit if six cannot give both range and step.
+     - Not built. The wide-electrode C-fast row at every corner will cover
+       it.
+   * - 19
+     - With the compensation on at code 24, each op-amp's offset reaches vc
+       with a gain of 3.6 (A3), about 2.8 (A4), about 1.7 (A2 with Rw) and
+       about 0.2 (A5), not the 0.6 once assumed for A2 and A4. With A1's
+       0.94 mV and 0.5 mV an op-amp, the pipette offset sigma is about
+       2.6 mV, near the 3.00 mV measured.
+     - Minor, the specification's row names no mode
+     - The offset is held to 3 mV with every mode set, and the op-amp's own
+       offset sigma is brought toward 0.36 mV, A3's and A4's first, for a
+       third in hand.
+     - Project row offset_modes (compensation at code 24, leak at code 16,
+       30 fixed-seed samples at tt), with the attempts in design_notes.rst.
+       C-fast joins the row when it is built.
+   * - 20
+     - At the searched C-fast code vc's 1.89 pA through the electrode
+       cancels, but A6's output noise times alpha (1.57 for the
+       specification's electrode with Cinj = 10 pF, 1.7 pA at 30 nV/rtHz)
+       and a gain resistor near one ladder unit (about 2.1 pA) take its
+       place: 2.7 pA against 2.2 pA at code 0.
+     - Minor, no row
+     - The plan claims no noise saving. A6's feedback resistance is kept low
+       and its noise near 15 nV/rtHz, and the noise bench prints the figure
+       at the searched code.
+     - Not built. The noise bench's C-fast figure will cover it.
+   * - 21
+     - The fitted model has one capacitance at pip. Run with a negative
+       electrode for an over-neutralized C-fast, it is unstable at every
+       code, even with the compensation off, because A1's loop then sees a
+       negative capacitance. In the circuit vn is driven from vc, so A1's
+       loop sees Cinj as a positive capacitance to ground and only the
+       command path sees the net capacitance.
+     - Misleads the choice of Cinj
+     - The model keeps A1's loop load (Ce + Cp + Cinj) apart from the net
+       capacitance of the command path (Ce + Cp - (alpha - 1) Cinj).
+     - Not built. The model bench's C-fast step against the transistors
+       will cover it.
+
+The reviewer found the leak subtraction's polarity and range (0 to 39.4 nS
+in 0.625 nS steps), A2's balance with Rw and its match, the negative gain of
+the leak loop, Rw's noise (about 0.55 pA before the root-sum), the power
+(about 2.0 mW at tt with both new amplifiers), the noise at C-fast code 0
+with Cinj = 10 pF (about 7.0 pA at slow), A1's margin and bw_500k with Cinj,
+and the CI time of searches inside the step bench's session sound.

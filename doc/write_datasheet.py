@@ -28,6 +28,7 @@ SOURCES = {
     "a2_loop": "schematic",
     "a3_loop": "schematic",
     "a4_loop": "schematic",
+    "a5_loop": "schematic",
     "pip_load": "extracted layout",
     "model": "model, fitted to A1 extracted and the blocks' schematics",
 }
@@ -39,6 +40,7 @@ BLOCKS = {
     "a2": [("a2", 1), ("opamp", 1)],
     "a3": [("a3", 1), ("opamp", 1)],
     "a4": [("a4", 1), ("opamp", 1), ("mdac", 1)],
+    "a5": [("a4", 1), ("opamp", 1), ("mdac", 1)],
 }
 NETLISTS = {"bias": "build/netlist/bias.spice", "ctrl": "build/netlist/ctrl.spice",
             "opamp": "build/netlist/opamp.spice", "mdac": "build/netlist/mdac.spice",
@@ -159,13 +161,12 @@ def offset_table():
     samples = sorted(name for name in os.listdir(folder) if name.startswith("tt_sample_"))
     if len(samples) != 30:
         raise DatasheetError(f"{len(samples)} offset samples in {folder}, not 30")
-    plain, compensated = [], []
-    for sample in samples:
-        found = printed(os.path.join(folder, sample, "run.log"), ["vos_mv", "vos_comp_mv"])
-        plain.append(found["vos_mv"])
-        compensated.append(found["vos_comp_mv"])
+    names = ["vos_mv", "vos_comp_mv", "vos_modes_mv"]
+    found = [printed(os.path.join(folder, sample, "run.log"), names) for sample in samples]
+    plain, compensated, modes = ([sample[name] for sample in found] for name in names)
     rows = []
-    for label, values in (("compensation off", plain), ("compensation on, code 24", compensated)):
+    for label, values in (("compensation off", plain), ("compensation on, code 24", compensated),
+                          ("compensation at code 24, leak at code 16", modes)):
         rows.append([label, number(statistics.mean(values)), number(statistics.stdev(values)),
                      number(max(values, key=abs))])
     return grid(["condition", "mean, mV", "sigma, mV", "largest, mV"], rows)
@@ -174,16 +175,37 @@ def offset_table():
 def model_table():
     names = ["in_rf_pa", "in_a1_pa", "in_vc_pa", "in_a2_pa", "in_rms_pa", "in_rms_transistor_pa", "noise_err_pct",
              "gain_err_5m_pct", "gain_err_500k_pct", "comp_code", "lag_code", "tau_us", "tau_transistor_us",
-             "overshoot_pct", "overshoot_transistor_pct"]
+             "overshoot_pct", "overshoot_transistor_pct", "leak_31_ns", "leak_31_transistor_ns"]
     labels = {"in_rf_pa": "Rf, pA", "in_a1_pa": "A1, pA", "in_vc_pa": "vc, pA", "in_a2_pa": "A2, pA",
               "in_rms_pa": "total, model, pA", "in_rms_transistor_pa": "total, transistors, pA",
               "noise_err_pct": "noise difference, %", "gain_err_5m_pct": "gain error 5 MOhm, model, %",
               "gain_err_500k_pct": "gain error 500 kOhm, model, %", "comp_code": "comp code",
               "lag_code": "lag code", "tau_us": "tau, model, us", "tau_transistor_us": "tau, transistors, us",
-              "overshoot_pct": "overshoot, model, %", "overshoot_transistor_pct": "overshoot, transistors, %"}
+              "overshoot_pct": "overshoot, model, %", "overshoot_transistor_pct": "overshoot, transistors, %",
+              "leak_31_ns": "leak at code 31, model, nS", "leak_31_transistor_ns": "leak at code 31, transistors, nS"}
     found = {corner: printed(os.path.join(SIGNOFF, "hauclamp", "spec", "model", corner, "command.log"), names)
              for corner in CORNERS}
     rows = [[labels[name], *(number(found[corner][name]) for corner in CORNERS)] for name in names]
+    return grid(["figure", *CORNERS], rows)
+
+
+def leak_table():
+    spec = os.path.join(SIGNOFF, "hauclamp", "spec")
+    leak_names = ["leak_code", "conductance_ns", "residual_ns", "step_ns", "full_scale_ns", "dnl_min_lsb",
+                  "inl_max_lsb"]
+    leak_labels = ["leak code for the seal", "seal conductance, nS", "residual, nS", "step, nS",
+                   "code 63, nS", "smallest DNL, steps", "largest INL, steps"]
+    step_names = ["membrane_hold_error_mv", "membrane_hold_error_leak_mv"]
+    step_labels = ["membrane at -80 mV, leak at code 0, mV", "membrane at -80 mV, leak set, mV"]
+    noise_names = ["in_rms_pa", "in_rms_leak_pa"]
+    noise_labels = ["noise, leak at code 0, pA", "noise, leak at code 63, pA"]
+    rows = []
+    for folder, log, names, labels in (("leak", "command.log", leak_names, leak_labels),
+                                       ("comp_step", "command.log", step_names, step_labels),
+                                       ("noise", "run.log", noise_names, noise_labels),
+                                       ("function", "run.log", ["leak_step_pa"], ["leak step at -50 mV, pA"])):
+        found = {corner: printed(os.path.join(spec, folder, corner, log), names) for corner in CORNERS}
+        rows += [[label, *(number(found[corner][name]) for corner in CORNERS)] for name, label in zip(names, labels)]
     return grid(["figure", *CORNERS], rows)
 
 
@@ -257,6 +279,7 @@ def main():
             "offset": offset_table(),
             "model": model_table(),
             "wide": wide_table(),
+            "leak": leak_table(),
             "area": area_table(a1_area),
         }
         with open(TEMPLATE) as stream:

@@ -67,6 +67,10 @@ class Channel:
     a4_gain: float
     a4_pole: float          # Hz
 
+    # A5 through A2's Rw, iout gains -leak_w * code / 64 * vc
+    leak_w: float
+    a5_pole: float          # Hz
+
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
@@ -135,6 +139,15 @@ def rcomp(channel, code):
 
 def lag(channel, code):
     return channel.lag_zero + code * channel.lag_step
+
+
+def leak_conductance(channel, code, range_bit=1):
+    """Conductance that the leak code subtracts, referred to the input, S.
+
+    iout = a2_gain * Rf * Ip - leak_w * b * vc, so the leak takes away the
+    current of a conductance leak_w * b / (a2_gain * Rf).
+    """
+    return channel.leak_w * code / CODES / transimpedance(channel, range_bit)
 
 
 # -----------------------------------------------------------------------------
@@ -208,32 +221,36 @@ def input_noise(channel, electrode=5e-12):
 # Compensated step
 # -----------------------------------------------------------------------------
 
-# state vector
-PIP, MEMBRANE, O1, IOUT, FRAC, VC = range(6)
+# state vector, LEAK being A5's output times w, as A2 adds it to iout
+PIP, MEMBRANE, O1, IOUT, FRAC, VC, LEAK = range(7)
+STATES = 7
 
 
-def state_space(channel, cell, code, lag_code):
+def state_space(channel, cell, code, lag_code, leak_code=0):
     """x' = A x + B u on the 5 MOhm range, every voltage from vref.
 
     u is the pipette command, which A3 inverts twice (vclamp = vref - u).
     A1 is an integrator at its unity-gain frequency, so Cf's current holds
-    o1' and pip' together. A2 and A4 each keep one pole.
+    o1' and pip' together. A2, A4 and A5 each keep one pole. The leak closes
+    a loop from vc through A5, A2, A4 and A3 of gain -1.6 a w b, inside the
+    lag.
     """
     rf = rf_true(channel)
     wt = 2 * np.pi * channel.a1_unity
     w2 = 2 * np.pi * channel.a2_pole
     w4 = 2 * np.pi * channel.a4_pole
+    w5 = 2 * np.pi * channel.a5_pole
     c_pip = cell.electrode + channel.c_pip
     tau = lag(channel, lag_code)
-    a = np.zeros((6, 6))
-    b = np.zeros(6)
+    a = np.zeros((STATES, STATES))
+    b = np.zeros(STATES)
 
     # o1' = wt (vc - pip)
     a[O1, VC] = wt
     a[O1, PIP] = -wt
 
     # (C_pip + Cf) pip' = (o1 - pip) / Rf + Cf o1' - pip / seal - (pip - vm) / Rs
-    row = np.zeros(6)
+    row = np.zeros(STATES)
     row[O1] += 1 / rf
     row[PIP] += -1 / rf - 1 / cell.seal - 1 / cell.rs
     row[MEMBRANE] += 1 / cell.rs
@@ -244,10 +261,15 @@ def state_space(channel, cell, code, lag_code):
     a[MEMBRANE, PIP] = 1 / (cell.rs * cell.cm)
     a[MEMBRANE, MEMBRANE] = -(1 / cell.rs + 1 / cell.rm) / cell.cm
 
-    # iout' = w2 (a2_gain (o1 - vc) - iout)
+    # iout' = w2 (a2_gain (o1 - vc) + leak - iout)
     a[IOUT, O1] = w2 * channel.a2_gain
     a[IOUT, VC] = -w2 * channel.a2_gain
+    a[IOUT, LEAK] = w2
     a[IOUT, IOUT] = -w2
+
+    # leak' = w5 (-leak_w b vc - leak)
+    a[LEAK, VC] = -w5 * channel.leak_w * leak_code / CODES
+    a[LEAK, LEAK] = -w5
 
     # frac' = w4 (-a iout - frac)
     a[FRAC, IOUT] = -w4 * fraction(channel, code)
@@ -260,8 +282,8 @@ def state_space(channel, cell, code, lag_code):
     return a, b
 
 
-def stable(channel, cell, code, lag_code):
-    a, _ = state_space(channel, cell, code, lag_code)
+def stable(channel, cell, code, lag_code, leak_code=0):
+    a, _ = state_space(channel, cell, code, lag_code, leak_code)
     return bool(np.all(np.linalg.eigvals(a).real < 0.0))
 
 
@@ -292,17 +314,17 @@ def discrete(a, b, step):
     return update[:size, :size], update[:size, size]
 
 
-def simulate(channel, cell, code, lag_code, time, command):
+def simulate(channel, cell, code, lag_code, time, command, leak_code=0):
     """States over time for a command sampled on an even time grid."""
     step = time[1] - time[0]
     if not np.allclose(np.diff(time), step):
         raise ModelError("the time grid must be even")
-    a, b = state_space(channel, cell, code, lag_code)
+    a, b = state_space(channel, cell, code, lag_code, leak_code)
     phi, gamma = discrete(a, b, step)
 
     # start settled at the first command
     state = np.linalg.solve(a, -b * command[0])
-    states = np.empty((len(time), 6))
+    states = np.empty((len(time), STATES))
     for index, value in enumerate(command):
         states[index] = state
         state = phi @ state + gamma * value

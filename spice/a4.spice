@@ -1,13 +1,14 @@
 * =============================================================================
-* a4.spice: inverting multiplying DAC for the fraction
+* a4.spice: inverting multiplying DAC, fraction and leak
 * =============================================================================
 
-* out is frac; fb returns the feedback resistor and is joined to out above
+* out is frac (A4) or leak (A5); fb returns the feedback resistor and is
+* joined to out above
 
-.subckt a4 vdd vss ib iout vref out fb b0 b1 b2 b3 b4 b5
+.subckt a4 vdd vss ib vin vref out fb b0 b1 b2 b3 b4 b5
 
 * ladder and amplifier
-xdac    vdd vss iout vref sum b0 b1 b2 b3 b4 b5  mdac
+xdac    vdd vss vin  vref sum b0 b1 b2 b3 b4 b5  mdac
 xamp    vdd vss ib vref sum out                    opamp
 
 * Rfb, one ladder unit so that the gain tracks the ladder

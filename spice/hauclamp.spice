@@ -4,15 +4,20 @@
 
 .subckt hauclamp vdd vss vref ibias vclamp pip iout range
 + comp0 comp1 comp2 comp3 comp4 comp5 lag0 lag1 lag2 lag3 lag4 lag5
++ leak0 leak1 leak2 leak3 leak4 leak5
 
-xbias   vdd vss ibias ib1 ib2 ib3 ib4                            bias
+xbias   vdd vss ibias ib1 ib2 ib3 ib4 ib5                        bias
 xctrl   vdd vss range comp0 comp1 comp2 comp3 comp4 comp5
 +       lag0 lag1 lag2 lag3 lag4 lag5 fon_b
 +       lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b                 ctrl
 
 * headstage and difference amplifier
 xa1     vdd vss ib1 vc pip o1 o1 range                           a1
-xa2     vdd vss ib2 o1 vc vref iout iout                         a2
+xa2     vdd vss ib2 o1 vc leak vref iout iout                    a2
+
+* leak subtraction, A4's circuit driven from vc
+xa5     vdd vss ib5 vc vref leak leak
++       leak0 leak1 leak2 leak3 leak4 leak5                       a4
 
 * compensation path
 xa4     vdd vss ib4 iout vref frac frac
@@ -24,5 +29,6 @@ xa3     vdd vss ib3 vclamp frac vref vc vc fon_b
 cw_o1   o1   vss  50f
 cw_vc   vc   vss  50f
 cw_frac frac vss  30f
+cw_leak leak vss  30f
 
 .ends hauclamp

@@ -16,6 +16,7 @@ def quiet(**changes):
                   a1_white=1e-15, a1_corner=0.0, a1_unity=20e6,
                   a2_gain=1.0, a2_pole=2e6, a2_white=1e-15, a2_corner=0.0,
                   r3a=400e3, r3f=400e3, r3b=250e3, lag_zero=12e-6, lag_step=0.6e-6,
-                  opamp_white=1e-15, opamp_corner=0.0, a4_gain=1.0, a4_pole=2e6)
+                  opamp_white=1e-15, opamp_corner=0.0, a4_gain=1.0, a4_pole=2e6,
+                  leak_w=0.2, a5_pole=2e6)
     values.update(changes)
     return model.Channel(**values)

@@ -85,7 +85,7 @@ def test_offset_needs_thirty_samples(tmp_path, monkeypatch):
     for sample in range(1, 30):
         run = folder / f"tt_sample_{sample}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text("vos_mv = 1\nvos_comp_mv = 2\n")
+        (run / "run.log").write_text("vos_mv = 1\nvos_comp_mv = 2\nvos_modes_mv = 2\n")
     monkeypatch.setattr(datasheet, "SIGNOFF", str(tmp_path))
     with pytest.raises(datasheet.DatasheetError):
         datasheet.offset_table()
@@ -97,8 +97,9 @@ def test_offset_sigma(tmp_path, monkeypatch):
         run = folder / f"tt_sample_{sample}"
         run.mkdir(parents=True)
         sign = 1 if sample % 2 else -1
-        (run / "run.log").write_text(f"vos_mv = {sign * 1.0}\nvos_comp_mv = {sign * 3.0}\n")
+        (run / "run.log").write_text(f"vos_mv = {sign * 1.0}\nvos_comp_mv = {sign * 3.0}\n"
+                                     f"vos_modes_mv = {sign * 2.0}\n")
     monkeypatch.setattr(datasheet, "SIGNOFF", str(tmp_path))
     table = datasheet.offset_table()
-    # +-1 and +-3 in equal numbers: sample sigma sqrt(30 / 29) times the value
-    assert "1.02" in table and "3.05" in table
+    # +-1, +-3 and +-2 in equal numbers: sample sigma sqrt(30 / 29) times the value
+    assert "1.02" in table and "3.05" in table and "2.03" in table

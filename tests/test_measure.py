@@ -123,6 +123,47 @@ def test_endpoint_sweep_order_does_not_matter():
 
 
 # -----------------------------------------------------------------------------
+# DAC transfer
+# -----------------------------------------------------------------------------
+
+def test_dac_of_an_ideal_ramp():
+    step, dnl, inl = measure.dac_linearity(0.3125e-3 * np.arange(64) + 1.4)
+    assert step == pytest.approx(0.3125e-3, rel=1e-9)
+    assert np.max(np.abs(dnl)) < 1e-9 and np.max(np.abs(inl)) < 1e-9
+
+
+def test_dac_tells_a_step_of_twice_its_size():
+    values = np.arange(64, dtype=float)
+    values[32:] += 1.0
+    step, dnl, inl = measure.dac_linearity(values)
+    assert step == pytest.approx(64 / 63, rel=1e-9)
+    assert np.max(dnl) == pytest.approx(2 / step - 1, rel=1e-9)
+    assert np.max(np.abs(inl)) == pytest.approx(31 / 64, rel=1e-6)
+
+
+@pytest.mark.parametrize("deep, shallow", [(10, 40), (40, 10)])
+def test_dac_worst_step_in_either_order(deep, shallow):
+    # a step of 0.3 at one code and of 0.7 at another
+    values = np.arange(64, dtype=float)
+    values[deep:] -= 0.7
+    values[shallow:] -= 0.3
+    step, dnl, _ = measure.dac_linearity(values)
+    assert np.argmin(dnl) == deep - 1
+    assert np.min(dnl) == pytest.approx(0.3 / step - 1, rel=1e-9)
+
+
+def test_dac_refuses_a_falling_output():
+    with pytest.raises(measure.MeasureError):
+        measure.dac_linearity(-np.arange(64, dtype=float))
+
+
+@pytest.mark.parametrize("values", [[0.0, 1.0], [0.0, np.nan, 2.0, 3.0], np.ones((8, 8))])
+def test_dac_refuses_garbled_input(values):
+    with pytest.raises(measure.MeasureError):
+        measure.dac_linearity(values)
+
+
+# -----------------------------------------------------------------------------
 # Step response
 # -----------------------------------------------------------------------------
 

@@ -109,6 +109,13 @@ def test_lag_line():
     assert model.lag(quiet(), 10) == pytest.approx(18e-6, rel=1e-9)
 
 
+def test_leak_step_and_range():
+    # w = 0.2 through 5 MOhm: 0.625 nS a code, ten times that on 500 kOhm
+    assert model.leak_conductance(quiet(), 1) == pytest.approx(0.625e-9, rel=1e-9)
+    assert model.leak_conductance(quiet(), 63) == pytest.approx(39.375e-9, rel=1e-9)
+    assert model.leak_conductance(quiet(r_low=5e6 / 9), 16, 0) == pytest.approx(100e-9, rel=1e-9)
+
+
 # -----------------------------------------------------------------------------
 # Compensated step
 # -----------------------------------------------------------------------------
@@ -148,6 +155,24 @@ def test_compensation_speeds_the_membrane():
     # 75% of Rs compensated leaves about a quarter of the time constant,
     # slowed by the lag
     assert 35e-6 < tau < 70e-6
+
+
+def held_membrane(leak_code):
+    """Membrane at a -80 mV hold with 75% compensation, settled."""
+    time = np.arange(0.0, 3000e-6, 0.2e-6)
+    command = np.full(time.size, -0.08)
+    states = model.simulate(quiet(), model.Cell(), 24, 10, time, command, leak_code=leak_code)
+    return states[-1, model.MEMBRANE]
+
+
+def test_leak_takes_the_seal_out_of_the_compensation():
+    # pip = u + Rcomp (Ip - G_leak pip), with Ip = pip (1 / 100 MOhm + 1 / 104 MOhm)
+    # and the membrane at 100 / 104 of pip
+    for leak_code, leak in ((0, 0.0), (16, 10e-9), (31, 19.375e-9)):
+        pip = -0.08 / (1 - 3e6 * (1 / 100e6 + 1 / 104e6 - leak))
+        assert held_membrane(leak_code) == pytest.approx(pip * 100 / 104, abs=20e-6)
+    assert held_membrane(0) < -0.0815
+    assert -0.0795 < held_membrane(16) < -0.079
 
 
 def test_short_lag_is_unstable():

@@ -6,7 +6,8 @@ hard IP for a planar-electrode screening chip with several hundred channels.
 A transimpedance headstage holds the pipette at the command and returns its
 current through a 5 MOhm or 500 kOhm feedback resistor. A difference amplifier
 gives the current output. Series-resistance compensation adds a DAC-set
-fraction of that output to the command through a trimmed single-pole lag. The
+fraction of that output to the command through a trimmed single-pole lag. A
+second DAC subtracts a set leak conductance from the current output. The
 channel uses only 5 V MOS devices, the kit's poly resistors and MIM capacitors,
 on a 3.0 to 3.6 V supply over 0 to 70 C.
 
@@ -23,15 +24,21 @@ non-inverting input.
         (comp_on)                                              (-)      |
                                                     pip -------+--[Rf 5M || Cf]---------+
                                                                +--[sw]--[555.6k || Clo]-+
- o1, vc --> A2 (four 100k, 150k taps to vss, gain 1, ref vref) --> iout
+ o1, vc, leak --> A2 (four 100k, 150k taps to vss, 500k Rw and its match) --> iout
  iout --> A4 (R-2R, 6 bit, inverting) --> frac
+ vc   --> A5 (A4's circuit, leak code) --> leak
 ```
 
 The current output is iout = vref + Rf * Ip, where Ip flows from the channel
 into the pipette. A4 gives frac = vref - (code / 64)(iout - vref), and A3 sums
 the command and the fraction with gains of -1 and -1.6, so the compensation is
 Rcomp = 1.6 * (code / 64) * Rf on the 5 MOhm range. Code 24 is 75% of a 4 MOhm
-series resistance.
+series resistance. A5 gives leak = vref - (b / 64)(vc - vref) for leak code b,
+and A2 adds a fifth of it, so iout = vref + Rf * Ip - 0.2 (b / 64)(vc - vref).
+That subtracts 0.625 nS per code on the 5 MOhm range (39.4 nS at code 63) and
+ten times that on the 500 kOhm range. The leak is set before break-in with the
+seal alone at the pipette and stays for the whole cell, and it acts before A4
+takes the compensation's fraction.
 
 2. Results
 ----------
@@ -136,6 +143,7 @@ are static 3.3 V CMOS levels.
 | range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                |
 | comp0 to comp5 | input     | compensation fraction, code / 64                    |
 | lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal              |
+| leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm         |
 
 vref sinks 3.5 uA at zero signal through A2's taps (8 to -1 uA over full
 scale). The lag trim is set once per cell by a search on the loop itself
@@ -189,7 +197,7 @@ The sources are arranged as follows.
 |-------------|-----------------------------------------------------------------|
 | cells/      | xschem leaf cells: a1, opamp, bias, mdac, ctrl                  |
 | layout/     | Magic script that draws A1 and its feedback network             |
-| spice/      | hand-written levels above: a2, a3, a4 and the channel hauclamp  |
+| spice/      | hand-written levels above: a2, a3, a4 (A4 and A5), the channel  |
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | model/      | behavioural model of the channel and the fits of its parameters |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
