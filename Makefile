@@ -3,8 +3,8 @@
 # =============================================================================
 
 CELLS   := a1 opamp bias mdac ctrl
-BENCHES := function power noise bandwidth linearity offset comp_step \
-           a1_loop a2_loop a3_loop a4_loop model
+BENCHES := function power noise bandwidth linearity offset comp_step leak \
+           a1_loop a2_loop a3_loop a4_loop a5_loop model
 CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
 CORNER  ?= tt
@@ -16,8 +16,8 @@ SCAN_CORES   ?= 3
 REGION_CPUS  ?= 0,1,2
 
 CROSSINGS        := fast_hot_low,slow_passives_low,fast_passives_high
-CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop power function noise bandwidth \
-                    linearity comp_step pip_load
+CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop a5_loop power function noise bandwidth \
+                    linearity comp_step leak pip_load
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -13,11 +13,11 @@ import comp_step  # noqa: E402
 import measure  # noqa: E402
 from comp_step import BenchError, Spice, figure  # noqa: E402
 
-# DAC sweep: the pipette 100 mV above the bath, every code for 8 us in one
+# DAC sweep: the pipette 100 mV above the bath, every code for 10 us in one
 # transient, and iout averaged over the last 3 us of each
 SWEEP_V = 0.1
 FIRST = 20e-6
-SLOT = 8e-6
+SLOT = 10e-6
 WINDOW = 3e-6
 SETTLED_LSB = 0.05
 

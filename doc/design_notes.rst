@@ -666,6 +666,21 @@ fast_hot_low the step bench trims the 10 pF electrode at lag code 53 of 63,
 where the fast sign-off corner needs code 55. No block stopped working, so no
 crossing was added as a row.
 
+A5 came later, and its two benches were run once at the same crossings
+(``signoff sim benches/records.toml a5_loop leak`` at each crossing, no
+mismatch samples). The table below is what ``doc/write_crossings.py``
+printed for them. Every row is met, and A5's margin is smallest with ss
+devices and fast passives (53.1 degrees), as A4's is.
+
+==============  =========  ============  =================  ==================
+Row             Limit      fast_hot_low  slow_passives_low  fast_passives_high
+==============  =========  ============  =================  ==================
+leak_inl        max 1      0.0164        0.01827            0.01351
+leak_monotonic  min -0.5   -0.0178       -0.02326           -0.01413
+leak_residual   max 0.625  0.2935        0.2939             0.2281
+pm_a5           min 45     55.99         53.11              84.83
+==============  =========  ============  =================  ==================
+
 9. Behavioural model
 ====================
 
@@ -725,3 +740,60 @@ It keeps the gate area but drops the pair's transconductance and pushes its
 tail close to vdd. The model's A1 share then reads 4.13 to 5.13 pA over the
 four corners (``signoff run signoff/hauclamp.toml --only faults``), while the
 unfaulted A1 gives 0.59 to 0.76 pA.
+
+10. Leak subtraction
+====================
+
+A5 is a second instance of A4's circuit (``a4.spice``, the mdac with its
+op-amp and Rfb), driven from vc and biased from a fifth output of the bias
+cell. A2 takes its output through Rw, five of A2's 100 kOhm units in series,
+and a matched Rw from vref to the inverting input keeps the gains from o1 and
+vc equal. The figures below come from ``signoff sim signoff/hauclamp.toml``,
+one bench at one corner, on the extracted A1 and the other blocks'
+schematics.
+
+10.1 The leak sweep by operating points
+---------------------------------------
+
+The first ``leak`` bench stepped through the 64 codes with an
+``alterparam``, a ``reset`` and an operating point each, and took 4 min 30 s
+at tt. A reset re-reads the circuit (about 4 s), and each operating point of
+the channel needs about 2 s of gmin stepping. The codes now count up in one
+transient of 8 us a code, with the bits driven by PWL sources, and iout is
+averaged over the last 3 us of each code. The bench fails if iout still
+moves by more than 0.05 step between the two halves of that window. The run
+took 53 s at tt, and the smallest DNL was -0.017 step against -0.026 step
+from the operating points. At slow iout still moved by 0.028 step within the
+window, so each code now lasts 10 us.
+
+10.2 Transimpedance refused by its own check
+--------------------------------------------
+
+The transimpedance of the leak bench first checked A1's operating point with
+the 20 nA test current flowing, and read o1 99 mV from vc, which is the
+current through Rf. Only the point without the test current is checked now.
+
+10.3 Bandwidth with Rw
+----------------------
+
+Rw and its match raise A2's noise gain from 2.67 to 2.87, which slows A2.
+bw_500k at slow fell from 239.3 to 230.7 kHz (``bandwidth``), and pm_a2 at
+tt rose from 69.6 to 72.2 degrees (``a2_loop``). The noise at tt rose from
+6.42 to 6.45 pA, with A2's share from 1.98 to 2.07 pA (``noise``).
+
+10.4 Lag code of the function bench
+-----------------------------------
+
+``function`` ran at lag code 10 at every corner, which lies below the codes
+that settle at slow_cold (doc/lag_scan.rst), so the channel rang for about
+200 us after the overload there. Every code from 20 up settles at the four
+corners, and the bench now runs at code 24 (26.4 us nominal). The clamp
+error after the overload is 0.248, 0.294, 0.258 and 0.216 mV at tt, slow,
+slow_cold and fast.
+
+The bench also holds the pipette at -50 mV from the start, so that the cell
+is settled when the leak code is set at 300 us. A hold that began at 260 us,
+as the first command step did, leaves the membrane current decaying by about
+60 pA/us when the code is set, against a leak step of 500 pA. iout keeps a
+step of 500.5 pA at tt and 436 pA at slow, where the simulated Rf is 15%
+higher, against 0.2 * 16 / 64 * 50 mV / Rf.
