@@ -17,9 +17,10 @@ xr4   inn  fb   vss  sky130_fd_pr__res_high_po w=1 l=306.7
 
 * leak input
 * Rw = 5 R sets w = R / Rw = 0.2, so that code 63 subtracts 39.4 nS on the
-* 5 MOhm range. Both Rw are five of the 100 kOhm units above, so that w and
-* the balance of the o1 and vc gains rest on unit matching alone. The match
-* on inn returns to vref, where the leak input rests at code 0.
+* 5 MOhm range. Both Rw are five of the same res_high_po units as R, so that
+* w and the balance of the o1 and vc gains rest on unit matching and track
+* over temperature and sheet resistance. The match on inn returns to vref,
+* where the leak input rests at code 0.
 xrw1    leak  rw1  vss  sky130_fd_pr__res_high_po w=1 l=306.7
 xrw2    rw1   rw2  vss  sky130_fd_pr__res_high_po w=1 l=306.7
 xrw3    rw2   rw3  vss  sky130_fd_pr__res_high_po w=1 l=306.7
