@@ -11,33 +11,48 @@
 .include cell.inc
 
 .csparam supply_v = {vdd}
-.param rtest = 10meg
 
-* Every sweep point falls back to gmin or source stepping, so the sweep keeps
-* to 13 points a range.
+* The 13 points of each range are levels of one transient staircase, each
+* held for 30 us and averaged over its last 10 us. In the compatibility mode
+* that the sign-off uses, every point of a DC sweep starts again from gmin
+* stepping (4 to 5 s a point), and the mismatch rows run this bench 90 times.
+* The cell's membrane follows the pipette with 154 us, so the pipette carries
+* the electrode and the seal alone here. Either load is linear, and the
+* endpoint fit leaves it out.
 
 vdd      vdd    0    {vdd}
 vclamp   vclamp 0    {vref}
-xcell    pip    vref cell
+celectrode pip  vref 5p
+rseal    pip    vref 100meg
 vsweep   test   vref dc 0
-rtest    test   pip  {rtest}
+rtest    test   pip  10meg
 
 .control
 save v(iout) i(vpipette) v(xdut.o1) v(pip) v(vref)
 set wr_singlescale
 set wr_vecnames
+let hold = 30e-6
+let window = 10e-6
+let levels = 13
 
 * 5 MOhm range with a 10 MOhm source, then 500 kOhm with 1 MOhm
 foreach range 1 0
   if $range = 1
-    alterparam rtest = 10meg
+    alter rtest = 10meg
     set record = lin_5m
   else
-    alterparam rtest = 1meg
+    alter rtest = 1meg
     set record = lin_500k
   end
-  alterparam range_bit = $range
-  reset
+  alter vrange dc = $range * 3.3
+  alter vsweep dc = 0
+
+  * the levels go to a plot of their own, written as the record
+  setplot new
+  set levels_plot = $curplot
+  let ip = vector(levels)
+  let iout = vector(levels)
+
   op
   let offset = v(xdut.o1) - v(vref)
   if abs(offset) > 0.02
@@ -51,30 +66,54 @@ foreach range 1 0
   alter vsweep dc = 0.5
   op
   let span = 1.2 * 0.5 / abs(v(iout) - $iout_zero_text)
-  let step = span / 6
-  let stop = span + step / 2
-  set sweep_span = "$&span"
-  set sweep_stop = "$&stop"
-  set sweep_step = "$&step"
-  dc vsweep -$sweep_span $sweep_stop $sweep_step
 
-  * Every point is checked, because a point that falls back to gmin or
-  * source stepping can land on Rf's false solution (pip kilovolts away).
-  * Such a sweep is run again from the other end, where the points are
-  * reached from other neighbours.
-  let clamp_error = vecmax(abs(v(pip) - v(vref)))
-  let points = length(v(iout))
-  if clamp_error > 0.01
-    echo "linearity: pip $&clamp_error V from vref at one point on range $range, sweeping from the other end"
-    dc vsweep $sweep_span -$sweep_stop -$sweep_step
-    let clamp_error = vecmax(abs(v(pip) - v(vref)))
-    let points = length(v(iout))
+  * staircase from -span to +span with 1 us edges, starting settled
+  let level = -span
+  set staircase = "0 $&level"
+  let k = 1
+  while k < levels
+    let edge_start = k * hold
+    let edge_end = edge_start + 1e-6
+    let before = level
+    let level = -span + 2 * span * k / (levels - 1)
+    set staircase = "$staircase $&edge_start $&before $&edge_end $&level"
+    let k = k + 1
   end
-  if clamp_error > 0.01 or points <> 13
-    echo "linearity: $&points points, pip up to $&clamp_error V from vref on range $range"
+  alter vsweep dc = -$&span
+  alter @vsweep[pwl] = [ $staircase ]
+  let stop = levels * hold
+  tran 0.1u $&stop 0 0.5u
+
+  * Every level is checked, because Rf can settle at a false solution with
+  * pip kilovolts away, and each level must have settled.
+  let clamp_error = vecmax(abs(v(pip) - v(vref)))
+  if clamp_error > 0.01
+    echo "linearity: pip $&clamp_error V from vref on range $range"
     quit 1
   end
-  wrdata {$record}.dat i(vpipette) v(iout)
+  let drift = 0
+  let k = 0
+  while k < levels
+    let window_end = (k + 1) * hold
+    let first = (time ge window_end - window) * (time lt window_end - window / 2)
+    let second = (time ge window_end - window / 2) * (time le window_end)
+    let both = first + second
+    let {$levels_plot}.ip[k] = mean(i(vpipette) * both) / mean(both)
+    let {$levels_plot}.iout[k] = mean(v(iout) * both) / mean(both)
+    let moved = mean(v(iout) * second) / mean(second) - mean(v(iout) * first) / mean(first)
+    if abs(moved) > abs(drift)
+      let drift = moved
+    end
+    let k = k + 1
+  end
+  let drift_uv = drift * 1e6
+  echo "settling_{$record}_uv = $&drift_uv"
+  if abs(drift_uv) > 20
+    echo "linearity: iout still moves by $&drift_uv uV within a level on range $range"
+    quit 1
+  end
+  setplot $levels_plot
+  wrdata {$record}.dat ip iout
 end
 .endc
 .end

@@ -151,6 +151,145 @@ Miller capacitor was 12 units, far more than A2 needs at that noise gain. It
 is now 9 units, shared by A2, A3 and A4, and bw_500k at slow is 239.3 kHz.
 pm_a2 is 65.9 degrees at fast and pm_a3 stays above 110 degrees.
 
+3.9 Offset with every mode set
+------------------------------
+
+With the compensation at code 24 the pipette offset sigma was 3.00 mV over
+the 30 fixed-seed samples of ``offset`` at tt (vos_comp_mv), and 1.37 mV with
+the compensation off. Each amplifier's offset was read inside the channel in
+those samples, and a 1 mV source in series with one input at a time, without
+mismatch, gave its gain to the pipette. These runs were made before A5 was
+added. The table below gives both. A1's
+offset reaches iout through A2 as a pipette current would, so the
+compensation feeds it back and its gain rises from 1.0 to 1.7.
+
+=========  ============  =========  ========  ==================
+amplifier  input sigma   gain, off  gain, on  at the pipette, on
+=========  ============  =========  ========  ==================
+A1         1.05 mV       1.0        1.7       1.78 mV
+A3         0.29 mV       2.0        3.8       1.08 mV
+A4         0.29 mV       0          2.7       0.77 mV
+A2         0.32 mV       0          1.7       0.55 mV
+=========  ============  =========  ========  ==================
+
+The remaining 0.97 mV is resistor mismatch. A2's ten resistors carry current
+because the taps hold its inputs at 1.05 V, and their sensitivities give
+0.81 mV of it. With every op-amp free of offset the same samples give
+2.01 mV, so the 2.0 mV goal cannot be reached in the op-amp alone.
+
+The op-amp's own offset was split in a follower deck at vref = 1.4 V (tt,
+50 copies under each of 6 seeds, 300 samples), by Monte Carlo and by the
+linear sensitivity to each device's threshold and each resistor's value.
+Its sigma was 0.309 mV (0.298 mV linear), below the 0.36 mV that the offset
+budget asks of each op-amp. The table below gives each matched group's share
+and the Monte Carlo sigma with that group's area raised four times (the pair
+by L = 16, the NMOS pair's mirrors by W, the others at constant W/L and
+resistance).
+
+===============================  =========  =====  ===============
+group                            sigma, mV  share  area x4, mV
+===============================  =========  =====  ===============
+PMOS pair MI1, MI2               0.268      81%    0.223
+sinks RF3, RF4                   0.106      13%    0.293
+top mirror MF1, MF2              0.064      5%     0.301
+NMOS cascodes MF5, MF6           0.039      2%     0.307
+degeneration RF1, RF2            0.014      0.2%   with MF1, MF2
+PMOS cascodes MF3, MF4           0.0003     0      0.309
+NMOS pair and its mirrors        0          0      0.309
+===============================  =========  =====  ===============
+
+The pair's gate capacitance (5.3 pF on each input at tt) limits its growth,
+because A2's and A4's summing nodes see it through their resistors. The
+attempts below were each judged with ``signoff sim`` at the named corner on
+a copy of the netlist, and with the follower deck for the offset. The
+follower, sensitivity and in-channel probe decks were run outside the
+repository and are not kept.
+
+Attempt 1 widened the sinks to 4 um at the same 30.8 kOhm (4/378.3). The
+follower gave 0.293 mV, and pm_a2 and pm_a4 at fast (65.8 and 61.5 degrees)
+and bw_500k at slow (239.5 kHz) did not move. ``offset`` still gave 3.00 mV
+with the compensation on.
+
+Attempt 2 doubled the pair beside the 4 um sinks, as two 1000/4 devices a
+side or as 1000/8. The follower offset fell to 0.208 and 0.216 mV (linear),
+but ``a4_loop`` at fast fell to 49.2 and 47.5 degrees and ``a2_loop`` to 53.2
+and 55.2 degrees.
+
+Attempt 3 raised the nulling resistor RC1 1.7 times with the doubled pair,
+which brought pm_a2 and pm_a4 at fast to 64.9 and 71.3 degrees. A3's lag
+capacitors return its whole output at high frequency, and ``a3_loop`` at tt
+then read -74.9 degrees, while ``offset`` showed the channel oscillating at
+7 MHz with the compensation on. With a pair 1.5 times larger and RC1 1.3
+times larger, pm_a3 at tt fell from 110 to 66.6 degrees. RC1 was left as it
+was.
+
+Attempt 4 kept the doubled pair and slowed the op-amp with 13 and 14 Miller
+units. pm_a4 at fast reached 57.4 and 59.1 degrees, and bw_500k at slow
+fell to 231.6 and 219.4 kHz.
+
+Attempt 5 made each side of the pair two separate 750/4 devices, 1.5 times the old area with a mismatch draw for each, beside
+the 4 um sinks and 11 Miller units. The follower gives 0.238 mV over the
+300 samples (0.236 mV linear). Ten Miller units gave 56.8 degrees for pm_a4
+at fast. The change adds 8,070 um2 of summed device area to each op-amp
+(gate, poly and MIM), from 26,570 to 34,640 um2. The table below compares the
+figures before and after, each from one ``signoff sim`` bench at one corner
+or from the follower deck.
+
+=============================  =====================  =========  ======  ======
+figure                         source                 corner     before  after
+=============================  =====================  =========  ======  ======
+follower offset sigma, mV      follower, 300 samples  tt         0.309   0.238
+vos_mv sigma, mV               offset, 30 samples     tt         1.37    1.14
+vos_comp_mv sigma, mV          offset, 30 samples     tt         3.00    2.15
+input noise at 1 kHz, nV/rtHz  follower               tt         12.1    11.1
+in_rms_pa                      noise                  slow       6.82    6.82
+pm_a2, deg                     a2_loop                tt         69.6    69.7
+pm_a2, deg                     a2_loop                slow       73.5    73.3
+pm_a2, deg                     a2_loop                slow_cold  72.1    72.4
+pm_a2, deg                     a2_loop                fast       65.9    66.0
+pm_a3, deg                     a3_loop                tt         110.3   113.1
+pm_a3, deg                     a3_loop                slow       112.8   114.7
+pm_a3, deg                     a3_loop                slow_cold  105.9   104.8
+pm_a3, deg                     a3_loop                fast       114.8   118.7
+pm_a4, deg                     a4_loop                tt         68.0    64.8
+pm_a4, deg                     a4_loop                slow       71.6    68.1
+pm_a4, deg                     a4_loop                slow_cold  76.3    72.9
+pm_a4, deg                     a4_loop                fast       61.5    59.0
+bw_500k, kHz                   bandwidth              slow       239.3   238.1
+power, mW                      power                  tt         1.347   1.347
+op-amp supply, uA              a2_loop                tt         82.55   82.57
+nl_5m_pct, worst               linearity, 30 samples  slow_cold  0.0083  0.0083
+nl_500k_pct, worst             linearity, 30 samples  slow_cold  0.0084  0.0081
+comp_overshoot, %              comp_step              slow       6.49    7.28
+comp_overshoot, %              comp_step              slow_cold  5.90    6.51
+comp_tau, us                   comp_step              slow       48.1    48.7
+=============================  =====================  =========  ======  ======
+
+The two added instances move the mismatch draws of every device netlisted
+after them, so ``offset`` now holds new samples of A2's, A3's and A4's
+devices and resistors, while A1's are unchanged. In the new samples the
+op-amps give 0.42, 1.09 and 0.64 mV at the pipette (A2, A3, A4) and the
+resistors 0.85 mV, and most of the fall from 3.00 to 2.15 mV is the new
+draw. Scaled by the follower's 0.77, the op-amps in the old samples would
+give about 2.7 mV. From the gains and the sigmas over many samples, the
+figure falls from about 2.5 to about 2.3 mV. The slower A2 and A4 add 0.6
+to 0.8 points of overshoot to the compensated step. In the follower at
+3.0 V and slow_cold the handover moves 20 mV up (1% of the tail steered at
+1.478 V, half at 1.708 V and 90% at 1.826 V, from 1.458, 1.688 and
+1.807 V), and the nominal offset stays
+within 14.9 to 20.0 uV from 0.7 to 2.1 V. A pipette offset of 2.0 mV needs
+A1's offset or the mismatch of A2's resistors lowered as well.
+
+Attempt 5 was not kept. Over many samples it lowers the figure by about
+0.2 mV, while it adds 8,070 um2 to each of the four op-amps (more than A1's
+whole layout in all), takes 2.5 to 3.5 degrees from A4's margin and adds
+overshoot at slow. The op-amp already meets its 0.36 mV budget, and the 2.0 mV
+goal lies below the 2.01 mV that the same samples give with ideal op-amps,
+because A1's offset reaches the pipette 1.7 times with the compensation on
+and A2's resistors add 0.81 mV. The op-amp stays as it was, and the goal is
+listed in ``signoff/pending`` with the figure of the sign-off run. Lowering
+A1's offset, which is drawn with its layout, is the step that can reach it.
+
 4. DAC and A4
 =============
 
@@ -237,7 +376,8 @@ Every point of the linearity sweep falls back to gmin or source stepping in
 the compatibility mode that the sign-off uses, whatever the iteration limits
 and shunt conductance (25 points took 140 s at tt). The sweep keeps to 13
 points a range. The mismatch rows of the linearity bench take 30 samples at tt,
-slow and slow_cold, which adds about five minutes to the sign-off run.
+slow and slow_cold, which adds about five minutes to the sign-off run. The
+sweep was later replaced by a transient staircase (section 10.5).
 
 5.6 False operating points in the linearity sweep
 -------------------------------------------------
@@ -252,7 +392,8 @@ where each point starts from other neighbours, and the bench fails if that
 sweep fails the check too. The sweep also ended one step early in some
 samples (section 7.9), because the stop value fell a rounding error short of
 the last point. It now stops half a step beyond it, and the bench fails
-unless it has 13 points.
+unless it has 13 points. The staircase of section 10.5 keeps the check of the
+pipette at every level.
 
 5.7 Noise at the worst lag code
 -------------------------------
@@ -797,3 +938,33 @@ as the first command step did, leaves the membrane current decaying by about
 60 pA/us when the code is set, against a leak step of 500 pA. iout keeps a
 step of 500.5 pA at tt and 436 pA at slow, where the simulated Rf is 15%
 higher, against 0.2 * 16 / 64 * 50 mV / Rf.
+
+10.5 Run time of the linearity bench
+------------------------------------
+
+With A5 in place a whole ``signoff run signoff/hauclamp.toml`` took 48.8 min
+on 8 cores shared with other simulations, and the 94 runs of ``linearity``
+(four corners and 30 mismatch samples at tt, slow and slow_cold) took 78% of
+its simulation time. In the compatibility mode that the sign-off uses, every
+point of a DC sweep starts again from gmin stepping. A follower of the
+op-amp swept over 15 points needed 9,825 Newton iterations in that mode
+against 421 without it, and neither the iteration limits, gmin stepping
+options nor nodesets from a previous solution brought it below 6,900. A
+linearity run took 77 s at slow on an idle core, 53 s of it in the two DC
+sweeps.
+
+Each range is now one transient staircase of 13 levels, 30 us each with
+1 us edges, averaged over the last 10 us of each level. The transient
+continues from each level to the next, so it needs no gmin stepping, and the
+run takes 22.5 s at tt. The cell's membrane follows the pipette with a time
+constant of 154 us, which left a drift of up to 180 uV across a staircase in
+a trial, so the pipette carries the electrode and the seal alone. Both loads
+are linear, and the endpoint fit leaves them out. The off NMOS pair of A2's op-amp and the well of A1's range
+switch still settle slowly, by 0.75 uV within a level at tt. The bench fails
+if iout moves by more than 20 uV between the halves of any level's window,
+checks the pipette at every level, and reads the same 13 points a range. The
+30 fixed-seed samples at slow_cold (``signoff sim ... linearity --corner
+slow_cold --samples 30``) agree with the DC sweeps of the sign-off run above
+sample by sample within 0.0006% of 1.2 V (correlation 0.997 on the 5 MOhm
+range and 0.999 on the 500 kOhm range), with the same worst sample at
+0.0155% and 0.0152% against 0.0155% and 0.0154%.
