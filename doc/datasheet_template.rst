@@ -44,7 +44,7 @@ static 3.3 V CMOS levels.
 +================+===========+======================================================+
 | vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                    |
 +----------------+-----------+------------------------------------------------------+
-| vref           | input     | reference and bath potential, 1.4 V, 3.5 uA load     |
+| vref           | input     | reference and bath potential, 1.4 V, 3.9 uA load     |
 +----------------+-----------+------------------------------------------------------+
 | ibias          | input     | 10 uA bias current into the pin                      |
 +----------------+-----------+------------------------------------------------------+
@@ -128,10 +128,11 @@ The channel draws the power given by the power row of section 4.1, at 3.3 V
 and tt, from a supply ramp with every amplifier settled.
 
 The pipette offset is taken with the channel clamped at zero command and the
-electrode alone, over the 30 fixed-seed mismatch samples at tt. The row is
-taken with the compensation off, as a pipette offset is nulled in the bath.
-With the compensation on, A2's and A4's offsets reach vc through the fraction
-path and A3's noise gain rises, so the offset grows. The specification's row
+specification's cell at the pipette, over the 30 fixed-seed mismatch samples
+at tt. The row is taken with the compensation off, as a pipette offset is
+nulled in the bath. With the compensation on, A1's offset reaches iout as a
+pipette current would and is fed back, A2's and A4's offsets reach vc through
+the fraction path, and A3's noise gain rises, so the offset grows. The specification's row
 names no mode, so the project row offset_modes also holds the offset to
 3 mV with the compensation at code 24 and the leak at code 16.
 

@@ -893,6 +893,13 @@ vc equal. The figures below come from ``signoff sim signoff/hauclamp.toml``,
 one bench at one corner, on the extracted A1 and the other blocks'
 schematics.
 
+The sign, the balance and the step were checked first. In ``function`` at tt
+iout keeps +500.5 pA when code 16 is set at a -50 mV hold, against
+0.2 * 16 / 64 * 50 mV / 5 MOhm = 500 pA, with the sign that cancels the
+seal's -0.5 nA. A gain from vc that differed from the gain from o1 by a share
+e would read as e / Rf of extra conductance in the leak search, and the
+search reads the seal as 10.00 nS at every corner.
+
 10.1 The leak sweep by operating points
 ---------------------------------------
 
@@ -967,4 +974,6 @@ checks the pipette at every level, and reads the same 13 points a range. The
 slow_cold --samples 30``) agree with the DC sweeps of the sign-off run above
 sample by sample within 0.0006% of 1.2 V (correlation 0.997 on the 5 MOhm
 range and 0.999 on the 500 kOhm range), with the same worst sample at
-0.0155% and 0.0152% against 0.0155% and 0.0154%.
+0.0155% and 0.0152% against 0.0155% and 0.0154%. ``.ci/run`` on a clean
+clone then took 16.5 min on the same 8 cores, while one unrelated simulation
+held a core.

@@ -50,7 +50,7 @@ condition, with the power, the offset with and without compensation, the
 usable full scale, the compensable region and the area. A1 is simulated as
 extracted from its layout (capacitance only) in every bench of the channel,
 and the other blocks (bias, op-amp, DAC, control and the levels above) from
-their schematics. The A2, A3 and A4 loop rows use no A1 and come from the
+their schematics. The A2, A3, A4 and A5 loop rows use no A1 and come from the
 schematics alone. model_noise and model_a1_noise come from the behavioural
 model, fitted at each corner to block simulations of the same cells. The rows
 below the specification's are the project's own.
@@ -59,51 +59,69 @@ below the specification's are the project's own.
 
 | row                  | limit            | tt        | worst corner          | status              |
 |----------------------|------------------|-----------|-----------------------|---------------------|
-| noise_5m             | at most 12 pA    | 6.42 pA   | 6.82 pA (slow)        | met                 |
-| noise_5m_stretch     | at most 8 pA     | 6.42 pA   | 6.82 pA (slow)        | met (stretch)       |
-| bw_5m                | at least 30 kHz  | 172 kHz   | 117 kHz (slow_cold)   | met                 |
-| bw_500k              | at least 200 kHz | 316 kHz   | 239 kHz (slow)        | met                 |
+| noise_5m             | at most 12 pA    | 6.45 pA   | 6.86 pA (slow)        | met                 |
+| noise_5m_stretch     | at most 8 pA     | 6.45 pA   | 6.86 pA (slow)        | met (stretch)       |
+| bw_5m                | at least 30 kHz  | 169 kHz   | 116 kHz (slow_cold)   | met                 |
+| bw_500k              | at least 200 kHz | 304 kHz   | 231 kHz (slow)        | met                 |
 | pm_5m                | at least 45 deg  | 77.9 deg  | 75.9 deg (fast)       | met                 |
 | pm_500k              | at least 45 deg  | 69.8 deg  | 68.8 deg (fast)       | met                 |
-| comp_tau             | at most 70 us    | 47.3 us   | 48.1 us (slow)        | met                 |
-| comp_overshoot       | at most 10%      | 3.4%      | 6.5% (slow)           | met                 |
-| nl_5m                | at most 0.1%     | 0.0011%   | 0.0011% (tt)          | met                 |
-| nl_500k              | at most 0.1%     | 0.0007%   | 0.0008% (slow)        | met                 |
-| offset_sigma         | at most 3 mV     | 1.37 mV   | tt only, 30 samples   | met                 |
-| power                | at most 3 mW     | 1.35 mW   | tt only               | met                 |
-| function_typical     | at most 2%       | 0.48%     | tt only               | met                 |
-| function             | at most 25%      | 0.48%     | 22.75% (slow_cold)    | met                 |
-| function_clamp       | at most 2 mV     | 0.24 mV   | 0.26 mV (slow_cold)   | met                 |
-| pm_a2                | at least 45 deg  | 69.6 deg  | 65.9 deg (fast)       | met                 |
-| pm_a3                | at least 45 deg  | 110.3 deg | 105.9 deg (slow_cold) | met, all 64 codes   |
+| comp_tau             | at most 70 us    | 47.3 us   | 48.2 us (slow)        | met                 |
+| comp_overshoot       | at most 10%      | 3.5%      | 6.6% (slow)           | met                 |
+| nl_5m                | at most 0.1%     | 0.0017%   | 0.0019% (fast)        | met                 |
+| nl_500k              | at most 0.1%     | 0.0008%   | 0.0010% (slow)        | met                 |
+| offset_sigma         | at most 3 mV     | 1.39 mV   | tt only, 30 samples   | met                 |
+| power                | at most 3 mW     | 1.61 mW   | tt only               | met                 |
+| function_typical     | at most 2%       | 0.47%     | tt only               | met                 |
+| function             | at most 25%      | 0.47%     | 22.75% (slow_cold)    | met                 |
+| function_clamp       | at most 2 mV     | 0.25 mV   | 0.29 mV (slow)        | met                 |
+| pm_a2                | at least 45 deg  | 72.2 deg  | 68.5 deg (fast)       | met                 |
+| pm_a3                | at least 45 deg  | 111.2 deg | 106.8 deg (slow_cold) | met, all 64 codes   |
 | pm_a4                | at least 45 deg  | 68.0 deg  | 61.5 deg (fast)       | met, all 64 codes   |
-| model_noise          | at most 10%      | 0.07%     | 0.11% (slow)          | met, model          |
-| nl_5m_mismatch       | at most 0.1%     | 0.0013%   | 0.0083% (slow_cold)   | met, 30 samples     |
-| nl_500k_mismatch     | at most 0.1%     | 0.0008%   | 0.0084% (slow_cold)   | met, 30 samples     |
-| comp_drift_tau       | at most 70 us    | 44.5 us   | 45.5 us (slow)        | met                 |
-| comp_drift_overshoot | at most 10%      | 1.0%      | 5.1% (slow)           | met                 |
+| model_noise          | at most 10%      | 0.08%     | 0.12% (slow)          | met, model          |
+| nl_5m_mismatch       | at most 0.1%     | 0.0019%   | 0.0155% (slow_cold)   | met, 30 samples     |
+| nl_500k_mismatch     | at most 0.1%     | 0.0012%   | 0.0152% (slow_cold)   | met, 30 samples     |
+| comp_drift_tau       | at most 70 us    | 44.5 us   | 45.6 us (slow)        | met                 |
+| comp_drift_overshoot | at most 10%      | 1.1%      | 5.3% (slow)           | met                 |
 | comp_wide_ringing    | at most 2        | 2         | 2 (every corner)      | met                 |
 | comp_wide_rail       | at most 0 us     | 0 us      | 0 us (every corner)   | met                 |
 | model_a1_noise       | at most 2.0 pA   | 0.72 pA   | 0.76 pA (slow)        | met, model          |
 | pip_load             | at most 500 fF   | 73.6 fF   | one extracted netlist | met                 |
 | rf_orientation       | r1 on pip        | 1         | one extracted netlist | met                 |
+| leak_residual        | at most 0.625 nS | 0.014 nS  | 0.29 nS (fast)        | met                 |
+| leak_monotonic       | DNL of -0.5 step | -0.03     | -0.03 (tt)            | met, all 64 codes   |
+| leak_inl             | at most 1 step   | 0.017     | 0.018 (fast)          | met, all 64 codes   |
+| pm_a5                | at least 45 deg  | 68.3 deg  | 61.8 deg (fast)       | met, all 64 codes   |
+| noise_5m_leak        | at most 12 pA    | 6.47 pA   | 6.88 pA (slow)        | met                 |
+| offset_modes         | at most 3 mV     | 2.53 mV   | tt only, 30 samples   | met, not 2.0 mV     |
 
 function is the transimpedance error with Rf's kit temperature coefficient
 applied at the corner's temperature and sheet resistance. The bench prints the
 simulated figure beside it (15.0% at slow_cold), because the simulator drops
 that coefficient, and the bandwidth and noise benches apply it in the same
-way. With compensation on at code 24 the pipette offset sigma is 3.0 mV
-(`offset`, vos_comp_mv).
+way. With compensation on at code 24 the pipette offset sigma is 2.58 mV
+(`offset`, vos_comp_mv), and 2.53 mV with the leak at code 16 as well
+(offset_modes). That row names no mode in the specification and is held to
+its 3 mV. The 2.0 mV that would leave a third in hand is not reached, and
+`signoff/pending` says why.
+
+The leak rows come from `benches/leak.py`, which sets the leak code as a user
+does before break-in, with the electrode and the 100 MOhm seal alone at the
+pipette (code 16 at tt, 14 to 18 at the other corners with the sheet
+resistance), and steps through every code. The conductances are referred
+through the simulated 5 MOhm range. With 75% compensation at a -80 mV hold
+the membrane sits 1.84 mV beyond the command with the leak at code 0 and
+0.70 mV short of it with the leak set (`comp_step`, tt).
 
 The behavioural model, `model/channel.py`, gives the gain error, the input
 noise of each source and the compensated step with the lag. The sign-off bench
 `model` (`benches/model_fit.py`) fits its parameters at each corner from block
-simulations (A1 extracted in its own loop, A2 driving A4, A3 with a spare
-op-amp), runs the noise bench's deck on the whole channel, and compares the
-two: the model's integrated noise is within 0.11% of the transistors' at every
-corner. It also runs the model's own trim of the compensated step on the
-transistors, where tau agrees within 0.5 us and overshoot within 0.4 points
-(figures that gate nothing). A1's share of the noise is held to its 2.0 pA
+simulations (A1 extracted in its own loop, A2 driving A4 with A5 beside it, A3
+with a spare op-amp), runs the noise bench's deck on the whole channel, and
+compares the two: the model's integrated noise is within 0.13% of the
+transistors' at every corner. It also runs the model's own trim of the
+compensated step on the transistors, where tau agrees within 0.5 us and
+overshoot within 0.4 points, and the leak at code 31, where the subtracted
+conductance agrees within 0.2% (figures that gate nothing). A1's share of the noise is held to its 2.0 pA
 budget by the project row model_a1_noise.
 
 A1 has its own configuration, `signoff/a1.toml`, which signs it off alone
@@ -135,7 +153,7 @@ are static 3.3 V CMOS levels.
 | pin            | direction | function                                            |
 |----------------|-----------|-----------------------------------------------------|
 | vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                   |
-| vref           | input     | reference and bath potential, 1.4 V, 3.5 uA load    |
+| vref           | input     | reference and bath potential, 1.4 V, 3.9 uA load    |
 | ibias          | input     | 10 uA bias current into the pin                     |
 | vclamp         | input     | command, the pipette follows vref - (vclamp - vref) |
 | pip            | input     | pipette electrode                                   |
@@ -145,8 +163,10 @@ are static 3.3 V CMOS levels.
 | lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal              |
 | leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm         |
 
-vref sinks 3.5 uA at zero signal through A2's taps (8 to -1 uA over full
-scale). The lag trim is set once per cell by a search on the loop itself
+vref supplies 3.9 uA at zero signal through A2's taps and Rw's match. Over
+full scale A4's ladder adds (iout - vref) / 200 kOhm at compensation code 0,
+and the load runs from 15 uA at iout = 0.2 V to -7 uA at iout = 2.6 V
+(operating points of the channel at tt on the 5 MOhm range). The lag trim is set once per cell by a search on the loop itself
 (`benches/comp_step.py`): it takes the first code that settles with the
 cell's admittance raised by 5% and whose next two codes settle too. The
 actual lag is 1.31 times nominal at slow and 0.74 times at fast.
@@ -182,11 +202,15 @@ command from -150 to +150 mV, at 3.0, 3.3 and 3.6 V, on both ranges and at
 the four corners, outside CI (95 minutes on three cores), and writes
 `doc/fullscale_sweep.rst`. `make crossings` runs every bench once at the crossings
 of the specification's ranges, outside CI, and prints the table recorded in
-`doc/design_notes.rst`. `make datasheet` writes `doc/datasheet.rst` and its
+`doc/design_notes.rst`. `make sim BENCH=leak` runs the leak search and the
+leak DAC's steps. `make datasheet` writes `doc/datasheet.rst` and its
 plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
-`signoff run` on every configuration in `signoff/` and then `make test`.
+`signoff run` on every configuration in `signoff/` and then `make test`. On
+this machine (8 cores) a clean clone took 16.5 minutes, with an empty HOME.
+The records of `make comp_region` and `make fullscale_sweep` were made before
+the leak subtraction was added and have not been run again since.
 
 5. Files
 --------
