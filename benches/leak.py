@@ -48,17 +48,24 @@ def sweep(spice):
     time, iout, pip, bath = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
     if time[-1] < stop * (1 - 1e-9) or np.max(np.abs(rows[:, 4] - rows[:, 5])) > comp_step.OFFSET_LIMIT_V:
         raise BenchError("leak sweep: the record is short or A1 left its input")
-    levels, halves, held = [], [], []
-    for code in range(comp_step.LEAK_CODES):
+    levels, drift = code_levels(time, iout - bath, comp_step.LEAK_CODES)
+    held, _ = code_levels(time, pip - bath, comp_step.LEAK_CODES)
+    return -(levels - levels[0]), drift, held
+
+
+def code_levels(time, value, codes):
+    """Mean of a record over the last WINDOW of each code's slot, and its
+    change from the first half of that window to the second."""
+    levels, drift = [], []
+    for code in range(codes):
         end = FIRST + (code + 1) * SLOT
         early = (time >= end - WINDOW) & (time < end - WINDOW / 2)
         late = (time >= end - WINDOW / 2) & (time <= end)
         if np.count_nonzero(early) < 2 or np.count_nonzero(late) < 2:
             raise BenchError(f"leak sweep: too few samples at code {code}")
-        levels.append(np.mean(iout[early | late] - bath[early | late]))
-        halves.append(np.mean(iout[late]) - np.mean(iout[early]))
-        held.append(np.mean(pip[early | late] - bath[early | late]))
-    return -(np.array(levels) - levels[0]), np.array(halves), np.array(held)
+        levels.append(np.mean(value[early | late]))
+        drift.append(np.mean(value[late]) - np.mean(value[early]))
+    return np.array(levels), np.array(drift)
 
 
 def run():
