@@ -99,11 +99,15 @@ def main(arguments):
             status = 1
             continue
         condition, rows = read(path)
+        text = f"The table below lists the scan at {condition}. {summary(rows)}"
         if len(rows) != 64:
             status = 1
+            last = rows[-1]["lag_code"] if rows else "none"
+            text += (f" The record ends after code {last}, so the codes above it were not run (the run's "
+                     "log gives the reason).")
         if any(row["failure"].startswith("simulation") for row in rows):
             status = 1
-        lines += textwrap.wrap(f"The table below lists the scan at {condition}. {summary(rows)}", 79) + [""]
+        lines += textwrap.wrap(text, 79) + [""]
         lines += table(rows) + [""]
     with open(output, "w") as stream:
         stream.write("\n".join(lines))

@@ -192,8 +192,10 @@ Both install the Python packages they need. `make layout` draws A1 into
 `build/layout/a1.gds`. `make sim BENCH=noise CORNER=slow` runs one bench at
 one corner, and `make signoff` runs the whole sign-off.
 `make lag_scan` runs the step bench at every lag code at tt, slow, slow_cold
-and fast, outside CI (18 minutes on four cores), and writes the table to
-`doc/lag_scan.rst`. `make comp_region` maps the membrane's tau and overshoot
+and fast, outside CI, and writes the table to `doc/lag_scan.rst`. Its run on
+this revision shared the machine with a CI run and stopped at the bench's
+40-minute time-out, after codes 45 to 49, which the record states. The
+time-out is now 60 minutes. `make comp_region` maps the membrane's tau and overshoot
 against Rs, compensation and lag code from the model fitted at the same four
 corners, runs three points of the map on the transistors, outside CI (7
 minutes on three cores), and writes `doc/comp_region.rst` and
