@@ -481,4 +481,4 @@ in 0.625 nS steps), A2's balance with Rw and its match, the negative gain of
 the leak loop, Rw's noise (about 0.55 pA before the root-sum), the power
 (about 2.0 mW at tt with both new amplifiers), the noise at C-fast code 0
 with Cinj = 10 pF (about 7.0 pA at slow), A1's margin and bw_500k with Cinj,
-and the CI time of searches inside the step bench's session sound.
+and the CI time of searches inside the step bench's own ngspice process sound.
