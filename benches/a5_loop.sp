@@ -20,6 +20,8 @@ xrw5     rw4     a2inp    0        sky130_fd_pr__res_high_po w=1 l=306.7
 ra2o1    a2inp   a2ref    100k
 ra2ref   a2inp   a2ref    100k
 ra2tap   a2inp   0        150k
+
+* 2 pF as in a4_loop, more than the leak wire and Rw's own capacitance
 cload    out     0        2p
 
 .include mdac_loop.inc
