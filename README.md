@@ -210,7 +210,7 @@ plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
-this machine (8 cores) a clean clone took 16.5 minutes, with an empty HOME.
+this machine (8 cores) a clean clone took 15 minutes, with an empty HOME.
 The records of `make comp_region` and `make fullscale_sweep` were made before
 the leak subtraction was added and have not been run again since.
 
