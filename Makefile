@@ -2,9 +2,9 @@
 # Makefile: netlists, benches and sign-off of hauclamp
 # =============================================================================
 
-CELLS   := a1 opamp bias mdac ctrl
+CELLS   := a1 opamp bias mdac ctrl driver cinj
 BENCHES := function power noise bandwidth linearity offset comp_step leak \
-           a1_loop a2_loop a3_loop a4_loop a5_loop model
+           a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop model
 CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
 CORNER  ?= tt
@@ -16,13 +16,13 @@ SCAN_CORES   ?= 3
 REGION_CPUS  ?= 0,1,2
 
 CROSSINGS        := fast_hot_low,slow_passives_low,fast_passives_high
-CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop a5_loop power function noise bandwidth \
+CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop power function noise bandwidth \
                     linearity comp_step leak pip_load
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all setup netlists layout layout_image channel sim signoff lag_scan comp_region fullscale_sweep \
-        crossings plots datasheet test clean
+        cfast_choice crossings plots datasheet test clean
 
 all: netlists
 
@@ -100,6 +100,13 @@ comp_region: setup netlists layout build/plots.stamp
 	    --corner $(SCAN_CORNERS) --out build/comp_region
 	$(PYTHON) doc/write_comp_region.py build/comp_region $(SCAN_CORNERS) doc/comp_region.rst doc/comp_region.png \
 	    $$(( $$(date +%s) - $$(cat build/comp_region.start) ))
+
+# Cinj, the driver's gain and the lag step with C-fast on, compared in the
+# model at each corner, outside CI. The record is written whatever the bench's
+# exit status, so that failed candidates stay in it.
+cfast_choice: setup netlists layout
+	-signoff sim -j 4 benches/records.toml cfast_choice --corner $(SCAN_CORNERS) --out build/cfast_choice
+	$(PYTHON) doc/write_cfast_choice.py build/cfast_choice $(SCAN_CORNERS) doc/cfast_choice.rst
 
 # Each bench once at the crossings of the specification's ranges, outside CI,
 # without mismatch samples. The table marks every missed row.

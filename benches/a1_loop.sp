@@ -10,6 +10,6 @@ vdd     vdd       0        {vdd}
 vref    vref_src  0        {vref}
 rref    vref_src  vref     10
 ibias   vdd       ibias    10u
-xbias   vdd 0 ibias ib1 vdd vdd vdd vdd  bias
+xbias   vdd 0 ibias ib1 vdd vdd vdd vdd vdd  bias
 
 .end

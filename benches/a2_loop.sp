@@ -14,7 +14,7 @@ vamp   vdd      vdd_a2  0
 vref   vref_src 0       {vref}
 rref   vref_src vref    10
 ibias  vdd      ibias   10u
-xbias  vdd 0 ibias vdd ib2 vdd vdd vdd bias
+xbias  vdd 0 ibias vdd ib2 vdd vdd vdd vdd bias
 
 * -----------------------------------------------------------------------------
 * A2 between A1, A3 and A4

@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["a2", "a3", "a4", "hauclamp"]
+LEVELS = ["a2", "a3", "a4", "a6", "hauclamp"]
 
 # leak subtraction, before break-in
 LEAK_W = 0.2
@@ -28,7 +28,16 @@ TEST_CURRENT = 20e-9
 # compensation code
 TARGET_RCOMP = 3.0e6
 CELL_RS = 4.0e6
+TARGET_80 = 0.8 * CELL_RS
 FIRST_CODE = 24
+
+# C-fast, before break-in with the seal subtracted
+CFAST_CODES = 128
+CFAST_PROBE = 32
+CFAST_STEP_V = 0.1
+CFAST_START = 20e-6
+CFAST_WINDOW = 100e-6
+OVER_NEUTRALIZED = 1e-12
 
 # lag trim
 LAG_CODES = 64
@@ -160,19 +169,21 @@ def preamble(title, includes):
 def before_break_in_deck():
     # The electrode and the seal, as before break-in. The Rcomp measurement
     # opens the seal, so that no DC path at pip closes the positive loop.
-    return preamble("comp_step: leak and Rcomp before break-in", ["channel.inc", "static_logic.inc"]) + f"""
-.param range_bit = 1 lag_code = 10 comp_code = 0 leak_code = 0 seal = {SEAL:g}
+    return preamble("comp_step: leak, C-fast and Rcomp before break-in", ["channel.inc", "static_logic.inc"]) + f"""
+.param range_bit = 1 lag_code = 10 comp_code = 0 leak_code = 0 cfast_code = 0 seal = {SEAL:g}
+.param electrode = {ELECTRODE:g}
 vclamp vclamp 0 {{vref}}
-celectrode pip vref 5p
+celectrode pip vref {{electrode}}
 rseal  pip vref {{seal}}
-itest  0 pip dc 0"""
+itest  0 pip dc 0
+.save v(iout) v(pip) v(vref) v(xdut.o1) v(xdut.vc) i(vpipette)"""
 
 
 def channel_deck():
     # The command's levels and times are parameters, as are the cell, so that
     # one circuit serves the search, the steps and the drift and wide cases.
     return preamble("comp_step: lag search and steps", ["channel.inc", "static_logic.inc", "cell.inc"]) + f"""
-.param range_bit = 1 lag_code = 0 comp_code = 0
+.param range_bit = 1 lag_code = 0 comp_code = 0 cfast_code = 0
 .param cell_electrode = {ELECTRODE:g} cell_admittance = 1 cell_rs = {CELL_RS:g} pip_extra = 0
 .param cmd_low = 0 cmd_high = {SEARCH_STEP_V:g} cmd_first = {SEARCH_START:g} cmd_second = 1 cmd_edge = {EDGE:g}
 xcell  pip vref cell electrode={{cell_electrode}} admittance={{cell_admittance}} rs={{cell_rs}}
@@ -180,7 +191,7 @@ cextra pip vref {{pip_extra}}
 vclamp vclamp 0 dc {{vref}} ac 1 pwl(0 {{vref - cmd_low}} {{cmd_first}} {{vref - cmd_low}}
 + {{cmd_first + cmd_edge}} {{vref - cmd_high}} {{cmd_second}} {{vref - cmd_high}}
 + {{cmd_second + cmd_edge}} {{vref - cmd_low}})
-.save v(pip) v(xcell.vm) v(xdut.o1) v(xdut.vc)"""
+.save v(pip) v(xcell.vm) v(xdut.o1) v(xdut.vc) v(xdut.vn)"""
 
 
 def switch_on(code, time):
@@ -250,6 +261,39 @@ def leak_search(spice):
 
 
 # -----------------------------------------------------------------------------
+# C-fast code before break-in
+# -----------------------------------------------------------------------------
+
+def residual_at(spice, code, transimpedance):
+    """Capacitance that the command still charges through Rf at this C-fast
+    code, from the charge of iout's fast transient after a 100 mV step."""
+    vref = float(os.environ["SIGNOFF_VREF"])
+    step = (f"alter @vclamp[pwl] = [ 0 {vref:.6g} {CFAST_START:.6g} {vref:.6g} "
+            f"{CFAST_START + EDGE:.6g} {vref - CFAST_STEP_V:.6g} ]")
+    spice.command(f"alterparam cfast_code = {code}", "reset", step, "destroy all",
+                  f"tran 0.05u {CFAST_START + CFAST_WINDOW:.6g} 0 0.1u")
+    rows = spice.record(f"cfast_{code}", ["v(iout)", "v(pip)"])
+    return measure.residual_capacitance(rows[:, 0], rows[:, 1], rows[:, 2], CFAST_START, CFAST_WINDOW,
+                                        transimpedance)
+
+
+def cfast_search(spice, leak_code):
+    """C-fast code whose residual capacitance is nearest zero, with the leak
+    code set and the compensation off. Returns the code, the residual there
+    and the capacitance of one code."""
+    vref = float(os.environ["SIGNOFF_VREF"])
+    spice.command(f"alter vclamp dc = {vref:.6g}", "alter itest dc = 0", f"alterparam seal = {SEAL:g}",
+                  "alterparam comp_code = 0", f"alterparam leak_code = {leak_code}", "alterparam cfast_code = 0",
+                  "reset")
+    transimpedance_now = transimpedance(spice)
+    try:
+        return measure.nearest_zero(lambda code: residual_at(spice, code, transimpedance_now), CFAST_PROBE,
+                                    CFAST_CODES)
+    except measure.MeasureError as error:
+        raise BenchError(f"C-fast: {error}") from None
+
+
+# -----------------------------------------------------------------------------
 # Compensation code from the measured Rcomp
 # -----------------------------------------------------------------------------
 
@@ -269,26 +313,26 @@ def rcomp_at(spice, code):
     return rcomp
 
 
-def choose_code(spice):
-    """Code whose measured Rcomp is nearest 3.0 MOhm, with the seal open and
-    the leak at code 0.
+def choose_code(spice, target=TARGET_RCOMP):
+    """Code whose measured Rcomp is nearest the target, with the seal open
+    and the leak and C-fast at code 0.
 
     Rcomp is linear in the code, so one measurement at code 24 points to the
     code, and the codes either side confirm it.
     """
     vref = float(os.environ["SIGNOFF_VREF"])
     spice.command(f"alter vclamp dc = {vref:.6g}", "alter itest dc = 0", f"alterparam seal = {OPEN:g}",
-                  "alterparam leak_code = 0", "alterparam comp_code = 0", "reset")
+                  "alterparam leak_code = 0", "alterparam cfast_code = 0", "alterparam comp_code = 0", "reset")
     checked_op(spice, "rcomp")
 
     table = {FIRST_CODE: rcomp_at(spice, FIRST_CODE)}
-    estimate = round(FIRST_CODE * TARGET_RCOMP / table[FIRST_CODE])
+    estimate = round(FIRST_CODE * target / table[FIRST_CODE])
     for code in (estimate - 1, estimate, estimate + 1):
         if 1 <= code <= 63 and code not in table:
             table[code] = rcomp_at(spice, code)
     for _ in range(63):
-        code = min(table, key=lambda k: abs(table[k] - TARGET_RCOMP))
-        beyond = code + (1 if table[code] < TARGET_RCOMP else -1)
+        code = min(table, key=lambda k: abs(table[k] - target))
+        beyond = code + (1 if table[code] < target else -1)
         if beyond in table or not 1 <= beyond <= 63:
             return code, table
         table[beyond] = rcomp_at(spice, beyond)
@@ -299,10 +343,11 @@ def choose_code(spice):
 # Runs on the channel
 # -----------------------------------------------------------------------------
 
-def measured_lag(spice, lag):
+def measured_lag(spice, lag, cfast=0):
     """A3's lag at this corner, from vc against the command at 10 kHz with the
-    compensation off, where vc = -(R3f / R3a) / (1 + s * lag)."""
-    spice.command(f"alterparam lag_code = {lag}", "reset", "destroy all",
+    compensation off, where vc = -(R3f / R3a) / (1 + s * lag). Any C-fast
+    code selects the short lag."""
+    spice.command(f"alterparam lag_code = {lag}", f"alterparam cfast_code = {cfast}", "reset", "destroy all",
                     f"ac lin 1 {LAG_PROBE_HZ:g} {LAG_PROBE_HZ:g}")
     found = spice.scalars(real="real(-1 / v(xdut.vc))", imaginary="imag(-1 / v(xdut.vc))")
     if found["real"] <= 0.0 or found["imaginary"] <= 0.0:
@@ -313,21 +358,21 @@ def measured_lag(spice, lag):
 def transient(spice, name, code, stop, settings):
     """One transient from code 0, with the code switched on at 5 us.
 
-    Returns time, pip, vm, o1 and vc from this run's own record.
+    Returns time, pip, vm, o1, vc and vn from this run's own record.
     """
     spice.command(*(f"alterparam {key} = {value:.6g}" for key, value in settings.items()), "reset",
                     *switch_on(code, SWITCH_ON), "destroy all", f"tran 0.1u {stop:.6g} 0 0.25u")
-    rows = spice.record(name, ["v(pip)", "v(xcell.vm)", "v(xdut.o1)", "v(xdut.vc)"])
+    rows = spice.record(name, ["v(pip)", "v(xcell.vm)", "v(xdut.o1)", "v(xdut.vc)", "v(xdut.vn)"])
     time = rows[:, 0]
     if time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{name}: the record runs from {time[0]:.3g} to {time[-1]:.3g} s")
     offset = rows[0, 3] - rows[0, 4]
     if abs(offset) > OFFSET_LIMIT_V:
         raise BenchError(f"{name}: A1 output {offset:.3g} V from vc at the start, operating point suspect")
-    return time, rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4]
+    return time, rows[:, 1], rows[:, 2], rows[:, 3], rows[:, 4], rows[:, 5]
 
 
-def search_trial(spice, code, lag, electrode):
+def search_trial(spice, code, lag, electrode, cfast=0, leak=0, admittance=MARGIN, extra=0.0):
     """Reversals of the pipette after a 20 mV step, with the cell's admittance
     raised by the margin.
 
@@ -335,27 +380,52 @@ def search_trial(spice, code, lag, electrode):
     by the same share, so the margin follows the cell. It leaves out 5% of
     pip's own capacitance (A1's input and its wiring), about 0.02 pF.
     """
-    time, pip, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{lag}", code, SEARCH_STOP, {
-        "lag_code": lag, "leak_code": 0, "cell_electrode": electrode, "cell_admittance": MARGIN,
-        "cell_rs": CELL_RS, "pip_extra": 0, "cmd_low": 0, "cmd_high": SEARCH_STEP_V, "cmd_first": SEARCH_START, "cmd_second": 1})
+    time, pip, _, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{cfast}_{lag}", code, SEARCH_STOP, {
+        "lag_code": lag, "leak_code": leak, "cfast_code": cfast, "cell_electrode": electrode,
+        "cell_admittance": admittance, "cell_rs": CELL_RS, "pip_extra": extra, "cmd_low": 0, "cmd_high": SEARCH_STEP_V,
+        "cmd_first": SEARCH_START, "cmd_second": 1})
     count = measure.settling(time, pip, SEARCH_START, SEARCH_START + SETTLE_WINDOW, SEARCH_STEP_V)
-    print(f"search, {electrode * 1e12:g} pF electrode: lag code {lag}, {count} reversals", file=sys.stderr)
+    print(f"search, {electrode * 1e12:g} pF electrode, C-fast {cfast}: lag code {lag}, {count} reversals",
+          file=sys.stderr)
     return count
 
 
-def start_code(rcomp, electrode, lags):
-    """Code whose measured lag is nearest Rcomp * C, where C is the electrode
-    with the margin and pip's allowance."""
-    target = rcomp * (MARGIN * electrode + PIP_ALLOWANCE)
+def loop_capacitance(electrode):
+    """Capacitance that the lag search starts from with C-fast off: the
+    electrode with the margin and pip's allowance."""
+    return MARGIN * electrode + PIP_ALLOWANCE
+
+
+def start_code(rcomp, capacitance, lags):
+    """Code whose measured lag is nearest Rcomp * C."""
+    target = rcomp * capacitance
     step = (lags[-1] - lags[0]) / (LAG_CODES - 1)
     return int(round((target - lags[0]) / step))
 
 
-def lag_search(spice, code, rcomp, electrode, lags):
-    first = start_code(rcomp, electrode, lags)
+def lag_search(spice, code, rcomp, electrode, lags, cfast=0, leak=0, capacitance=None, over=None):
+    """First lag code that settles with the margin, from the code nearest
+    Rcomp times the capacitance given (with C-fast off, the electrode with
+    the margin and pip's allowance).
+
+    With C-fast on, the margin is the 0.25 pF of drift at pip that it stands
+    for, because scaling the whole cell also raises Rcomp / Rs, and the cell
+    loop's damping, not the electrode, then limits the lag. Each trial must
+    also settle with C-fast at the code over.
+    """
+    if capacitance is None:
+        capacitance = loop_capacitance(electrode)
+    first = start_code(rcomp, capacitance, lags)
+
+    def settles(lag):
+        if over is None:
+            return measure.settled(search_trial(spice, code, lag, electrode))
+        if not measure.settled(search_trial(spice, code, lag, electrode, cfast, leak, admittance=1, extra=DRIFT)):
+            return False
+        return measure.settled(search_trial(spice, code, lag, electrode, over, leak, admittance=1))
+
     try:
-        lag, tried = measure.first_settled(
-            lambda lag: measure.settled(search_trial(spice, code, lag, electrode)), first, LAG_CODES)
+        lag, tried = measure.first_settled(settles, first, LAG_CODES)
     except measure.MeasureError as error:
         raise BenchError(f"{electrode * 1e12:g} pF electrode: no lag code settles with the "
                          f"compensation raised by {100 * (MARGIN - 1):.0f}% ({error})") from None
@@ -365,7 +435,7 @@ def lag_search(spice, code, rcomp, electrode, lags):
 
 
 def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0, rs=CELL_RS,
-          timing=(FIRST_STEP, SECOND_STEP, STEPS_STOP), leak=0):
+          timing=(FIRST_STEP, SECOND_STEP, STEPS_STOP), leak=0, cfast=0):
     """-80 to +20 mV and back on the nominal cell, with extra capacitance at pip.
 
     A cell with a larger Rs needs a longer timing (first step, second step,
@@ -374,8 +444,9 @@ def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0, rs=CELL_RS,
     the first step, so that a membrane beyond the command reads negative.
     """
     first, second, stop = timing
-    time, pip, membrane, output, _ = transient(spice, name, code, stop, {
-        "lag_code": lag, "leak_code": leak, "cell_electrode": electrode, "cell_admittance": 1, "cell_rs": rs,
+    time, pip, membrane, output, _, driver = transient(spice, name, code, stop, {
+        "lag_code": lag, "leak_code": leak, "cfast_code": cfast, "cell_electrode": electrode,
+        "cell_admittance": 1, "cell_rs": rs,
         "pip_extra": extra, "cmd_low": -HOLD_V, "cmd_high": -HOLD_V + STEP_V, "cmd_first": first,
         "cmd_second": second})
     vref = float(os.environ["SIGNOFF_VREF"])
@@ -396,7 +467,8 @@ def steps(spice, name, code, lag, electrode=ELECTRODE, extra=0.0, rs=CELL_RS,
     return {"tau": max(depolarizing[0], hyperpolarizing[0]),
             "overshoot": max(depolarizing[1], hyperpolarizing[1]),
             "tau_depolarizing": depolarizing[0], "tau_hyperpolarizing": hyperpolarizing[0],
-            "reversals": swings, "rail": rail_time, "hold_error": hold_error}
+            "reversals": swings, "rail": rail_time, "hold_error": hold_error,
+            "driver_low": np.min(driver[steady]), "driver_high": np.max(driver[steady])}
 
 
 # -----------------------------------------------------------------------------
@@ -408,16 +480,30 @@ def figure(name, value):
 
 
 def trim():
+    # leak and C-fast before break-in, then Rcomp with the seal open
     with Spice("before", before_break_in_deck()) as spice:
         leak_code, leak_before, leak_after = leak_search(spice)
+        cfast, residual, cfast_step = cfast_search(spice, leak_code)
+        spice.command(f"alterparam electrode = {WIDE_ELECTRODE:g}", "reset")
+        wide_cfast, wide_residual, _ = cfast_search(spice, leak_code)
+        spice.command(f"alterparam electrode = {ELECTRODE:g}", "reset")
         code, table = choose_code(spice)
+        code_80, table_80 = choose_code(spice, TARGET_80)
     figure("leak_code", leak_code)
     figure("leak_slope_before", leak_before)
     figure("leak_slope_after", leak_after)
+    figure("cfast_code", cfast)
+    figure("cfast_residual_pf", 1e12 * abs(residual))
+    figure("cfast_step_pf", 1e12 * cfast_step)
+    figure("cfast_code_wide", wide_cfast)
+    figure("cfast_residual_wide_pf", 1e12 * abs(wide_residual))
     rcomp = table[code]
     figure("comp_code", code)
     figure("rcomp_mohm", rcomp / 1e6)
     figure("comp_pct", 100 * rcomp / CELL_RS)
+    rcomp_80 = table_80[code_80]
+    figure("comp_code_80", code_80)
+    figure("comp_80_pct", 100 * rcomp_80 / CELL_RS)
 
     with Spice("channel", channel_deck()) as spice:
         lags = [measured_lag(spice, 0), measured_lag(spice, LAG_CODES - 1)]
@@ -463,6 +549,80 @@ def trim():
         figure("overshoot_wide_pct", wide["overshoot"])
         figure("reversals_wide", wide["reversals"])
         figure("a1_rail_wide_us", 1e6 * wide["rail"])
+
+        cfast_rows(spice, leak_code, (cfast, residual, cfast_step), (wide_cfast, wide_residual),
+                   (code, rcomp), (code_80, rcomp_80))
+
+
+def cfast_rows(spice, leak_code, searched, wide_searched, code_75, code_80):
+    """The specification's cell at 80% and the wide electrode at 75% with
+    C-fast, leak and the short lag set by the searches, then the 80% trim
+    with 0.25 pF more at pip and with C-fast 1 pF over."""
+    cfast, residual, cfast_step = searched
+    lags = [measured_lag(spice, 0, cfast), measured_lag(spice, LAG_CODES - 1, cfast)]
+    figure("lag_short_zero_us", 1e6 * lags[0])
+    figure("lag_short_top_us", 1e6 * lags[1])
+
+    # The lag search starts from Rcomp times what C-fast leaves with the
+    # margin, and each trial must also settle with C-fast 1 pF over.
+    code, rcomp = code_80
+    left = max(residual, 0.0) + DRIFT
+    over = over_code(cfast, cfast_step)
+    lag, trials = lag_search(spice, code, rcomp, ELECTRODE, lags, cfast, leak_code, left, over)
+    figure("lag_code_80", lag)
+    figure("search_trials_80", trials)
+    result = steps(spice, "steps_80", code, lag, leak=leak_code, cfast=cfast)
+    figure("tau_80_us", 1e6 * result["tau"])
+    figure("overshoot_80_pct", result["overshoot"])
+    figure("reversals_80", result["reversals"])
+    figure("a1_rail_80_us", 1e6 * result["rail"])
+    figure("a6_low_80_v", result["driver_low"])
+    figure("a6_high_80_v", result["driver_high"])
+
+    drift = steps(spice, "steps_80_drift", code, lag, extra=DRIFT, leak=leak_code, cfast=cfast)
+    figure("tau_cfast_drift_us", 1e6 * drift["tau"])
+    figure("overshoot_cfast_drift_pct", drift["overshoot"])
+    figure("reversals_cfast_drift", drift["reversals"])
+
+    figure("cfast_code_over", over)
+    figure("reversals_cfast_over", over_neutralized(spice, code, lag, leak_code, over))
+
+    # wide electrode at 75%
+    wide_cfast, wide_residual = wide_searched
+    code, rcomp = code_75
+    left = max(wide_residual, 0.0) + DRIFT
+    wide_lag, wide_trials = lag_search(spice, code, rcomp, WIDE_ELECTRODE, lags, wide_cfast, leak_code, left,
+                                       over_code(wide_cfast, cfast_step))
+    figure("lag_code_wide_cfast", wide_lag)
+    figure("search_trials_wide_cfast", wide_trials)
+    wide = steps(spice, "steps_wide_cfast", code, wide_lag, electrode=WIDE_ELECTRODE, leak=leak_code,
+                 cfast=wide_cfast)
+    figure("tau_wide_cfast_us", 1e6 * wide["tau"])
+    figure("overshoot_wide_cfast_pct", wide["overshoot"])
+    figure("reversals_wide_cfast", wide["reversals"])
+    figure("a1_rail_wide_cfast_us", 1e6 * wide["rail"])
+    figure("a6_low_wide_v", wide["driver_low"])
+    figure("a6_high_wide_v", wide["driver_high"])
+
+
+def over_code(cfast, step):
+    """C-fast code 1 pF above the one given."""
+    over = cfast + int(round(OVER_NEUTRALIZED / step))
+    if over > CFAST_CODES - 1:
+        raise BenchError(f"C-fast code {over}, 1 pF over {cfast}, lies beyond the range")
+    return over
+
+
+def over_neutralized(spice, code, lag, leak, cfast):
+    """Pipette reversals of the trimmed channel's two steps with C-fast at
+    the code given. Only the reversals are taken, because a channel that
+    oscillates has no time constant."""
+    time, pip, _, _, _, _ = transient(spice, "steps_80_over", code, STEPS_STOP, {
+        "lag_code": lag, "leak_code": leak, "cfast_code": cfast, "cell_electrode": ELECTRODE,
+        "cell_admittance": 1, "cell_rs": CELL_RS, "pip_extra": 0, "cmd_low": -HOLD_V,
+        "cmd_high": -HOLD_V + STEP_V, "cmd_first": FIRST_STEP, "cmd_second": SECOND_STEP})
+    return max(measure.settling(time, pip, FIRST_STEP, FIRST_STEP + SETTLE_WINDOW, STEP_V),
+               measure.settling(time, pip, SECOND_STEP, SECOND_STEP + SETTLE_WINDOW, -STEP_V))
 
 
 # -----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 .include ../spice/a2.spice
 .include ../spice/a3.spice
 .include ../spice/a4.spice
+.include ../spice/a6.spice
 .include ../spice/hauclamp.spice
 .include channel.inc
 .include cell.inc
@@ -64,6 +65,15 @@ vleak2   leak2_drv 0 0
 vleak3   leak3_drv 0 0
 vleak4   leak4_drv 0 pwl(0 0 300u 0 300.1u {hi})
 vleak5   leak5_drv 0 0
+
+* C-fast off; comp_step runs the channel with it
+vcfast0  cfast0_drv 0 0
+vcfast1  cfast1_drv 0 0
+vcfast2  cfast2_drv 0 0
+vcfast3  cfast3_drv 0 0
+vcfast4  cfast4_drv 0 0
+vcfast5  cfast5_drv 0 0
+vcfast6  cfast6_drv 0 0
 
 * simulator temperature, for Rf's coefficient in the post step
 btemp    temperature 0 v = temper

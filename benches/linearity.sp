@@ -5,6 +5,7 @@
 .include ../spice/a2.spice
 .include ../spice/a3.spice
 .include ../spice/a4.spice
+.include ../spice/a6.spice
 .include ../spice/hauclamp.spice
 .include channel.inc
 .include static_logic.inc

@@ -1,5 +1,5 @@
 * =============================================================================
-* logic_pins.inc: range, comp, lag and leak pins through 1 kOhm
+* logic_pins.inc: range, comp, lag, leak and C-fast pins through 1 kOhm
 * =============================================================================
 
 rrange   range_drv range   1k
@@ -21,3 +21,10 @@ rleak2   leak2_drv leak2   1k
 rleak3   leak3_drv leak3   1k
 rleak4   leak4_drv leak4   1k
 rleak5   leak5_drv leak5   1k
+rcfast0  cfast0_drv cfast0  1k
+rcfast1  cfast1_drv cfast1  1k
+rcfast2  cfast2_drv cfast2  1k
+rcfast3  cfast3_drv cfast3  1k
+rcfast4  cfast4_drv cfast4  1k
+rcfast5  cfast5_drv cfast5  1k
+rcfast6  cfast6_drv cfast6  1k

@@ -16,7 +16,7 @@ vdd      vdd     0        {vdd}
 vrefsrc  vrefs   0        {vref}
 rvref    vrefs   vref     10
 ibias    vdd     ibias    10u
-xbias    vdd 0 ibias vdd vdd vdd vdd ibdac  bias
+xbias    vdd 0 ibias vdd vdd vdd vdd ibdac vdd  bias
 
 * -----------------------------------------------------------------------------
 * Amplifier, probe and code bits

@@ -243,6 +243,35 @@ def settled(count):
     return count <= SETTLED_REVERSALS
 
 
+def residual_capacitance(time, current, pipette, start, window, transimpedance, quiet=10e-6):
+    """Capacitance at the pipette that the command still charges through Rf.
+
+    current is iout and pipette the pipette's potential. The charge of
+    iout's transient is its area above its settled level from the start of
+    the command edge to the end of the window, referred through the
+    transimpedance and divided by the pipette's step. The settled levels
+    are the means over the quiet time before the step and at the end of the
+    window; a residual seal current changes the second, and its area
+    during the edge is left in.
+    """
+    if not transimpedance > 0.0 or not window > quiet:
+        raise MeasureError("no transimpedance or no window")
+    stop = start + window
+    if time[0] > start - quiet or time[-1] < stop:
+        raise MeasureError("record does not cover the step and its window")
+    before = (time >= start - quiet) & (time <= start)
+    after = (time >= stop - quiet) & (time <= stop)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise MeasureError("too few samples before the step or at the end of the window")
+    step = np.mean(pipette[after]) - np.mean(pipette[before])
+    if abs(step) <= 0.0:
+        raise MeasureError("the pipette does not step")
+    inside = (time >= start) & (time <= stop)
+    excess = current[inside] - np.mean(current[after])
+    area = float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time[inside])))
+    return area / transimpedance / step
+
+
 # -----------------------------------------------------------------------------
 # Lag trim search
 # -----------------------------------------------------------------------------
@@ -303,6 +332,40 @@ def first_settled(settles, start, count, confirm=CONFIRM_CODES):
         if failing is None:
             return high, tried
         high = bisect(failing, upward(failing))
+
+
+def nearest_zero(residual, probe, count):
+    """Code of range(count) whose residual is nearest zero, for a residual
+    that falls with the code by about the same step each code.
+
+    The residuals at code 0 and at the probe point to a code, the two codes
+    tried nearest zero point to it again, and the codes either side of zero
+    confirm it. A code at either end of the range is refused, because the
+    right one may lie beyond it. Returns the code, its residual and the step
+    of one code.
+    """
+    table = {0: residual(0), probe: residual(probe)}
+    step = (table[0] - table[probe]) / probe
+    if not step > 0.0:
+        raise MeasureError(f"code {probe} leaves {table[probe]:.3g} against {table[0]:.3g} at code 0, not less")
+    for _ in range(count):
+        nearer, near = sorted(table, key=lambda code: abs(table[code]))[:2]
+        if table[near] != table[nearer]:
+            step = (table[near] - table[nearer]) / (nearer - near)
+        if not step > 0.0:
+            raise MeasureError(f"the residual rises from code {near} to code {nearer}")
+        estimate = int(round(nearer + table[nearer] / step))
+        if not 0 < estimate < count - 1:
+            raise MeasureError(f"{table[nearer]:.3g} at code {nearer} asks for code {estimate}, at an end of the range")
+        if estimate not in table:
+            table[estimate] = residual(estimate)
+            continue
+        code = min(table, key=lambda k: abs(table[k]))
+        beyond = code + (1 if table[code] > 0.0 else -1)
+        if beyond in table:
+            return code, table[code], step
+        table[beyond] = residual(beyond)
+    raise MeasureError("the search did not settle on a code")
 
 
 # -----------------------------------------------------------------------------

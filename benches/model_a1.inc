@@ -7,7 +7,7 @@
 
 vrefsrc  vref      0        {vref}
 ibias    vdd       ibias    10u
-xbias    vdd 0 ibias ib1 ib2 vdd vdd vdd                         bias
+xbias    vdd 0 ibias ib1 ib2 vdd vdd vdd vdd                     bias
 
 * A3's output at rest, about 100 Ohm, and the electrode
 vvc      vc_src    0        dc {vref} ac 0

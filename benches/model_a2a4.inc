@@ -4,7 +4,7 @@
 
 vrefsrc  vref      0        {vref}
 ibias    vdd       ibias    10u
-xbias    vdd 0 ibias vdd ib2 vdd ib4 ib5                         bias
+xbias    vdd 0 ibias vdd ib2 vdd ib4 ib5 vdd                     bias
 
 * A1's output and vc, about 100 Ohm each
 vo1      o1_src    0        dc {vref} ac 0

@@ -4,11 +4,12 @@
 
 vrefsrc  vref      0        {vref}
 ibias    vdd       ibias    10u
-xbias    vdd 0 ibias vdd ib2 ib3 vdd vdd                         bias
+xbias    vdd 0 ibias vdd ib2 ib3 vdd vdd vdd                     bias
 
 xctrl    vdd 0 range comp0 comp1 comp2 comp3 comp4 comp5
-+        lag0 lag1 lag2 lag3 lag4 lag5 fon_b
-+        lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b                 ctrl
++        lag0 lag1 lag2 lag3 lag4 lag5
++        cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6 fon_b
++        lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b ctrl
 
 * command, with an ammeter for R3a's current, and A4's output
 vclamp   vclamp    0        dc {vref} ac 1
@@ -16,7 +17,7 @@ vfrac    frac_src  0        dc {vref}
 rfrac    frac_src  frac     100
 
 xa3      vdd 0 ib3 vclamp frac vref vc vc fon_b
-+        lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b                 a3
++        lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b a3
 
 * A1's input on vc
 cw_vc    vc        0        50f

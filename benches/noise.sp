@@ -5,6 +5,7 @@
 .include ../spice/a2.spice
 .include ../spice/a3.spice
 .include ../spice/a4.spice
+.include ../spice/a6.spice
 .include ../spice/hauclamp.spice
 .include channel.inc
 .include static_logic.inc
@@ -72,15 +73,26 @@ set gain_text = "$&gain_generator"
 set wr_singlescale
 set wr_vecnames
 
-* Leak code 0 gives the row. Code 63 adds vc's noise through A5 and Rw at
-* the largest gain, and gets a figure of its own.
-foreach leak 0 63
-  alterparam leak_code = $leak
+* Leak and C-fast at code 0 give the row. Leak code 63 adds vc's noise
+* through A5 and Rw at the largest gain, and C-fast code 49, which
+* neutralizes the specification's electrode at tt, swaps vc's noise through
+* the electrode for A6's through Cinj. Each gets a figure of its own.
+foreach run 0 1 2
+  let leak = 0
+  let cfast = 0
+  if $run = 1
+    let leak = 63
+  end
+  if $run = 2
+    let cfast = 49
+  end
+  alterparam leak_code = $&leak
+  alterparam cfast_code = $&cfast
   reset
   op
   let offset = v(xdut.o1) - v(vref)
   if abs(offset) > 0.02
-    echo "noise: A1 output not at vref at leak code $leak, offset $&offset V"
+    echo "noise: A1 output not at vref in run $run, offset $&offset V"
     quit 1
   end
 
@@ -88,7 +100,7 @@ foreach leak 0 63
   alter fnoise gain = $gain_text
   noise v(iout) itest dec 40 10 10k
   set with_rf = "$&inoise_total"
-  if $leak = 0
+  if $run = 0
     setplot previous
     wrdata noise_density.dat inoise_spectrum
   end
@@ -115,7 +127,7 @@ foreach leak 0 63
   let a2_sim = sqrt(rest * rest - before * before)
   let a2 = a2_sim / rf_factor
   let in_rms_pa = sqrt(total * total - a2_sim * a2_sim + a2 * a2) * 1e12
-  if $leak = 0
+  if $run = 0
     let in_rms_sim_pa = total * 1e12
     let in_rf_pa = sqrt(total * total - rest * rest) * 1e12
     let in_a2_pa = a2 * 1e12
@@ -125,10 +137,14 @@ foreach leak 0 63
     echo "in_rf_pa = $&in_rf_pa"
     echo "in_a2_pa = $&in_a2_pa"
     echo "in_amplifiers_pa = $&in_rest_pa"
-  else
+  end
+  if $run = 1
     let in_after_a1_pa = a2 * 1e12
     echo "in_rms_leak_pa = $&in_rms_pa"
     echo "in_after_a1_leak_pa = $&in_after_a1_pa"
+  end
+  if $run = 2
+    echo "in_rms_cfast_pa = $&in_rms_pa"
   end
 end
 .endc

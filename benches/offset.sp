@@ -5,6 +5,7 @@
 .include ../spice/a2.spice
 .include ../spice/a3.spice
 .include ../spice/a4.spice
+.include ../spice/a6.spice
 .include ../spice/hauclamp.spice
 .include channel.inc
 .include static_logic.inc
@@ -30,12 +31,16 @@ let vos_mv = (v(pip) - v(vref)) * 1e3
 echo "vos_mv = $&vos_mv"
 
 * Compensation at code 24, switched on in a transient from the state above,
-* then the leak at code 16 from 500 us. An operating point at code 24 can
-* land on the latched state of the positive loop, which the channel never
-* reaches from power-up.
+* then the leak at code 16 and C-fast at code 49 (the specification's
+* electrode at tt, which also selects the short lag) from 500 us. An operating
+* point at code 24 can land on the latched state of the positive loop, which
+* the channel never reaches from power-up.
 alter @vcomp3[pwl] = [ 0 0 50u 0 50.1u 3.3 ]
 alter @vcomp4[pwl] = [ 0 0 50u 0 50.1u 3.3 ]
 alter @vleak4[pwl] = [ 0 0 500u 0 500.1u 3.3 ]
+alter @vcfast0[pwl] = [ 0 0 500u 0 500.1u 3.3 ]
+alter @vcfast4[pwl] = [ 0 0 500u 0 500.1u 3.3 ]
+alter @vcfast5[pwl] = [ 0 0 500u 0 500.1u 3.3 ]
 tran 0.5u 900u 0 1u
 meas tran pip_comp   avg v(pip)  from=450u to=500u
 meas tran bath_comp  avg v(vref) from=450u to=500u

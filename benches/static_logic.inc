@@ -1,8 +1,8 @@
 * =============================================================================
-* static_logic.inc: range, comp, lag and leak codes from parameters
+* static_logic.inc: range, comp, lag, leak and C-fast codes from parameters
 * =============================================================================
 
-.param range_bit = 1  comp_code = 0  lag_code = 10  leak_code = 0  logic_high = 3.3
+.param range_bit = 1  comp_code = 0  lag_code = 10  leak_code = 0  cfast_code = 0  logic_high = 3.3
 
 vrange   range_drv 0 {logic_high * range_bit}
 vcomp0   comp0_drv 0 {logic_high * (floor(comp_code / 1)  - 2 * floor(comp_code / 2))}
@@ -23,3 +23,10 @@ vleak2   leak2_drv 0 {logic_high * (floor(leak_code / 4)   - 2 * floor(leak_code
 vleak3   leak3_drv 0 {logic_high * (floor(leak_code / 8)   - 2 * floor(leak_code / 16))}
 vleak4   leak4_drv 0 {logic_high * (floor(leak_code / 16)  - 2 * floor(leak_code / 32))}
 vleak5   leak5_drv 0 {logic_high * (floor(leak_code / 32)  - 2 * floor(leak_code / 64))}
+vcfast0  cfast0_drv 0 {logic_high * (floor(cfast_code / 1)   - 2 * floor(cfast_code / 2))}
+vcfast1  cfast1_drv 0 {logic_high * (floor(cfast_code / 2)   - 2 * floor(cfast_code / 4))}
+vcfast2  cfast2_drv 0 {logic_high * (floor(cfast_code / 4)   - 2 * floor(cfast_code / 8))}
+vcfast3  cfast3_drv 0 {logic_high * (floor(cfast_code / 8)   - 2 * floor(cfast_code / 16))}
+vcfast4  cfast4_drv 0 {logic_high * (floor(cfast_code / 16)  - 2 * floor(cfast_code / 32))}
+vcfast5  cfast5_drv 0 {logic_high * (floor(cfast_code / 32)  - 2 * floor(cfast_code / 64))}
+vcfast6  cfast6_drv 0 {logic_high * (floor(cfast_code / 64)  - 2 * floor(cfast_code / 128))}

@@ -15,6 +15,7 @@ C {devices/opin.sym} -400 -350 0 0 {name=p5 lab=ib2}
 C {devices/opin.sym} -400 -320 0 0 {name=p6 lab=ib3}
 C {devices/opin.sym} -400 -290 0 0 {name=p7 lab=ib4}
 C {devices/opin.sym} -400 -260 0 0 {name=p8 lab=ib5}
+C {devices/opin.sym} -400 -230 0 0 {name=p9 lab=ib6}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 L=8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
@@ -57,7 +58,13 @@ C {devices/lab_pin.sym} 1820 30 0 0 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l29 lab=ibias}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l30 lab=vss}
 T {5 uA unit, A5} 1840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 300 0 0 {name=M8 L=8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l31 lab=ib6}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l33 lab=ibias}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l34 lab=vss}
+T {5 uA unit, A6} 1840 340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 0 0 0 {name=Cw_ibias value=20f m=1}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l25 lab=ibias}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l26 lab=vss}
-T {gate line to five outputs} 2140 40 0 0 0.2 0.2 {}
+T {gate line to six outputs} 2140 40 0 0 0.2 0.2 {}

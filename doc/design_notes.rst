@@ -977,3 +977,81 @@ range and 0.999 on the 500 kOhm range), with the same worst sample at
 0.0155% and 0.0152% against 0.0155% and 0.0154%. ``.ci/run`` on a clean
 clone then took 16.5 min on the same 8 cores, while one unrelated simulation
 held a core.
+
+11. Electrode neutralization
+============================
+
+C-fast injects the electrode's charging current into pip through Cinj before
+the compensation takes its fraction. The driver A6 holds vn at
+vref + (7/3)(vc - vref), and the code puts code / 128 of the 10.0 pF array on
+vn while the rest stays on vc. The neutralized capacitance is then
+(4/3) * Cinj * code / 128, 0.104 pF a code at tt. A half lag unit stays
+across R3f, and with any C-fast bit set the 20 fixed lag units are switched
+out and the lag bits move down one place, so the lag is 0.3 * (code + 1) us
+nominal.
+
+11.1 Choice in the model
+------------------------
+
+Cinj and the driver's gain were chosen in the fitted model before A6 was
+drawn. The candidates (Cinj of 7 to 10 pF at tt, k = alpha0 - 1 of 1 to 1.5)
+were compared at each corner against the range (11 pF at fast in steps of at
+most 0.2 pF), the noise at code 0 (8 pA), A1's share at slow (2.0 pA),
+bw_500k at slow (220 kHz) and the driver's swing over the 80% and
+wide-electrode steps (0.15 V from either rail). The record is
+``doc/cfast_choice.rst`` (``make cfast_choice``).
+
+Six bits cannot give both the range and the step, because the MIM unit
+simulates at 0.884 of tt at fast and 1.123 at slow: k * Cinj would have to be
+at least 12.6 pF and at most 11.4 pF. The array has seven bits. Of the
+candidates that reach 11 pF at fast, Cinj = 10.0 pF with k = 4/3 keeps the
+driver furthest from the rails (vn from 0.39 to 2.26 V in the model) at a
+range of 11.7 pF at fast and a step of 0.117 pF at slow. The noise at code 0
+is 6.98 pA at slow in the model, with A1's share 1.47 pA, because every unit
+sits on vc at code 0.
+
+A1's input noise was refitted for this choice. The first model scaled A1's
+whole noise with the capacitance at pip, which would take A1's share from
+0.76 to about 2.3 pA at slow with 11 pF more. A1's block with the electrode
+at 5 and at 15 pF shows that only part of it grows: the input current noise
+went from 0.71 to 1.24 pA rms at tt, not to 2.0 pA. The fit now takes A1's
+voltage noise from the difference of the two runs and an uncorrelated part
+through 2.2 to 2.4 pF of A1's own (spread 0.1 to 0.26 pF over 3 to 10 kHz).
+
+11.2 A6 as the shared op-amp and the mdac
+-----------------------------------------
+
+The first plan drew A6 as the shared op-amp with the mdac in a
+non-inverting arrangement, both ports of the ladder at vc. The mdac's PMOS
+switches turn off below about 1.1 V: with its ports at 0.8, 0.9, 1.0 and
+1.1 V the ladder passed 0.75, 0.88, 0.97 and 0.995 of its current at 1.4 V
+(3.0 V, slow_cold), while vc moves down to about vref - 0.5 V in the
+compensated steps with C-fast on.
+
+The op-amp is also too slow. With an ideal 9 pF Cinj driven through one RC
+pole (tt, 80% of the specification's cell, A1 extracted, a lag bank without
+its fixed units), a 1 MHz pole oscillated at every short lag, a 3 MHz pole
+rang at lags of 0 and 0.6 us and settled at 1.2 us with 7.6% overshoot, and
+10 and 100 MHz poles settled from the shortest lag (2.1% overshoot, tau
+31.4 us). The op-amp's closed loop would sit near 1 MHz.
+
+An R-2R ladder of 200 kOhm units with transmission gates and an ideal
+amplifier cannot hold alpha to 10 MHz either: its summing node and the
+resistors' own capacitance give a corner of 1 to 3 MHz, and an amplifier fast
+enough for the highest code leaves about 1 degree of margin at code 0 (design
+review finding 32). The multiplication therefore moved into the capacitor:
+a fixed-gain driver and a switched array, whose loop does not depend on the
+code.
+
+11.3 Over-neutralization at the shortest lag
+--------------------------------------------
+
+With C-fast 1 pF above the right code the command path sees a negative
+capacitance, and the compensation turns that into a negative loop of gain
+Rcomp * 1 pF / tau_L behind A2's, A4's and A3's poles. On the transistors
+with an ideal 100 MHz driver at 80% (tt) it oscillated at 285 kHz at lags of 0
+and 0.6 us, with vc swinging 0.8 V, and settled at 2.4 us with 18.8%
+overshoot. The lag search with C-fast on therefore requires each trial to
+settle with C-fast 1 pF over as well as with the cell's admittance raised by
+5%. In the model this takes lag code 0 at tt, slow and slow_cold and code 8
+at fast, where the step overshoots by 9.6%.

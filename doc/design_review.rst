@@ -482,3 +482,108 @@ the leak loop, Rw's noise (about 0.55 pA before the root-sum), the power
 (about 2.0 mW at tt with both new amplifiers), the noise at C-fast code 0
 with Cinj = 10 pF (about 7.0 pA at slow), A1's margin and bw_500k with Cinj,
 and the CI time of searches inside the step bench's own ngspice process sound.
+
+8. Review of the electrode neutralization as built
+==================================================
+
+Section 7.2 of the plan drew A6 as the shared op-amp with the mdac in a
+non-inverting arrangement. Before any of it was drawn, a first change to that
+section (A6's ladder with switches that work at vc, A6's own amplifier, a
+seventh C-fast bit and the lag bank with C-fast on) went to one reviewer with
+the specification, the whole plan, the earlier findings and the landed
+netlists. The reviewer broke it with decks of its own on the landed cells and
+runs of the fitted model. The revision that answered its findings went to a
+second reviewer on the same terms, whose findings are 37 to 40. The first cut
+of A6 was drawn while the second review ran, and its findings were applied to
+it afterwards. The table below lists both reviews' findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - An R-2R alpha network of 200 kOhm units with a 400 kOhm Rfb has a
+       corner of 1 to 3 MHz (slow_cold, ideal amplifier, transmission gates),
+       and a driver fast enough for a 10 MHz closed loop at code 127 keeps
+       about 1 degree of margin at code 0.
+     - Blocks every row, because Cinj is on pip at every code
+     - A6 is a fixed-gain driver, vn = vref + (7/3)(vc - vref), and the code
+       switches binary groups of a 128-unit MIM array between vn and vc, so
+       the driver's loop does not depend on the code.
+     - ``a6_loop`` (pm_a6 at every one of the 128 codes, closed-loop
+       bandwidth printed) and the C-fast rows of ``comp_step``
+   * - 33
+     - With the 20 fixed lag units out and no lag bit set, only parasitics
+       stay across R3f, and A3 has 43.0 degrees at fast with the compensation
+       off.
+     - Blocks pm_a3 at fast
+     - A half unit stays across R3f in both modes, so the lag with C-fast on
+       is 0.3 * (code + 1) us nominal.
+     - ``a3_loop`` at every lag code in both modes
+   * - 34
+     - Capacitors switched out of the lag bank keep their charge, and when C-fast
+       is switched off after a hold change vc steps by 40 to 70 mV (model).
+     - Degrades a margin
+     - The free plate of every switched-out capacitor is held at vref through
+       a high resistance (finding 39).
+     - The kick figures in design_notes.rst, section 11
+   * - 35
+     - With C-fast 1 pF over, the search's lag (code 0) oscillates at tt and
+       fast in the model (235 and 275 reversals).
+     - Blocks the over-neutralization row at tt and fast
+     - With C-fast on each lag trial must also settle with C-fast 1 pF over.
+     - Project row cfast_over_ringing at every corner
+   * - 36
+     - A6's input network loads vref at every C-fast code, which adds to
+       finding 28's array current.
+     - Minor
+     - The driver's 3-unit leg to vref is named among the loads of section
+       7.7's reference buffer.
+     - Not built. The reference buffer will cover it.
+   * - 37
+     - A C-fast code change with the compensation on puts
+       Cneut * (vc - vref) into pip, and the compensation drives about four
+       times that into the cell: 13 to 34 mV at a -80 mV hold, about 0.8 mV a
+       code.
+     - Blocks a 1 mV mode-change row
+     - The C-fast code is changed only with the compensation off, as the
+       order of section 7.3 sets it. The datasheet states the rule.
+     - The step bench sets C-fast before the compensation is switched on.
+       No row holds a code change under the compensation.
+   * - 38
+     - In C-fast mode the margin trial that scales the whole cell by 5% also
+       raises Rcomp / Rs from 0.81 to 0.85 and rings (3 to 4 reversals at lag
+       codes 1 to 5, tt), so the search lands where the 80% step overshoots
+       11.1%.
+     - Blocks the 80% C-fast rows at tt
+     - With C-fast on the margin trial adds the 0.25 pF that it stands for at
+       pip.
+     - Project rows comp_80_tau and comp_80_overshoot at every corner
+   * - 39
+     - Low-resistance shunts leave about 124 pF from vc to vref in C-fast
+       mode, cut A3's crossover by 40% and move the over-neutralized edge by
+       two codes at tt.
+     - Degrades the 80% margin to zero at tt
+     - The free plates are held through a high resistance, which isolates the
+       capacitors at A3's crossover.
+     - ``a3_loop`` with the bank as built, and the C-fast rows
+   * - 40
+     - A 6.1 um MIM unit spreads more than the 27.25 um unit (0.863 of tt at
+       fast), so 128 units of 78 fF reach 11.42 pF at fast and the wide
+       electrode's 1 pF-over trial needs code 130.
+     - Blocks the wide-electrode C-fast row at fast
+     - Cinj of about 10.5 pF at tt.
+     - Project row comp_wide_cfast_overshoot at fast
+
+The reviewers found these sound: a transmission gate of PMOS 40/0.5 and NMOS
+10/0.5 gives 300 to 383 Ohm over 0.8 to 2.0 V at 3.0 V slow_cold, the
+seven-bit range and step, A3's output current with the new loads, the switch
+in series with the fixed lag units, the noise at C-fast code 0 (the
+transmission gates' noise is positive in ``.noise``), the unselected groups'
+load on A3 (at most 3.3 pF above A1's loop bandwidth), and the order of the
+three searches in the step bench's ngspice processes.

@@ -21,9 +21,15 @@ NOISE_HIGH = 10e3
 CODES = 64
 RCOMP_GAIN = 1.6
 
+# C-fast, seven bits
+CFAST_CODES = 128
+
 
 class ModelError(Exception):
     pass
+
+
+MAY_BE_ZERO = {"a1_corner", "a2_corner", "opamp_corner", "a6_corner", "a1_c_noise"}
 
 
 # -----------------------------------------------------------------------------
@@ -42,11 +48,13 @@ class Channel:
     cf: float               # F
     r_low: float            # 500 kOhm branch with its switch, Ohm
     c_pip: float            # pip besides the electrode, A1's input included, F
+    c_low: float            # feedback capacitance on the 500 kOhm range, F
 
     # A1
     a1_white: float         # input noise, V/rtHz
     a1_corner: float        # flicker corner, Hz
     a1_unity: float         # unity-gain frequency, Hz
+    a1_c_noise: float       # capacitance of A1's uncorrelated input noise, F
 
     # A2, gain from o1 - vc to iout
     a2_gain: float
@@ -60,6 +68,8 @@ class Channel:
     r3b: float              # fraction input, switch included, Ohm
     lag_zero: float         # lag at code 0, s
     lag_step: float         # lag per code, s
+    lag_zero_short: float   # the same with C-fast on, s
+    lag_step_short: float   # s
     opamp_white: float      # A3's op-amp input noise, V/rtHz
     opamp_corner: float     # Hz
 
@@ -71,14 +81,22 @@ class Channel:
     leak_w: float
     a5_pole: float          # Hz
 
+    # C-fast: A6 drives vn = (1 + cfast_k) vc, and code / 128 of Cinj hangs
+    # from vn while the rest hangs from vc
+    cinj: float             # F
+    cfast_k: float
+    a6_pole: float          # Hz
+    a6_white: float         # output noise at vn, V/rtHz
+    a6_corner: float        # Hz
+
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             if not np.isfinite(value):
                 raise ModelError(f"{field.name} is {value}")
-            if field.name.endswith("_corner") and value < 0.0:
+            if field.name in MAY_BE_ZERO and value < 0.0:
                 raise ModelError(f"{field.name} must not be negative, not {value:g}")
-            if field.name != "temperature_c" and not field.name.endswith("_corner") and value <= 0.0:
+            if field.name not in MAY_BE_ZERO and field.name != "temperature_c" and value <= 0.0:
                 raise ModelError(f"{field.name} must be positive, not {value:g}")
 
     @property
@@ -137,8 +155,31 @@ def rcomp(channel, code):
     return channel.r3f / channel.r3b * fraction(channel, code) * transimpedance(channel, 1)
 
 
-def lag(channel, code):
+def lag(channel, code, cfast_code=0):
+    """A3's lag. With C-fast on, the fixed part of the bank is switched out
+    and the code steps a finer line."""
+    if cfast_code:
+        return channel.lag_zero_short + code * channel.lag_step_short
     return channel.lag_zero + code * channel.lag_step
+
+
+def selected(cfast_code):
+    """Share of Cinj whose far plate the code puts on vn."""
+    return cfast_code / CFAST_CODES
+
+
+def alpha(channel, cfast_code):
+    return 1.0 + channel.cfast_k * selected(cfast_code)
+
+
+def neutralized(channel, cfast_code):
+    """Capacitance that C-fast takes off the command path, F."""
+    return (alpha(channel, cfast_code) - 1.0) * channel.cinj
+
+
+def cfast_code_for(channel, capacitance):
+    """Code whose neutralized capacitance is nearest the one given."""
+    return int(round(capacitance / channel.cinj / channel.cfast_k * CFAST_CODES))
 
 
 def leak_conductance(channel, code, range_bit=1):
@@ -158,12 +199,23 @@ def white_flicker(white, corner, frequency):
     return white * np.sqrt(1.0 + corner / frequency)
 
 
-def feedback_admittance(channel, frequency):
-    return 1.0 / rf_true(channel) + 2j * np.pi * frequency * channel.cf
+def feedback_admittance(channel, frequency, range_bit=1):
+    s = 2j * np.pi * frequency
+    if range_bit:
+        return 1.0 / rf_true(channel) + s * channel.cf
+    return 1.0 / rf_true(channel) + 1.0 / channel.r_low + s * channel.c_low
 
 
-def pip_admittance(channel, frequency, electrode):
-    return 2j * np.pi * frequency * (electrode + channel.c_pip)
+def a1_load(channel, electrode):
+    """Capacitance at pip that A1's loop drives. Cinj counts whatever the
+    C-fast code, because its far plate follows vc."""
+    return electrode + channel.c_pip + channel.cinj
+
+
+def command_load(channel, electrode, cfast_code):
+    """Capacitance at pip that the command charges through Rf: the electrode
+    and pip's own, less what C-fast injects."""
+    return electrode + channel.c_pip - neutralized(channel, cfast_code)
 
 
 def vc_noise(channel, frequency):
@@ -179,21 +231,26 @@ def vc_noise(channel, frequency):
     return np.sqrt(opamp ** 2 + resistors_sq)
 
 
-def noise_densities(channel, frequency, electrode=5e-12):
+def noise_densities(channel, frequency, electrode=5e-12, cfast_code=0):
     """Input current noise of each source, A/rtHz.
 
-    A1's own noise reaches the pipette current through everything at pip:
-    Rf || Cf, the electrode and pip's own capacitance. vc's noise moves o1
-    and vc alike across Rf, which A2 subtracts, so it reaches the current
-    through the capacitance at pip alone. A2's output noise is referred
-    back through its gain and Rf.
+    A1's own noise reaches the pipette current through Rf || Cf and every
+    capacitance that its loop drives, and an uncorrelated part of it through
+    A1's own input capacitance, which does not grow with pip's. vc's noise
+    moves o1 and vc alike across Rf, which A2 subtracts, so it reaches the
+    current through the command path's capacitance alone. A6's output noise
+    reaches it through the part of Cinj on vn, none at code 0. A2's output
+    noise is referred back through its gain and Rf.
     """
-    at_pip = pip_admittance(channel, frequency, electrode)
+    s = 2j * np.pi * frequency
+    a1_admittance = np.sqrt(np.abs(feedback_admittance(channel, frequency) + s * a1_load(channel, electrode)) ** 2
+                            + np.abs(s * channel.a1_c_noise) ** 2)
+    a6 = white_flicker(channel.a6_white, channel.a6_corner, frequency) * selected(cfast_code)
     return {
         "rf": np.sqrt(4 * channel.kt / rf_true(channel)) * np.ones_like(frequency),
-        "a1": white_flicker(channel.a1_white, channel.a1_corner, frequency)
-        * np.abs(feedback_admittance(channel, frequency) + at_pip),
-        "vc": vc_noise(channel, frequency) * np.abs(at_pip),
+        "a1": white_flicker(channel.a1_white, channel.a1_corner, frequency) * a1_admittance,
+        "vc": vc_noise(channel, frequency) * np.abs(s * command_load(channel, electrode, cfast_code)),
+        "a6": a6 * np.abs(s * channel.cinj),
         "a2": white_flicker(channel.a2_white, channel.a2_corner, frequency) / transimpedance(channel, 1),
     }
 
@@ -208,40 +265,81 @@ def integrate(frequency, density):
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
 
 
-def input_noise(channel, electrode=5e-12):
+def input_noise(channel, electrode=5e-12, cfast_code=0):
     """rms input current noise, 10 Hz to 10 kHz, each source and the total, A."""
     frequency = band()
     shares = {name: integrate(frequency, density)
-              for name, density in noise_densities(channel, frequency, electrode).items()}
+              for name, density in noise_densities(channel, frequency, electrode, cfast_code).items()}
     shares["total"] = float(np.sqrt(sum(value ** 2 for value in shares.values())))
     return shares
+
+
+# -----------------------------------------------------------------------------
+# Current output bandwidth
+# -----------------------------------------------------------------------------
+
+def cell_admittance(cell, frequency):
+    s = 2j * np.pi * frequency
+    membrane = 1.0 / cell.rm + s * cell.cm
+    return s * cell.electrode + 1.0 / cell.seal + membrane / (1.0 + cell.rs * membrane)
+
+
+def current_response(channel, cell, range_bit, frequency):
+    """iout per test current into pip, compensation off, vc and vn held.
+
+    A1 is an integrator, o1 = -(wt / s) pip, so the pip node gives
+    pip (Yf (1 + wt / s) + Y_pip) = I, with Cinj to ground in Y_pip.
+    """
+    s = 2j * np.pi * frequency
+    gain = 2 * np.pi * channel.a1_unity / s
+    feedback = feedback_admittance(channel, frequency, range_bit)
+    at_pip = cell_admittance(cell, frequency) + s * (channel.c_pip + channel.cinj)
+    pip = 1.0 / (feedback * (1.0 + gain) + at_pip)
+    return channel.a2_gain * gain * pip / (1.0 + s / (2 * np.pi * channel.a2_pole))
+
+
+def bandwidth(channel, cell, range_bit, low=100.0, high=10e6, per_decade=200):
+    """-3 dB frequency of the current output against its value at low, Hz."""
+    frequency = np.logspace(np.log10(low), np.log10(high), int(per_decade * np.log10(high / low)) + 1)
+    magnitude = np.abs(current_response(channel, cell, range_bit, frequency))
+    below = np.nonzero(magnitude < magnitude[0] / np.sqrt(2.0))[0]
+    if below.size == 0:
+        raise ModelError("the response stays within 3 dB up to the last frequency")
+    k = below[0]
+    level = np.log(magnitude[0] / np.sqrt(2.0))
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    return float(np.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0)))
 
 
 # -----------------------------------------------------------------------------
 # Compensated step
 # -----------------------------------------------------------------------------
 
-# state vector, LEAK being A5's output times w, as A2 adds it to iout
-PIP, MEMBRANE, O1, IOUT, FRAC, VC, LEAK = range(7)
-STATES = 7
+# state vector, LEAK being A5's output times w, as A2 adds it to iout, and
+# VN A6's output
+PIP, MEMBRANE, O1, IOUT, FRAC, VC, LEAK, VN = range(8)
+STATES = 8
 
 
-def state_space(channel, cell, code, lag_code, leak_code=0):
+def state_space(channel, cell, code, lag_code, leak_code=0, cfast_code=0):
     """x' = A x + B u on the 5 MOhm range, every voltage from vref.
 
     u is the pipette command, which A3 inverts twice (vclamp = vref - u).
     A1 is an integrator at its unity-gain frequency, so Cf's current holds
-    o1' and pip' together. A2, A4 and A5 each keep one pole. The leak closes
-    a loop from vc through A5, A2, A4 and A3 of gain -1.6 a w b, inside the
-    lag.
+    o1' and pip' together, and Cinj's holds pip' with vn' on its selected
+    share and vc' on the rest. A2, A4, A5 and A6 each keep one pole. The
+    leak closes a loop from vc through A5, A2, A4 and A3 of gain -1.6 a w b,
+    inside the lag.
     """
     rf = rf_true(channel)
     wt = 2 * np.pi * channel.a1_unity
     w2 = 2 * np.pi * channel.a2_pole
     w4 = 2 * np.pi * channel.a4_pole
     w5 = 2 * np.pi * channel.a5_pole
+    w6 = 2 * np.pi * channel.a6_pole
     c_pip = cell.electrode + channel.c_pip
-    tau = lag(channel, lag_code)
+    tau = lag(channel, lag_code, cfast_code)
     a = np.zeros((STATES, STATES))
     b = np.zeros(STATES)
 
@@ -249,13 +347,25 @@ def state_space(channel, cell, code, lag_code, leak_code=0):
     a[O1, VC] = wt
     a[O1, PIP] = -wt
 
-    # (C_pip + Cf) pip' = (o1 - pip) / Rf + Cf o1' - pip / seal - (pip - vm) / Rs
+    # vn' = w6 ((1 + k) vc - vn)
+    a[VN, VC] = w6 * (1.0 + channel.cfast_k)
+    a[VN, VN] = -w6
+
+    # lag vc' = (R3f / R3a) u - (R3f / R3b) frac - vc
+    a[VC, FRAC] = -channel.r3f / channel.r3b / tau
+    a[VC, VC] = -1 / tau
+    b[VC] = channel.r3f / channel.r3a / tau
+
+    # (C_pip + Cf + Cinj) pip' = (o1 - pip) / Rf + Cf o1' + Cinj (f vn' + (1 - f) vc')
+    #                            - pip / seal - (pip - vm) / Rs
+    share = selected(cfast_code)
     row = np.zeros(STATES)
     row[O1] += 1 / rf
     row[PIP] += -1 / rf - 1 / cell.seal - 1 / cell.rs
     row[MEMBRANE] += 1 / cell.rs
-    row += channel.cf * a[O1]
-    a[PIP] = row / (c_pip + channel.cf)
+    row += channel.cf * a[O1] + channel.cinj * (share * a[VN] + (1.0 - share) * a[VC])
+    a[PIP] = row / (c_pip + channel.cf + channel.cinj)
+    b[PIP] = channel.cinj * (1.0 - share) * b[VC] / (c_pip + channel.cf + channel.cinj)
 
     # Cm vm' = (pip - vm) / Rs - vm / Rm
     a[MEMBRANE, PIP] = 1 / (cell.rs * cell.cm)
@@ -274,16 +384,11 @@ def state_space(channel, cell, code, lag_code, leak_code=0):
     # frac' = w4 (-a iout - frac)
     a[FRAC, IOUT] = -w4 * fraction(channel, code)
     a[FRAC, FRAC] = -w4
-
-    # lag vc' = (R3f / R3a) u - (R3f / R3b) frac - vc
-    a[VC, FRAC] = -channel.r3f / channel.r3b / tau
-    a[VC, VC] = -1 / tau
-    b[VC] = channel.r3f / channel.r3a / tau
     return a, b
 
 
-def stable(channel, cell, code, lag_code, leak_code=0):
-    a, _ = state_space(channel, cell, code, lag_code, leak_code)
+def stable(channel, cell, code, lag_code, leak_code=0, cfast_code=0):
+    a, _ = state_space(channel, cell, code, lag_code, leak_code, cfast_code)
     return bool(np.all(np.linalg.eigvals(a).real < 0.0))
 
 
@@ -314,12 +419,12 @@ def discrete(a, b, step):
     return update[:size, :size], update[:size, size]
 
 
-def simulate(channel, cell, code, lag_code, time, command, leak_code=0):
+def simulate(channel, cell, code, lag_code, time, command, leak_code=0, cfast_code=0):
     """States over time for a command sampled on an even time grid."""
     step = time[1] - time[0]
     if not np.allclose(np.diff(time), step):
         raise ModelError("the time grid must be even")
-    a, b = state_space(channel, cell, code, lag_code, leak_code)
+    a, b = state_space(channel, cell, code, lag_code, leak_code, cfast_code)
     phi, gamma = discrete(a, b, step)
 
     # start settled at the first command

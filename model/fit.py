@@ -99,3 +99,31 @@ def proportional(codes, values):
     gain = float(np.dot(x, values) / np.dot(x, x))
     worst = float(np.max(np.abs(gain * x - values)) / np.max(np.abs(values)))
     return gain, worst
+
+
+
+def split_a1_noise(frequency, feedback, capacitance, step, density, density_more, band):
+    """A1's voltage noise and the capacitance of its uncorrelated part, from
+    the input current noise with capacitance and capacitance + step at pip.
+
+    The current is en^2 |Yf + s C|^2 + (en w Cn)^2. The first term grows with
+    C and the second does not, so the two densities give en at each
+    frequency, and the rest gives Cn over band (low, high), where the
+    capacitive terms lead. Returns en, the median Cn and its spread
+    (largest less smallest) over band.
+    """
+    frequency, feedback, density, density_more = _checked(frequency, feedback, density, density_more)
+    if np.any(density <= 0.0) or np.any(density_more <= 0.0):
+        raise ModelError("noise densities must be positive")
+    s = 2j * np.pi * frequency
+    near = np.abs(feedback + s * capacitance) ** 2
+    far = np.abs(feedback + s * (capacitance + step)) ** 2
+    en_sq = (density_more ** 2 - density ** 2) / (far - near)
+    if np.any(en_sq <= 0.0):
+        raise ModelError("the noise does not grow with the capacitance at pip")
+    rest = density ** 2 - en_sq * near
+    inband = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    if not np.any(inband) or np.any(rest[inband] < 0.0):
+        raise ModelError("no uncorrelated part of A1's noise within the band")
+    hidden = np.sqrt(rest[inband] / en_sq[inband]) / (2 * np.pi * frequency[inband])
+    return np.sqrt(en_sq), float(np.median(hidden)), float(np.ptp(hidden))

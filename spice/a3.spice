@@ -5,7 +5,7 @@
 * out is vc; fb returns the feedback network and is joined to out above
 
 .subckt a3 vdd vss ib vclamp frac vref out fb fon_b
-+ lag0_b lag1_b lag2_b lag3_b lag4_b lag5_b
++ lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
 
 * amplifier
 xamp    vdd vss ib vref sum out  opamp
@@ -44,44 +44,75 @@ xrb5    rb4    fsw  vss  sky130_fd_pr__res_high_po w=1 l=152.7
 xmf1    fsw    fon_b fmid fmid sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 xmf2    sum    fon_b fmid fmid sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
-* Lag capacitors across R3f, one 27.25 um MIM unit throughout (1.50 pF at tt,
-* 0.60 us with R3f). The fixed 20 units give 12.0 us and the bits add 1 to 32
-* units, up to 49.8 us at code 63. The bottom plates (c1, metal3) are on fb, so
-* their substrate capacitance loads A3's output rather than the summing node.
-xc0     sum    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=20 m=20
-xc1     cl0    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=1  m=1
-xc2     cl1    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=2  m=2
-xc3     cl2    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=4  m=4
-xc4     cl3    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=8  m=8
-xc5     cl4    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=16 m=16
-xc6     cl5    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=32 m=32
+* -----------------------------------------------------------------------------
+* Lag bank
+* -----------------------------------------------------------------------------
 
-* Lag switches, the fraction switch's series pair with the wells on the middle
-* node. Each bit's width follows its capacitor at 2 um a unit, which keeps
-* Ron * C at 50 ns at 3.0 V slow_cold, a fifteenth of the 0.75 us step there.
-* bit 0, 1 unit, 2/0.5 pair 30 kOhm
-xml0a   cl0    lag0_b l0mid l0mid sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml0b   sum    lag0_b l0mid l0mid sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bit 1, 2 units, 15 kOhm
-xml1a   cl1    lag1_b l1mid l1mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xml1b   sum    lag1_b l1mid l1mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* bit 2, 4 units, 7.5 kOhm
-xml2a   cl2    lag2_b l2mid l2mid sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xml2b   sum    lag2_b l2mid l2mid sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* bit 3, 8 units, 3.7 kOhm, two fingers
-xml3a   cl3    lag3_b l3mid l3mid sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xml3b   sum    lag3_b l3mid l3mid sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* bit 4, 16 units, 1.9 kOhm, four fingers
-xml4a   cl4    lag4_b l4mid l4mid sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xml4b   sum    lag4_b l4mid l4mid sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* bit 5, 32 units, 0.93 kOhm, eight fingers
-xml5a   cl5    lag5_b l5mid l5mid sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xml5b   sum    lag5_b l5mid l5mid sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* Lag capacitors across R3f, one 27.25 um MIM unit throughout (1.50 pF at tt,
+* 0.60 us with R3f). The half unit xch stays in every mode, because with C-fast
+* on and no bit set A3 would keep too little feedback capacitance for its
+* margin at fast. ctrl selects the others for 12.3 + 0.6 * code us with C-fast
+* off and 0.3 * (code + 1) us with C-fast on. The bottom plates (c1, metal3)
+* are on fb, so their substrate capacitance loads A3's output rather than the
+* summing node.
+xch     sum    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=13.55 mf=1  m=1
+xchs    clh    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=13.55 mf=1  m=1
+xc1     cl1    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=1  m=1
+xc2     cl2    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=2  m=2
+xc4     cl4    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=4  m=4
+xc8     cl8    fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=8  m=8
+xc16    cl16   fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=16 m=16
+xc32    cl32   fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=32 m=32
+xc20    cl20   fb   sky130_fd_pr__cap_mim_m3_1 w=27.25 l=27.25 mf=20 m=20
+
+* Series switches, the fraction switch's pair with the wells on the middle
+* node. Each width follows its capacitor at 2 um a unit, which keeps Ron * C
+* near 50 ns at 3.0 V slow_cold, a fifteenth of the 0.75 us step there.
+* second half unit, 1/0.5 pair 60 kOhm
+xmsha   clh    lswh_b  shmid  shmid  sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmshb   sum    lswh_b  shmid  shmid  sky130_fd_pr__pfet_g5v0d10v5 w=1  l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 unit, 30 kOhm
+xms1a   cl1    lsw1_b  s1mid  s1mid  sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms1b   sum    lsw1_b  s1mid  s1mid  sky130_fd_pr__pfet_g5v0d10v5 w=2  l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 units, 15 kOhm
+xms2a   cl2    lsw2_b  s2mid  s2mid  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2b   sum    lsw2_b  s2mid  s2mid  sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 units, 7.5 kOhm
+xms4a   cl4    lsw4_b  s4mid  s4mid  sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms4b   sum    lsw4_b  s4mid  s4mid  sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 8 units, 3.7 kOhm, two fingers
+xms8a   cl8    lsw8_b  s8mid  s8mid  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xms8b   sum    lsw8_b  s8mid  s8mid  sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 16 units, 1.9 kOhm, four fingers
+xms16a  cl16   lsw16_b s16mid s16mid sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xms16b  sum    lsw16_b s16mid s16mid sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* 32 units, 0.93 kOhm, eight fingers
+xms32a  cl32   lsw32_b s32mid s32mid sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xms32b  sum    lsw32_b s32mid s32mid sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* 20 fixed units, 1.5 kOhm, five fingers
+xms20a  cl20   lsw20_b s20mid s20mid sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xms20b  sum    lsw20_b s20mid s20mid sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+
+* Shunts hold the free plate of every capacitor that is out at vref, so that
+* it returns to the summing node without a kick. Each NMOS shares its series
+* pair's gate and conducts while the pair is open. They are kept weak (0.4 to
+* 1.7 MOhm at L = 20 from fast to slow), because a plate that is out then
+* loads vc near A3's crossover as that resistance rather than as its
+* capacitance. The larger capacitors take shorter devices, which keeps Ron * C
+* within 25 us at slow.
+xmhh    clh    lswh_b  vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh1    cl1    lsw1_b  vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh2    cl2    lsw2_b  vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh4    cl4    lsw4_b  vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh8    cl8    lsw8_b  vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh16   cl16   lsw16_b vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh32   cl32   lsw32_b vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh20   cl20   lsw20_b vref   vss    sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wiring estimate, with the summing node routed across the lag array and the
-* array's metal3 plates (61,600 um2 at 12.4 aF/um2) on fb
+* array's metal3 plates (62,400 um2 at 12.4 aF/um2) on fb
 cw_sum  sum    vss  100f
 cw_out  out    vss  40f
-cw_fb   fb     vss  0.76p
+cw_fb   fb     vss  0.77p
 
 .ends a3

@@ -288,6 +288,94 @@ def test_settling_refuses_a_record_without_the_step():
         measure.settling(time, value, 150e-6, 400e-6, 0.02)
 
 
+# -----------------------------------------------------------------------------
+# Residual capacitance after the C-fast search
+# -----------------------------------------------------------------------------
+
+def charging_record(capacitance, step=0.1, rt=5e6, seal=0.0):
+    """iout and pipette for a 5 us command edge at 20 us that charges the
+    capacitance through Rf, with a residual seal conductance after it."""
+    time = np.linspace(0.0, 100e-6, 4001)
+    rise = np.clip((time - 20e-6) / 5e-6, 0.0, 1.0)
+    pipette = 1.4 + step * rise
+    charging = capacitance * step / 5e-6 * ((time >= 20e-6) & (time <= 25e-6))
+    current = 1.4 + rt * (charging + seal * step * rise)
+    return time, current, pipette
+
+
+@pytest.mark.parametrize("capacitance", [0.3e-12, -0.3e-12, 1.2e-12])
+def test_residual_capacitance_of_a_known_charge(capacitance):
+    time, current, pipette = charging_record(capacitance)
+    found = measure.residual_capacitance(time, current, pipette, 20e-6, 60e-6, 5e6)
+    assert found == pytest.approx(capacitance, rel=0.01)
+
+
+def test_residual_capacitance_follows_the_step_sign():
+    time, current, pipette = charging_record(0.5e-12, step=-0.1)
+    assert measure.residual_capacitance(time, current, pipette, 20e-6, 60e-6, 5e6) == pytest.approx(0.5e-12, rel=0.01)
+
+
+def test_residual_capacitance_leaves_out_most_of_a_seal_current():
+    # 1 nS of residual seal stays short of its final current by half the
+    # 5 us edge, 0.0025 pF, against 0.5 pF for 1 nS over the whole window
+    time, current, pipette = charging_record(0.0, seal=1e-9)
+    found = measure.residual_capacitance(time, current, pipette, 20e-6, 60e-6, 5e6)
+    assert found == pytest.approx(-2.5e-15, rel=0.01)
+
+
+def test_residual_capacitance_refuses_short_or_flat_records():
+    time, current, pipette = charging_record(0.3e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_capacitance(time, current, pipette, 20e-6, 90e-6, 5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_capacitance(time, current, np.full_like(time, 1.4), 20e-6, 60e-6, 5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_capacitance(time, current, pipette, 20e-6, 60e-6, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# C-fast search
+# -----------------------------------------------------------------------------
+
+def counted(residual):
+    tried = []
+
+    def trial(code):
+        tried.append(code)
+        return residual(code)
+    return trial, tried
+
+
+@pytest.mark.parametrize("zero", [5.3, 47.6, 120.2])
+def test_nearest_zero_of_a_line(zero):
+    trial, tried = counted(lambda code: 0.104e-12 * (zero - code))
+    code, left, step = measure.nearest_zero(trial, 32, 128)
+    assert code == round(zero)
+    assert abs(left) <= 0.052e-12
+    assert step == pytest.approx(0.104e-12, rel=1e-9)
+    assert len(tried) <= 5
+
+
+def test_nearest_zero_of_a_bent_line():
+    # the code-0 point lies 0.4 pF low, as a long lag can leave it
+    def residual(code):
+        return 0.104e-12 * (90.3 - code) - (0.4e-12 if code == 0 else 0.0)
+    code, _, _ = measure.nearest_zero(residual, 32, 128)
+    assert code == 90
+
+
+def test_nearest_zero_refuses_the_ends():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_zero(lambda code: 0.104e-12 * (130 - code), 32, 128)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_zero(lambda code: 0.104e-12 * (0.2 - code), 32, 128)
+
+
+def test_nearest_zero_refuses_a_rising_residual():
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_zero(lambda code: 0.104e-12 * (code - 40), 32, 128)
+
+
 def test_settling_of_a_garbled_record_fails(tmp_path):
     path = tmp_path / "search.dat"
     path.write_text("time v(pip)\n0 1.4\n1e-6 nan\n2e-6 1.41\n3e-6 1.42\n4e-6 1.42\n5e-6 1.42\n")

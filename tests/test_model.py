@@ -79,6 +79,78 @@ def test_total_is_the_root_sum_of_squares():
     assert shares["total"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-9)
 
 
+def test_a1_noise_grows_with_cinj():
+    # 20 nV/rtHz against 5.5 pF, then 15.5 pF with 10 pF of Cinj in A1's loop
+    bare = model.input_noise(quiet(a1_white=20e-9, rf=1e15, cf=1e-18))["a1"]
+    loaded = model.input_noise(quiet(a1_white=20e-9, rf=1e15, cf=1e-18, cinj=10e-12))["a1"]
+    assert loaded / bare == pytest.approx(15.3 / 5.3, rel=2e-3)
+
+
+def test_a1_uncorrelated_part_adds_in_quadrature():
+    # 5.3 pF at pip and 2 pF of A1's own give sqrt(5.3^2 + 2^2) = 5.665 pF
+    bare = model.input_noise(quiet(a1_white=20e-9, rf=1e15, cf=1e-18))["a1"]
+    hidden = model.input_noise(quiet(a1_white=20e-9, rf=1e15, cf=1e-18, a1_c_noise=2e-12))["a1"]
+    assert hidden / bare == pytest.approx(np.hypot(5.3, 2.0) / 5.3, rel=2e-3)
+
+
+def test_a6_noise_through_the_selected_share_of_cinj():
+    # code 0 leaves every unit on vc, code 32 puts a quarter of 8 pF on vn
+    channel = quiet(a6_white=50e-9, cinj=8e-12, r3f=1.0, r3a=1.0)
+    assert model.input_noise(channel)["a6"] == 0.0
+    expected = 50e-9 * 2 * np.pi * 2e-12 * np.sqrt(CUBE_BAND)
+    assert model.input_noise(channel, cfast_code=32)["a6"] == pytest.approx(expected, rel=5e-3)
+
+
+def test_vc_noise_cancels_at_the_neutralizing_code():
+    # k = 2 and Cinj = 5.3 pF: code 64 neutralizes 5.3 pF, code 32 half of it
+    channel = quiet(opamp_white=20e-9, r3f=1.0, r3a=1.0, lag_zero=1e-12, lag_step=1e-12, cinj=5.3e-12)
+    at_zero = model.input_noise(channel)["vc"]
+    assert model.input_noise(channel, cfast_code=64)["vc"] == pytest.approx(0.0, abs=1e-6 * at_zero)
+    assert model.input_noise(channel, cfast_code=32)["vc"] == pytest.approx(at_zero / 2, rel=1e-6)
+
+
+def test_alpha_and_neutralized_capacitance():
+    channel = quiet(cinj=7.5e-12)
+    assert model.alpha(channel, 0) == 1.0
+    assert model.alpha(channel, 127) == pytest.approx(1 + 2 * 127 / 128, rel=1e-12)
+    assert model.neutralized(channel, 1) == pytest.approx(7.5e-12 / 64, rel=1e-12)
+    assert model.cfast_code_for(channel, 5.3e-12) == 45
+    assert model.cfast_code_for(channel, 5.3e-12 + 1e-12) == 54
+
+
+def test_short_lag_with_cfast_on():
+    assert model.lag(quiet(), 10, cfast_code=1) == pytest.approx(3.15e-6, rel=1e-9)
+    assert model.lag(quiet(), 10, cfast_code=0) == pytest.approx(18e-6, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Bandwidth
+# -----------------------------------------------------------------------------
+
+def test_bandwidth_of_the_500k_range_without_a1_limit():
+    # an ideal A1 leaves Rf || R_low with C_low: 500 kOhm and 1 pF, 318 kHz,
+    # behind A2's pole far above it
+    channel = quiet(a1_unity=1e12, a2_pole=1e12)
+    cell = model.Cell(seal=1e15, rm=1e15, rs=1e15, electrode=5e-12)
+    assert model.bandwidth(channel, cell, 0) == pytest.approx(1 / (2 * np.pi * 500e3 * 1e-12), rel=0.01)
+
+
+def test_bandwidth_falls_when_cinj_loads_a_slow_a1():
+    # at 1 MHz of unity gain, 10 pF more at pip raises the noise gain from
+    # about 6.3 to 16 and takes the loop below the feedback pole
+    cell = model.Cell()
+    bare = model.bandwidth(quiet(a1_unity=1e6), cell, 0)
+    loaded = model.bandwidth(quiet(a1_unity=1e6, cinj=10e-12), cell, 0)
+    assert loaded < 0.8 * bare
+
+
+def test_bandwidth_refuses_a_flat_response():
+    channel = quiet(a1_unity=1e12, a2_pole=1e12, c_low=1e-18, cf=1e-18)
+    cell = model.Cell(seal=1e15, rm=1e15, rs=1e15, electrode=1e-18)
+    with pytest.raises(ModelError):
+        model.bandwidth(channel, cell, 0, high=1e5)
+
+
 # -----------------------------------------------------------------------------
 # Gain and compensation
 # -----------------------------------------------------------------------------
@@ -182,6 +254,21 @@ def test_short_lag_is_unstable():
     assert model.stable(channel, model.Cell(), 0, 0)
 
 
+def test_neutralized_electrode_allows_the_short_lag():
+    # finding 16: with the electrode neutralized the 80% loop needs no long
+    # lag, while the same short lag without C-fast rings
+    channel = quiet(cinj=7.5e-12, a6_pole=50e-6 ** -1 * 1e3)
+    cfast = model.cfast_code_for(channel, 5e-12 + channel.c_pip)
+    assert model.stable(channel, model.Cell(), 26, 1, cfast_code=cfast)
+    assert not model.stable(dataclasses.replace(channel, lag_zero=0.45e-6, lag_step=1e-9), model.Cell(), 26, 0)
+
+
+def test_over_neutralization_leaves_a1_stable_with_the_compensation_off():
+    # finding 21: A1's loop sees Cinj as a capacitance to ground
+    channel = quiet(cinj=7.5e-12)
+    assert model.stable(channel, model.Cell(), 0, 0, cfast_code=127)
+
+
 def test_simulate_refuses_an_uneven_grid():
     time = np.array([0.0, 1e-6, 3e-6])
     with pytest.raises(ModelError):
@@ -216,6 +303,32 @@ def test_white_flicker_fit():
 def test_white_flicker_fit_refuses_garbled_records(density):
     with pytest.raises(ModelError):
         fit.white_flicker(np.logspace(1, 4, 61), density)
+
+
+def test_split_of_a1_noise():
+    frequency = np.logspace(1, 4, 61)
+    s = 2j * np.pi * frequency
+    feedback = 1 / 5e6 + s * 0.2e-12
+    en = 15e-9 * np.sqrt(1 + 2e3 / frequency)
+
+    def current(capacitance):
+        return en * np.sqrt(np.abs(feedback + s * capacitance) ** 2 + np.abs(s * 2.2e-12) ** 2)
+
+    found, hidden, spread = fit.split_a1_noise(frequency, feedback, 5.3e-12, 10e-12, current(5.3e-12),
+                                               current(15.3e-12), (3e3, 10e3))
+    assert np.allclose(found, en, rtol=1e-6)
+    assert hidden == pytest.approx(2.2e-12, rel=1e-6)
+    assert spread < 1e-15
+
+
+def test_split_of_a1_noise_refuses_a_noise_that_does_not_grow():
+    frequency = np.logspace(1, 4, 61)
+    feedback = 1 / 5e6 + 2j * np.pi * frequency * 0.2e-12
+    flat = np.full(61, 1e-14)
+    with pytest.raises(ModelError):
+        fit.split_a1_noise(frequency, feedback, 5.3e-12, 10e-12, flat, flat, (3e3, 10e3))
+    with pytest.raises(ModelError):
+        fit.split_a1_noise(frequency, feedback, 5.3e-12, 10e-12, flat, flat[:60], (3e3, 10e3))
 
 
 def excitations(frequency, rf, cf, c_pip, unity):
