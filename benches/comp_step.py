@@ -271,7 +271,7 @@ def residual_at(spice, code, transimpedance):
     step = (f"alter @vclamp[pwl] = [ 0 {vref:.6g} {CFAST_START:.6g} {vref:.6g} "
             f"{CFAST_START + EDGE:.6g} {vref - CFAST_STEP_V:.6g} ]")
     spice.command(f"alterparam cfast_code = {code}", "reset", step, "destroy all",
-                  f"tran 0.05u {CFAST_START + CFAST_WINDOW:.6g} 0 0.1u")
+                  f"tran 0.1u {CFAST_START + CFAST_WINDOW:.6g} 0 0.2u")
     rows = spice.record(f"cfast_{code}", ["v(iout)", "v(pip)"])
     return measure.residual_capacitance(rows[:, 0], rows[:, 1], rows[:, 2], CFAST_START, CFAST_WINDOW,
                                         transimpedance)
@@ -313,12 +313,13 @@ def rcomp_at(spice, code):
     return rcomp
 
 
-def choose_code(spice, target=TARGET_RCOMP):
-    """Code whose measured Rcomp is nearest the target, with the seal open
+def choose_codes(spice, targets):
+    """Codes whose measured Rcomp is nearest each target, with the seal open
     and the leak and C-fast at code 0.
 
-    Rcomp is linear in the code, so one measurement at code 24 points to the
-    code, and the codes either side confirm it.
+    Rcomp is linear in the code, so one measurement at code 24 points to
+    each code, and the codes either side confirm it. Returns the codes and
+    the table of measured Rcomp.
     """
     vref = float(os.environ["SIGNOFF_VREF"])
     spice.command(f"alter vclamp dc = {vref:.6g}", "alter itest dc = 0", f"alterparam seal = {OPEN:g}",
@@ -326,17 +327,30 @@ def choose_code(spice, target=TARGET_RCOMP):
     checked_op(spice, "rcomp")
 
     table = {FIRST_CODE: rcomp_at(spice, FIRST_CODE)}
-    estimate = round(FIRST_CODE * target / table[FIRST_CODE])
-    for code in (estimate - 1, estimate, estimate + 1):
-        if 1 <= code <= 63 and code not in table:
-            table[code] = rcomp_at(spice, code)
+    codes = []
+    for target in targets:
+        estimate = round(FIRST_CODE * target / table[FIRST_CODE])
+        for code in (estimate - 1, estimate, estimate + 1):
+            if 1 <= code <= 63 and code not in table:
+                table[code] = rcomp_at(spice, code)
+        codes.append(nearest_rcomp(spice, table, target))
+    return codes, table
+
+
+def nearest_rcomp(spice, table, target):
     for _ in range(63):
         code = min(table, key=lambda k: abs(table[k] - target))
         beyond = code + (1 if table[code] < target else -1)
         if beyond in table or not 1 <= beyond <= 63:
-            return code, table
+            return code
         table[beyond] = rcomp_at(spice, beyond)
     raise BenchError("no code settles the Rcomp search")
+
+
+def choose_code(spice):
+    """Code whose measured Rcomp is nearest 3.0 MOhm, and the table."""
+    (code,), table = choose_codes(spice, [TARGET_RCOMP])
+    return code, table
 
 
 # -----------------------------------------------------------------------------
@@ -480,30 +494,18 @@ def figure(name, value):
 
 
 def trim():
-    # leak and C-fast before break-in, then Rcomp with the seal open
+    """The specification's cell at 75% with C-fast off, with the leak set as
+    before break-in, the drift case and the wide electrode."""
     with Spice("before", before_break_in_deck()) as spice:
         leak_code, leak_before, leak_after = leak_search(spice)
-        cfast, residual, cfast_step = cfast_search(spice, leak_code)
-        spice.command(f"alterparam electrode = {WIDE_ELECTRODE:g}", "reset")
-        wide_cfast, wide_residual, _ = cfast_search(spice, leak_code)
-        spice.command(f"alterparam electrode = {ELECTRODE:g}", "reset")
         code, table = choose_code(spice)
-        code_80, table_80 = choose_code(spice, TARGET_80)
     figure("leak_code", leak_code)
     figure("leak_slope_before", leak_before)
     figure("leak_slope_after", leak_after)
-    figure("cfast_code", cfast)
-    figure("cfast_residual_pf", 1e12 * abs(residual))
-    figure("cfast_step_pf", 1e12 * cfast_step)
-    figure("cfast_code_wide", wide_cfast)
-    figure("cfast_residual_wide_pf", 1e12 * abs(wide_residual))
     rcomp = table[code]
     figure("comp_code", code)
     figure("rcomp_mohm", rcomp / 1e6)
     figure("comp_pct", 100 * rcomp / CELL_RS)
-    rcomp_80 = table_80[code_80]
-    figure("comp_code_80", code_80)
-    figure("comp_80_pct", 100 * rcomp_80 / CELL_RS)
 
     with Spice("channel", channel_deck()) as spice:
         lags = [measured_lag(spice, 0), measured_lag(spice, LAG_CODES - 1)]
@@ -550,8 +552,31 @@ def trim():
         figure("reversals_wide", wide["reversals"])
         figure("a1_rail_wide_us", 1e6 * wide["rail"])
 
+
+def trim_cfast():
+    """The three compensations in their order, leak and C-fast before
+    break-in and then Rcomp and the short lag, for the specification's cell
+    at 80% and the wide electrode at 75%."""
+    with Spice("before", before_break_in_deck()) as spice:
+        leak_code, _, _ = leak_search(spice)
+        cfast, residual, cfast_step = cfast_search(spice, leak_code)
+        spice.command(f"alterparam electrode = {WIDE_ELECTRODE:g}", "reset")
+        wide_cfast, wide_residual, _ = cfast_search(spice, leak_code)
+        spice.command(f"alterparam electrode = {ELECTRODE:g}", "reset")
+        (code, code_80), table = choose_codes(spice, [TARGET_RCOMP, TARGET_80])
+    figure("leak_code", leak_code)
+    figure("cfast_code", cfast)
+    figure("cfast_residual_pf", 1e12 * abs(residual))
+    figure("cfast_step_pf", 1e12 * cfast_step)
+    figure("cfast_code_wide", wide_cfast)
+    figure("cfast_residual_wide_pf", 1e12 * abs(wide_residual))
+    figure("comp_code", code)
+    figure("comp_code_80", code_80)
+    figure("comp_80_pct", 100 * table[code_80] / CELL_RS)
+
+    with Spice("channel", channel_deck()) as spice:
         cfast_rows(spice, leak_code, (cfast, residual, cfast_step), (wide_cfast, wide_residual),
-                   (code, rcomp), (code_80, rcomp_80))
+                   (code, table[code]), (code_80, table[code_80]))
 
 
 def cfast_rows(spice, leak_code, searched, wide_searched, code_75, code_80):
@@ -669,6 +694,8 @@ def main(arguments):
     try:
         if arguments == ["--scan"]:
             scan()
+        elif arguments == ["--cfast"]:
+            trim_cfast()
         elif not arguments:
             trim()
         else:

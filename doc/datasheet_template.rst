@@ -22,7 +22,9 @@ lag, which compensates the series resistance by
 Rcomp = 1.6 * (code / 64) * Rf. Code 24 is 75% of a 4 MOhm series resistance.
 A second DAC of the same circuit (A5), driven from the clamp potential vc,
 subtracts a set leak conductance from iout before the fraction is taken, so
-iout = vref + Rf * Ip - 0.2 * (leak code / 64) * (vc - vref).
+iout = vref + Rf * Ip - 0.2 * (leak code / 64) * (vc - vref). A driver (A6)
+and a switched array of MIM units (Cinj) inject the electrode's charging
+current into the pipette before the compensation takes its fraction.
 
 The channel uses only 5 V MOS devices, res_high_po and res_xhigh_po
 resistors and MIM capacitors. It runs from one supply of 3.0 to 3.6 V over 0
@@ -31,7 +33,7 @@ to 70 C, with every analog signal referred to vref, which is also the bath.
 Every figure below names its source. "A1 extracted" means that A1 with its
 feedback network was simulated from its drawn layout (capacitance only) and
 the other blocks from their schematics, with estimated wire loads. "Model"
-means the behavioural model of section 8, fitted at the same corner.
+means the behavioural model of section 9, fitted at the same corner.
 
 2. Pins
 =======
@@ -58,9 +60,13 @@ static 3.3 V CMOS levels.
 +----------------+-----------+------------------------------------------------------+
 | comp0 to comp5 | input     | compensation fraction, code / 64, off at code 0      |
 +----------------+-----------+------------------------------------------------------+
-| lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal               |
+| lag0 to lag5   | input     | lag trim, 12.3 + 0.6 * code us nominal, and          |
+|                |           | 0.3 * (code + 1) us with any C-fast bit set          |
 +----------------+-----------+------------------------------------------------------+
 | leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm          |
++----------------+-----------+------------------------------------------------------+
+| cfast0 to      | input     | electrode neutralization, 0.109 pF * code at tt,     |
+| cfast6         |           | off at code 0                                        |
 +----------------+-----------+------------------------------------------------------+
 
 The compensation is on only when range is 1 and the code is not zero.
@@ -97,7 +103,7 @@ slow and 6.7% above it at slow_cold.
 -----------------
 
 The table gives every row of the specification at each corner, from the
-sign-off run named in section 10. Rows with mismatch samples give the worst of
+sign-off run named in section 11. Rows with mismatch samples give the worst of
 their fixed-seed samples, and offset_sigma gives the sigma of 30 samples. A
 dash marks a corner at which the row is not taken.
 
@@ -134,7 +140,8 @@ nulled in the bath. With the compensation on, A1's offset reaches iout as a
 pipette current would and is fed back, A2's and A4's offsets reach vc through
 the fraction path, and A3's noise gain rises, so the offset grows. The specification's row
 names no mode, so the project row offset_modes also holds the offset to
-3 mV with the compensation at code 24 and the leak at code 16.
+3 mV with the compensation at code 24, the leak at code 16 and C-fast at code
+49, which neutralizes the specification's electrode at tt.
 
 {{offset}}
 
@@ -168,10 +175,41 @@ codes differ between corners with the sheet resistance.
 
 The offset with the leak at code 16 is given in section 5.
 
-7. Full scale and compensation range
+7. Electrode neutralization
+===========================
+
+A6 holds vn = vref + (7/3)(vc - vref) with a fixed gain. The injection array
+(Cinj) has 128 MIM units of 82 fF at tt with their top plates on the pipette.
+The C-fast code puts code / 128 of them on vn and leaves the rest on vc, which
+the pipette follows, so the array supplies the charging current of
+(4/3)(code / 128) * Cinj, 0.109 pF a code at tt, up to 13.9 pF at tt and
+12.0 pF at fast. At code 0 every unit sits on vc, so the array carries neither
+current nor A6's noise. A1's loop carries the whole array at every code, and
+the noise, bandwidth and A1 loop rows are taken with it in place. Any C-fast
+bit switches the 20 fixed lag units out and moves the lag bits down one
+place, so the lag is 0.3 * (code + 1) us nominal.
+
+The codes are set in a fixed order, as the step bench ``comp_step`` does:
+the leak before break-in, then C-fast before break-in with the seal
+subtracted and the compensation off, then the compensation and the lag. The
+C-fast search takes the code that brings the charge of iout's fast transient
+after a 100 mV command step nearest zero. The lag search with C-fast on
+starts from Rcomp times the capacitance that C-fast leaves, and takes the
+first code that settles both with 0.25 pF more at the pipette and with C-fast
+1 pF over, with the next two codes settling too. The C-fast code must not be
+changed while the compensation is on, because a code change then moves the
+charge Cneut * (vc - vref) into the cell through the compensation.
+
+The table gives the searches and the steps at 80% of the specification's
+cell and for the 10 pF electrode at 75%, with the noise at C-fast code 49 and
+A6's closed loop, from the sign-off run on the transistors with A1 extracted.
+
+{{cfast}}
+
+8. Full scale and compensation range
 ====================================
 
-7.1 Usable full scale
+8.1 Usable full scale
 ---------------------
 
 The usable full scale is recorded in doc/fullscale_sweep.rst (``make
@@ -190,7 +228,7 @@ of the rails, and A2 limits the other polarity at 1.35 V or more. The
 headroom model of model/fullscale.py, fitted to the 3.0 and 3.6 V points,
 agrees with the 3.3 V points within 17.5 mV of linear range.
 
-7.2 Compensable region
+8.2 Compensable region
 ----------------------
 
 The compensable region is recorded in doc/comp_region.rst (``make
@@ -277,18 +315,23 @@ outside the range above, as the model predicts.
 
 {{wide}}
 
-8. Behavioural model
+9. Behavioural model
 ====================
 
 The Python model (model/channel.py) gives the gain error, the input noise,
 the leak subtraction and the compensated step from parameters that the
 sign-off bench ``model`` (benches/model_fit.py) fits at each corner from
 block simulations: A1 with its feedback network (extracted) in its own loop,
-A2 driving A4 with A5 beside it, and A3 with a spare op-amp. The bench then
-runs the noise bench's deck on the whole channel, the leak at code 31 and the
-model's own trim of the compensated step on the transistors. The table gives
-the noise shares, both totals, the leak and the step on both, from the
-sign-off run. The leak and the step on the transistors use Rf as simulated,
+with the electrode at 5 and at 15 pF to separate the part of its noise that
+grows with the capacitance at the pipette, A2 driving A4 with A5 beside it,
+A3 with a spare op-amp, and A6 with the array into a held pipette. The model
+keeps A1's loop load (electrode, pipette and the whole Cinj) apart from the
+capacitance that the command charges (electrode and pipette less the
+neutralized part). The bench then runs the noise bench's deck on the whole
+channel, the leak at code 31, and the model's own trims of the compensated
+step at 75% and, with C-fast, at 80% on the transistors. The table gives the
+noise shares, both totals, the leak and the steps on both, from the sign-off
+run. The leak and the step on the transistors use Rf as simulated,
 and the model is given the same Rf for them.
 
 {{model}}
@@ -297,8 +340,8 @@ The model agrees with the transistors on integrated noise within 0.2% at
 every corner, against the 10% of the model_noise row. A1's share is held to
 the 2.0 pA of the noise budget by the model_a1_noise row.
 
-9. Area
-=======
+10. Area
+========
 
 A1 with its feedback network is drawn. The other blocks are not laid out
 yet, so their area is the summed area of their devices (MOS gate area,
@@ -307,7 +350,7 @@ leaves out wiring, spacing and wells.
 
 {{area}}
 
-10. Curves and run
+11. Curves and run
 ==================
 
 The tables and the curves come from one ``signoff run`` of each

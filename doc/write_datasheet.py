@@ -41,10 +41,12 @@ BLOCKS = {
     "a3": [("a3", 1), ("opamp", 1)],
     "a4": [("a4", 1), ("opamp", 1), ("mdac", 1)],
     "a5": [("a4", 1), ("opamp", 1), ("mdac", 1)],
+    "a6": [("a6", 1), ("driver", 1), ("cinj", 1)],
 }
 NETLISTS = {"bias": "build/netlist/bias.spice", "ctrl": "build/netlist/ctrl.spice",
             "opamp": "build/netlist/opamp.spice", "mdac": "build/netlist/mdac.spice",
-            "a2": "spice/a2.spice", "a3": "spice/a3.spice", "a4": "spice/a4.spice"}
+            "driver": "build/netlist/driver.spice", "cinj": "build/netlist/cinj.spice",
+            "a2": "spice/a2.spice", "a3": "spice/a3.spice", "a4": "spice/a4.spice", "a6": "spice/a6.spice"}
 
 
 class DatasheetError(Exception):
@@ -166,23 +168,30 @@ def offset_table():
     plain, compensated, modes = ([sample[name] for sample in found] for name in names)
     rows = []
     for label, values in (("compensation off", plain), ("compensation on, code 24", compensated),
-                          ("compensation at code 24, leak at code 16", modes)):
+                          ("compensation at code 24, leak at code 16, C-fast at code 49", modes)):
         rows.append([label, number(statistics.mean(values)), number(statistics.stdev(values)),
                      number(max(values, key=abs))])
     return grid(["condition", "mean, mV", "sigma, mV", "largest, mV"], rows)
 
 
 def model_table():
-    names = ["in_rf_pa", "in_a1_pa", "in_vc_pa", "in_a2_pa", "in_rms_pa", "in_rms_transistor_pa", "noise_err_pct",
-             "gain_err_5m_pct", "gain_err_500k_pct", "comp_code", "lag_code", "tau_us", "tau_transistor_us",
-             "overshoot_pct", "overshoot_transistor_pct", "leak_31_ns", "leak_31_transistor_ns"]
-    labels = {"in_rf_pa": "Rf, pA", "in_a1_pa": "A1, pA", "in_vc_pa": "vc, pA", "in_a2_pa": "A2, pA",
+    names = ["in_rf_pa", "in_a1_pa", "in_vc_pa", "in_a6_pa", "in_a2_pa", "in_rms_pa", "in_rms_transistor_pa",
+             "noise_err_pct", "gain_err_5m_pct", "gain_err_500k_pct", "comp_code", "lag_code", "tau_us",
+             "tau_transistor_us", "overshoot_pct", "overshoot_transistor_pct", "leak_31_ns", "leak_31_transistor_ns",
+             "cinj_pf", "cfast_code", "comp_code_80", "lag_code_80", "tau_80_us", "tau_80_transistor_us",
+             "overshoot_80_pct", "overshoot_80_transistor_pct"]
+    labels = {"in_rf_pa": "Rf, pA", "in_a1_pa": "A1, pA", "in_vc_pa": "vc, pA", "in_a6_pa": "A6, pA",
+              "in_a2_pa": "A2, pA",
               "in_rms_pa": "total, model, pA", "in_rms_transistor_pa": "total, transistors, pA",
               "noise_err_pct": "noise difference, %", "gain_err_5m_pct": "gain error 5 MOhm, model, %",
               "gain_err_500k_pct": "gain error 500 kOhm, model, %", "comp_code": "comp code",
               "lag_code": "lag code", "tau_us": "tau, model, us", "tau_transistor_us": "tau, transistors, us",
               "overshoot_pct": "overshoot, model, %", "overshoot_transistor_pct": "overshoot, transistors, %",
-              "leak_31_ns": "leak at code 31, model, nS", "leak_31_transistor_ns": "leak at code 31, transistors, nS"}
+              "leak_31_ns": "leak at code 31, model, nS", "leak_31_transistor_ns": "leak at code 31, transistors, nS",
+              "cinj_pf": "Cinj, pF", "cfast_code": "C-fast code", "comp_code_80": "comp code at 80%",
+              "lag_code_80": "short lag code at 80%", "tau_80_us": "tau at 80%, model, us",
+              "tau_80_transistor_us": "tau at 80%, transistors, us", "overshoot_80_pct": "overshoot at 80%, model, %",
+              "overshoot_80_transistor_pct": "overshoot at 80%, transistors, %"}
     found = {corner: printed(os.path.join(SIGNOFF, "hauclamp", "spec", "model", corner, "command.log"), names)
              for corner in CORNERS}
     rows = [[labels[name], *(number(found[corner][name]) for corner in CORNERS)] for name in names]
@@ -204,6 +213,29 @@ def leak_table():
                                        ("comp_step", "command.log", step_names, step_labels),
                                        ("noise", "run.log", noise_names, noise_labels),
                                        ("function", "run.log", ["leak_step_pa"], ["leak step at -50 mV, pA"])):
+        found = {corner: printed(os.path.join(spec, folder, corner, log), names) for corner in CORNERS}
+        rows += [[label, *(number(found[corner][name]) for corner in CORNERS)] for name, label in zip(names, labels)]
+    return grid(["figure", *CORNERS], rows)
+
+
+def cfast_table():
+    spec = os.path.join(SIGNOFF, "hauclamp", "spec")
+    step_names = ["cfast_code", "cfast_step_pf", "cfast_residual_pf", "cfast_code_wide", "cfast_residual_wide_pf",
+                  "comp_80_pct", "lag_short_zero_us", "lag_code_80", "tau_80_us", "overshoot_80_pct",
+                  "a6_low_80_v", "a6_high_80_v", "overshoot_cfast_drift_pct", "cfast_code_over",
+                  "reversals_cfast_over", "lag_code_wide_cfast", "tau_wide_cfast_us", "overshoot_wide_cfast_pct"]
+    step_labels = ["C-fast code, specification's electrode", "step, pF", "residual, pF",
+                   "C-fast code, 10 pF electrode", "residual, 10 pF electrode, pF", "compensation set, %",
+                   "short lag at code 0, us", "lag code", "tau, us", "overshoot, %", "A6 lowest, V", "A6 highest, V",
+                   "overshoot with 0.25 pF more, %", "C-fast code 1 pF over", "reversals 1 pF over",
+                   "lag code, 10 pF electrode at 75%", "tau, 10 pF electrode, us", "overshoot, 10 pF electrode, %"]
+    rows = []
+    for folder, log, names, labels in (
+            ("comp_cfast", "command.log", step_names, step_labels),
+            ("noise", "run.log", ["in_rms_cfast_pa"], ["noise at C-fast code 49, pA"]),
+            ("a6_loop", "run.log", ["vn_f3db_mhz_code0", "vn_f3db_mhz_code127", "idd_a6_ua"],
+             ["A6 closed-loop bandwidth at code 0, MHz", "A6 closed-loop bandwidth at code 127, MHz",
+              "A6 current, uA"])):
         found = {corner: printed(os.path.join(spec, folder, corner, log), names) for corner in CORNERS}
         rows += [[label, *(number(found[corner][name]) for corner in CORNERS)] for name, label in zip(names, labels)]
     return grid(["figure", *CORNERS], rows)
@@ -279,6 +311,7 @@ def main():
             "offset": offset_table(),
             "model": model_table(),
             "wide": wide_table(),
+            "cfast": cfast_table(),
             "leak": leak_table(),
             "area": area_table(a1_area),
         }

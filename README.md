@@ -7,9 +7,10 @@ A transimpedance headstage holds the pipette at the command and returns its
 current through a 5 MOhm or 500 kOhm feedback resistor. A difference amplifier
 gives the current output. Series-resistance compensation adds a DAC-set
 fraction of that output to the command through a trimmed single-pole lag. A
-second DAC subtracts a set leak conductance from the current output. The
-channel uses only 5 V MOS devices, the kit's poly resistors and MIM capacitors,
-on a 3.0 to 3.6 V supply over 0 to 70 C.
+second DAC subtracts a set leak conductance from the current output, and a
+switched capacitor array injects the electrode's charging current into the
+pipette (C-fast). The channel uses only 5 V MOS devices, the kit's poly
+resistors and MIM capacitors, on a 3.0 to 3.6 V supply over 0 to 70 C.
 
 1. Block diagram
 ----------------
@@ -18,15 +19,17 @@ The compensation loop closes through A2, A4 and A3 back to A1's
 non-inverting input.
 
 ```
- vclamp --[R3a 400k]--+--[R3f 400k || Clag(lag[5:0])]--+
-                      |                                |
- frac --[R3b 250k]-[sw]--(-)A3-------------------------+-- vc --(+)A1---+-- o1
-        (comp_on)                                              (-)      |
-                                                    pip -------+--[Rf 5M || Cf]---------+
-                                                               +--[sw]--[555.6k || Clo]-+
+ vclamp --[R3a 400k]--+--[R3f 400k || Clag(lag[5:0], cfast_on)]--+
+                      |                                           |
+ frac --[R3b 250k]-[sw]--(-)A3------------------------------------+-- vc --(+)A1---+-- o1
+        (comp_on)                                                         (-)      |
+                                                               pip -------+--[Rf 5M || Cf]---------+
+                                                                          +--[sw]--[555.6k || Clo]-+
  o1, vc, leak --> A2 (four 100k, 150k taps to vss, 500k Rw and its match) --> iout
  iout --> A4 (R-2R, 6 bit, inverting) --> frac
  vc   --> A5 (A4's circuit, leak code) --> leak
+ vc   --> A6 (driver, gain 7/3 about vref) --> vn
+ pip  --[Cinj 10.5 pF, 128 units]-- code / 128 on vn, the rest on vc
 ```
 
 The current output is iout = vref + Rf * Ip, where Ip flows from the channel
@@ -39,6 +42,17 @@ That subtracts 0.625 nS per code on the 5 MOhm range (39.4 nS at code 63) and
 ten times that on the 500 kOhm range. The leak is set before break-in with the
 seal alone at the pipette and stays for the whole cell, and it acts before A4
 takes the compensation's fraction.
+
+A6 holds vn = vref + (7/3)(vc - vref). The C-fast code puts code / 128 of the
+10.5 pF injection array on vn and leaves the rest on vc, which the pipette
+follows, so the array injects (4/3)(code / 128) * Cinj of the electrode's
+charging current: 0.109 pF a code at tt, up to 13.9 pF. At code 0 every unit
+sits on vc and the array carries neither current nor A6's noise, but A1's loop
+carries its whole capacitance at every code. Any C-fast bit also selects the
+short lag, 0.3 * (code + 1) us nominal, because with the electrode neutralized
+the lag only has to damp the cell's own loop. The C-fast code is set before
+break-in, after the leak and with the compensation off, because a code change
+under the compensation moves charge into the cell.
 
 2. Results
 ----------
@@ -150,23 +164,26 @@ this revision, with the model's noise of each source beside the transistors').
 The channel `hauclamp` (spice/hauclamp.spice) has the pins below. Logic inputs
 are static 3.3 V CMOS levels.
 
-| pin            | direction | function                                            |
-|----------------|-----------|-----------------------------------------------------|
-| vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                   |
-| vref           | input     | reference and bath potential, 1.4 V, 3.9 uA load    |
-| ibias          | input     | 10 uA bias current into the pin                     |
-| vclamp         | input     | command, the pipette follows vref - (vclamp - vref) |
-| pip            | input     | pipette electrode                                   |
-| iout           | output    | vref + Rf * Ip, full scale +-1.2 V                  |
-| range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                |
-| comp0 to comp5 | input     | compensation fraction, code / 64                    |
-| lag0 to lag5   | input     | lag trim, 12.0 + 0.6 * code us nominal              |
-| leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm         |
+| pin              | direction | function                                                      |
+|------------------|-----------|---------------------------------------------------------------|
+| vdd, vss         | supply    | 3.0 to 3.6 V, 0 V                                             |
+| vref             | input     | reference and bath potential, 1.4 V, 3.9 uA load              |
+| ibias            | input     | 10 uA bias current into the pin                               |
+| vclamp           | input     | command, the pipette follows vref - (vclamp - vref)           |
+| pip              | input     | pipette electrode                                             |
+| iout             | output    | vref + Rf * Ip, full scale +-1.2 V                            |
+| range            | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                          |
+| comp0 to comp5   | input     | compensation fraction, code / 64                              |
+| lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 * (code + 1) us with C-fast on |
+| leak0 to leak5   | input     | leak subtraction, 0.625 nS * code on 5 MOhm                   |
+| cfast0 to cfast6 | input     | electrode neutralization, 0.109 pF * code at tt, off at code 0 |
 
 vref supplies 3.9 uA at zero signal through A2's taps and Rw's match. Over
 full scale A4's ladder adds (iout - vref) / 200 kOhm at compensation code 0,
 and the load runs from 15 uA at iout = 0.2 V to -7 uA at iout = 2.6 V
-(operating points of the channel at tt on the 5 MOhm range). The lag trim is set once per cell by a search on the loop itself
+(operating points of the channel at tt on the 5 MOhm range). A6's gain leg
+adds (vc - vref) / 150 kOhm, and the lag bank's shunts a transient current
+while vc moves with C-fast on. The lag trim is set once per cell by a search on the loop itself
 (`benches/comp_step.py`): it takes the first code that settles with the
 cell's admittance raised by 5% and whose next two codes settle too. The
 actual lag is 1.31 times nominal at slow and 0.74 times at fast.
@@ -221,9 +238,9 @@ The sources are arranged as follows.
 
 | folder      | contents                                                        |
 |-------------|-----------------------------------------------------------------|
-| cells/      | xschem leaf cells: a1, opamp, bias, mdac, ctrl                  |
+| cells/      | xschem leaf cells: a1, opamp, bias, mdac, ctrl, driver, cinj    |
 | layout/     | Magic script that draws A1 and its feedback network             |
-| spice/      | hand-written levels above: a2, a3, a4 (A4 and A5), the channel  |
+| spice/      | hand-written levels above: a2, a3, a4 (A4 and A5), a6, channel  |
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | model/      | behavioural model of the channel and the fits of its parameters |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
