@@ -22,8 +22,8 @@ xa1     vdd_a1 0 ib1 vc pip o1 fb range  a1
 * electrode and whole cell
 xcell   pip vref  cell
 
-* C-fast array, 10.5 pF on vc at code 0; A1's loop carries it at every code
-xcinj   pip       vc       sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25 mf=128 m=128
+* C-fast array, 10.0 pF on vc at code 0; A1's loop carries it at every code
+xcinj   pip       vc       sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 mf=128 m=128
 
 * A2 input, its common-mode tap and Rw from A5's output at rest included
 * A2 returns this current through its own output, so the load goes to a

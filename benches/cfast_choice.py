@@ -22,7 +22,7 @@ from model.channel import ModelError  # noqa: E402
 
 # candidates: Cinj at tt and k = alpha0 - 1 of the fixed-gain driver
 CINJ_PF = [7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0]
-GAINS = [1.0, 1.25, 4 / 3, 1.5]
+GAINS = [1.0, 1.25, 4 / 3, 1.4, 1.5]
 LAG_UNITS = {"unit": 1.0, "half": 0.5, "quarter": 0.25}
 
 # the lag bank's 27.25 um MIM unit at tt, against which Cinj is scaled

@@ -20,39 +20,39 @@ C {devices/ipin.sym} -400 -200 0 0 {name=p10 lab=b4}
 C {devices/ipin.sym} -400 -170 0 0 {name=p11 lab=b5}
 C {devices/ipin.sym} -400 -140 0 0 {name=p12 lab=b6}
 T {Array} 0 -600 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -480 0 0 {name=C0 model=cap_mim_m3_1 W=6.25 L=6.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -480 0 0 {name=C0 model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -510 0 0 {name=l1 lab=pip}
 C {devices/lab_pin.sym} 0 -450 0 0 {name=l2 lab=plate0}
 T {1 unit} 40 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -480 0 0 {name=C1 model=cap_mim_m3_1 W=6.25 L=6.25 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -480 0 0 {name=C1 model=cap_mim_m3_1 W=6.1 L=6.1 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -510 0 0 {name=l3 lab=pip}
 C {devices/lab_pin.sym} 300 -450 0 0 {name=l4 lab=plate1}
 T {2 units} 340 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -480 0 0 {name=C2 model=cap_mim_m3_1 W=6.25 L=6.25 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -480 0 0 {name=C2 model=cap_mim_m3_1 W=6.1 L=6.1 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -510 0 0 {name=l5 lab=pip}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l6 lab=plate2}
 T {4 units} 640 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -480 0 0 {name=C3 model=cap_mim_m3_1 W=6.25 L=6.25 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -480 0 0 {name=C3 model=cap_mim_m3_1 W=6.1 L=6.1 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -510 0 0 {name=l7 lab=pip}
 C {devices/lab_pin.sym} 900 -450 0 0 {name=l8 lab=plate3}
 T {8 units} 940 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -480 0 0 {name=C4 model=cap_mim_m3_1 W=6.25 L=6.25 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -480 0 0 {name=C4 model=cap_mim_m3_1 W=6.1 L=6.1 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -510 0 0 {name=l9 lab=pip}
 C {devices/lab_pin.sym} 1200 -450 0 0 {name=l10 lab=plate4}
 T {16 units} 1240 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -480 0 0 {name=C5 model=cap_mim_m3_1 W=6.25 L=6.25 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -480 0 0 {name=C5 model=cap_mim_m3_1 W=6.1 L=6.1 MF=32 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -510 0 0 {name=l11 lab=pip}
 C {devices/lab_pin.sym} 1500 -450 0 0 {name=l12 lab=plate5}
 T {32 units} 1540 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -480 0 0 {name=C6 model=cap_mim_m3_1 W=6.25 L=6.25 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -480 0 0 {name=C6 model=cap_mim_m3_1 W=6.1 L=6.1 MF=64 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -510 0 0 {name=l13 lab=pip}
 C {devices/lab_pin.sym} 1800 -450 0 0 {name=l14 lab=plate6}
 T {64 units} 1840 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -480 0 0 {name=Cdummy model=cap_mim_m3_1 W=6.25 L=6.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -480 0 0 {name=Cdummy model=cap_mim_m3_1 W=6.1 L=6.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -510 0 0 {name=l15 lab=pip}
 C {devices/lab_pin.sym} 2100 -450 0 0 {name=l16 lab=vc}
 T {dummy} 2140 -440 0 0 0.2 0.2 {}
-T {One 6.25 um unit throughout, 82 fF at tt and 10.5 pF for all 128, so that code 127 reaches 12 pF at fast, where the small unit falls to 0.863 of tt. Top plates (c0) on pip.} 0 -280 0 0 0.2 0.2 {}
+T {One 6.1 um unit throughout, 78 fF at tt and 10.0 pF for all 128. Top plates (c0) on pip.} 0 -280 0 0 0.2 0.2 {}
 T {Switches} 0 -240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 -120 0 0 {name=MNn0 L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l17 lab=vn}

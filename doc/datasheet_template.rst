@@ -178,11 +178,11 @@ The offset with the leak at code 16 is given in section 5.
 7. Electrode neutralization
 ===========================
 
-A6 holds vn = vref + (7/3)(vc - vref) with a fixed gain. The injection array
-(Cinj) has 128 MIM units of 82 fF at tt with their top plates on the pipette.
+A6 holds vn = vref + (12/5)(vc - vref) with a fixed gain. The injection array
+(Cinj) has 128 MIM units of 78 fF at tt with their top plates on the pipette.
 The C-fast code puts code / 128 of them on vn and leaves the rest on vc, which
 the pipette follows, so the array supplies the charging current of
-(4/3)(code / 128) * Cinj, 0.109 pF a code at tt, up to 13.9 pF at tt and
+(7/5)(code / 128) * Cinj, 0.109 pF a code at tt, up to 13.9 pF at tt and
 12.0 pF at fast. At code 0 every unit sits on vc, so the array carries neither
 current nor A6's noise. A1's loop carries the whole array at every code, and
 the noise, bandwidth and A1 loop rows are taken with it in place. Any C-fast

@@ -983,9 +983,9 @@ held a core.
 
 C-fast injects the electrode's charging current into pip through Cinj before
 the compensation takes its fraction. The driver A6 holds vn at
-vref + (7/3)(vc - vref), and the code puts code / 128 of the 10.0 pF array on
+vref + (12/5)(vc - vref), and the code puts code / 128 of the 10.0 pF array on
 vn while the rest stays on vc. The neutralized capacitance is then
-(4/3) * Cinj * code / 128, 0.104 pF a code at tt. A half lag unit stays
+(7/5) * Cinj * code / 128, 0.109 pF a code at tt. A half lag unit stays
 across R3f, and with any C-fast bit set the 20 fixed lag units are switched
 out and the lag bits move down one place, so the lag is 0.3 * (code + 1) us
 nominal.
@@ -1008,7 +1008,7 @@ candidates that reach 11 pF at fast, Cinj = 10.0 pF with k = 4/3 keeps the
 driver furthest from the rails (vn from 0.39 to 2.26 V in the model) at a
 range of 11.7 pF at fast and a step of 0.117 pF at slow. The noise at code 0
 is 6.98 pA at slow in the model, with A1's share 1.47 pA, because every unit
-sits on vc at code 0.
+sits on vc at code 0. Section 11.6 raises k to 7/5 for the array's small unit.
 
 A1's input noise was refitted for this choice. The first model scaled A1's
 whole noise with the capacitance at pip, which would take A1's share from
@@ -1055,3 +1055,58 @@ overshoot. The lag search with C-fast on therefore requires each trial to
 settle with C-fast 1 pF over as well as with the cell's admittance raised by
 5%. In the model this takes lag code 0 at tt, slow and slow_cold and code 8
 at fast, where the step overshoots by 9.6%.
+
+11.4 A6's driver
+----------------
+
+The driver takes its input at vc, which moves from 0.85 to 1.95 V at 3.0 V,
+beyond either 5 V pair alone. A native NMOS pair (nfet_05v0_nvt) covers that
+range without a handover. The first cut (native 40/1, mirror 20/0.5) gave
+323 nV/rtHz at 1 kHz at vn, and the pair at 80/2 with a 40/1 mirror gives
+about 170 nV/rtHz for about 10 degrees of margin. Its white noise at vn is
+94 nV/rtHz at tt, mostly the feedback resistors'. That noise reaches the
+pipette only through the units on vn, 1.6 to 2.0 pA rms for the
+specification's electrode (``a6_loop`` development runs).
+
+In ``a6_loop`` the operating point of A1 with its res_xhigh_po Rf sometimes
+landed at a false solution with pip kilovolts away (slow, code 117;
+slow_cold, codes 24, 33 and 90). The bench retries such a code with source
+stepping, which found the true point each time, and fails if that does not
+either.
+
+11.5 Charge at a change of the lag bank's mode
+----------------------------------------------
+
+Capacitors switched out of the bank first floated and kept their charge.
+With vc held 80 mV from vref for 2 ms and C-fast then switched off, vc
+kicked by 86 to 101 mV over the corners. Weak NMOS shunts now hold every
+free plate at vref (0.4 to 1.7 MOhm at L = 20), which brings the kick to 18
+to 34 mV. The rest is the series pairs' own channel charge, 0.34 pC for the
+fixed bank's pair at tt, about 1.0 to 1.6 mV at the membrane with the
+compensation off by the kick's area over Rs * Cm. Complementary dummies on
+every free plate took it to 0.44 mV or less in a development run, but need
+eight more gate lines between ctrl and A3, and are not built. The mode
+changes only when C-fast is set, before break-in, with the seal alone at the
+pipette.
+
+11.6 Size of the array's unit
+-----------------------------
+
+The array has 6.1 um units, 78 fF at tt, chosen with k = 4/3. A unit that
+small spreads more than the lag bank's 27.25 um unit, whose spread the
+choice assumed, because of its perimeter: 0.863 of tt at fast against 0.884
+(design review finding 40). Code 127 then reached 11.41 pF at fast, enough
+for 11 pF but not for the wide electrode's trial 1 pF over (code 130 of
+127). The driver's gain is now 12/5 (k = 7/5), with Cinj kept at 10.0 pF,
+which gives about 12.0 pF at fast, a step of 0.126 pF at slow and code 124
+for that trial at fast. The driver's swing grows by 3%.
+
+11.7 Time of the step bench
+---------------------------
+
+With A6, the array and the larger ctrl, one transient of the channel takes
+about three times as long as before: a C-fast residual of 120 us about 15 s,
+a search trial about 20 s and the two steps about 46 s at slow. With the
+C-fast searches and rows inside ``comp_step`` the bench took about 21
+minutes a corner. The C-fast rows are now the bench ``comp_cfast``, the
+same script with its own processes, so that the two run side by side.

@@ -411,8 +411,9 @@ cover them, and ``signoff/pending`` lists C-fast.
        of about 0.25 us, and the lag search starts from Rcomp times the
        capacitance left over. The compensated-step rows are kept at C-fast
        code 0 and at the searched code.
-     - Not built. The C-fast step rows at 80% and for the 10 pF electrode
-       will cover it.
+     - ``comp_cfast``: project rows comp_80_tau, comp_80_overshoot and
+       comp_wide_cfast_overshoot at every corner (section 8 for the search
+       rule).
    * - 17
      - With the seal current still in iout, the C-fast search's zero-charge
        rule lands about G tau_eff from the electrode, 0.15 to 0.19 pF for the
@@ -427,8 +428,9 @@ cover them, and ``signoff/pending`` lists C-fast.
        lag after break-in.
      - The leak search in ``leak`` (project row leak_residual at every
        corner) and in ``comp_step``, which prints the membrane's error at the
-       -80 mV hold with the leak at code 0 and at the searched code. The
-       C-fast part waits on the C-fast search.
+       -80 mV hold with the leak at code 0 and at the searched code, and
+       ``comp_cfast``, which searches C-fast with the seal subtracted
+       (project row cfast_residual).
    * - 18
      - Six bits of at most 0.2 pF reach at most 12.8 pF, and the driver's
        swing of vref +- 1.2 V allows alpha of 2.67 at most, so Cinj must be
@@ -437,8 +439,8 @@ cover them, and ``signoff/pending`` lists C-fast.
      - Blocks the wide-electrode rows with C-fast on
      - Cinj between 7 and 10 pF, at least 11 pF neutralized at the low MIM
        corner, and a seventh bit if six cannot give both range and step.
-     - Not built. The wide-electrode C-fast row at every corner will cover
-       it.
+     - Seven bits and a 10.0 pF array with k = 7/5 (section 8, finding 40). Project row
+       comp_wide_cfast_overshoot at every corner.
    * - 19
      - With the compensation on at code 24, each op-amp's offset reaches vc
        with a gain of 3.6 (A3), about 2.8 (A4), about 1.7 (A2 with Rw) and
@@ -450,8 +452,8 @@ cover them, and ``signoff/pending`` lists C-fast.
        offset sigma is brought toward 0.36 mV, A3's and A4's first, for a
        third in hand.
      - Project row offset_modes (compensation at code 24, leak at code 16,
-       30 fixed-seed samples at tt), with the attempts in design_notes.rst.
-       C-fast joins the row when it is built.
+       30 fixed-seed samples at tt, C-fast at code 49), with the attempts in
+       design_notes.rst.
    * - 20
      - At the searched C-fast code vc's 1.89 pA through the electrode
        cancels, but A6's output noise times alpha (1.57 for the
@@ -459,10 +461,10 @@ cover them, and ``signoff/pending`` lists C-fast.
        and a gain resistor near one ladder unit (about 2.1 pA) take its
        place: 2.7 pA against 2.2 pA at code 0.
      - Minor, no row
-     - The plan claims no noise saving. A6's feedback resistance is kept low
-       and its noise near 15 nV/rtHz, and the noise bench prints the figure
-       at the searched code.
-     - Not built. The noise bench's C-fast figure will cover it.
+     - The plan claims no noise saving. In the switched array only the units
+       on vn carry A6's noise, none at code 0, and the noise bench prints the
+       figure at code 49.
+     - ``noise``, figure in_rms_cfast_pa at every corner
    * - 21
      - The fitted model has one capacitance at pip. Run with a negative
        electrode for an over-neutralized C-fast, it is unstable at every
@@ -473,8 +475,9 @@ cover them, and ``signoff/pending`` lists C-fast.
      - Misleads the choice of Cinj
      - The model keeps A1's loop load (Ce + Cp + Cinj) apart from the net
        capacitance of the command path (Ce + Cp - (alpha - 1) Cinj).
-     - Not built. The model bench's C-fast step against the transistors
-       will cover it.
+     - ``model``: the model's C-fast trim at 80% against the same codes on
+       the transistors, and the A1 share with Cinj in place (project row
+       model_a1_noise)
 
 The reviewer found the leak subtraction's polarity and range (0 to 39.4 nS
 in 0.625 nS steps), A2's balance with Rw and its match, the negative gain of
@@ -512,7 +515,7 @@ it afterwards. The table below lists both reviews' findings.
        and a driver fast enough for a 10 MHz closed loop at code 127 keeps
        about 1 degree of margin at code 0.
      - Blocks every row, because Cinj is on pip at every code
-     - A6 is a fixed-gain driver, vn = vref + (7/3)(vc - vref), and the code
+     - A6 is a fixed-gain driver, vn = vref + (12/5)(vc - vref), and the code
        switches binary groups of a 128-unit MIM array between vn and vc, so
        the driver's loop does not depend on the code.
      - ``a6_loop`` (pm_a6 at every one of the 128 codes, closed-loop
@@ -577,8 +580,15 @@ it afterwards. The table below lists both reviews' findings.
        fast), so 128 units of 78 fF reach 11.42 pF at fast and the wide
        electrode's 1 pF-over trial needs code 130.
      - Blocks the wide-electrode C-fast row at fast
-     - Cinj of about 10.5 pF at tt.
+     - The driver's gain rises from 7/3 to 12/5, with Cinj kept at 10.0 pF.
      - Project row comp_wide_cfast_overshoot at fast
+
+Finding 29 of the review of the macro plan (Cinj raises A1's share of the
+noise past its 2.0 pA budget in a model that scales A1's whole noise with
+the capacitance at pip) bears on this work. The model's A1 block now runs
+with the electrode at 5 and 15 pF and keeps the part of A1's noise that does
+not grow apart, and the project row model_a1_noise is taken with the whole
+array in A1's loop.
 
 The reviewers found these sound: a transmission gate of PMOS 40/0.5 and NMOS
 10/0.5 gives 300 to 383 Ohm over 0.8 to 2.0 V at 3.0 V slow_cold, the

@@ -15,7 +15,7 @@ NOISE_MAX_PA = 8.0
 A1_MAX_PA = 2.0
 BW_500K_MIN_KHZ = 220.0
 RAIL_MARGIN_V = 0.15
-CHOSEN = ("10.0", "1.3333333333333333", "half")
+CHOSEN = ("10.0", "1.4", "quarter")
 
 
 def read(folder, corners):

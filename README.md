@@ -28,8 +28,8 @@ non-inverting input.
  o1, vc, leak --> A2 (four 100k, 150k taps to vss, 500k Rw and its match) --> iout
  iout --> A4 (R-2R, 6 bit, inverting) --> frac
  vc   --> A5 (A4's circuit, leak code) --> leak
- vc   --> A6 (driver, gain 7/3 about vref) --> vn
- pip  --[Cinj 10.5 pF, 128 units]-- code / 128 on vn, the rest on vc
+ vc   --> A6 (driver, gain 12/5 about vref) --> vn
+ pip  --[Cinj 10.0 pF, 128 units]-- code / 128 on vn, the rest on vc
 ```
 
 The current output is iout = vref + Rf * Ip, where Ip flows from the channel
@@ -43,9 +43,9 @@ ten times that on the 500 kOhm range. The leak is set before break-in with the
 seal alone at the pipette and stays for the whole cell, and it acts before A4
 takes the compensation's fraction.
 
-A6 holds vn = vref + (7/3)(vc - vref). The C-fast code puts code / 128 of the
-10.5 pF injection array on vn and leaves the rest on vc, which the pipette
-follows, so the array injects (4/3)(code / 128) * Cinj of the electrode's
+A6 holds vn = vref + (12/5)(vc - vref). The C-fast code puts code / 128 of the
+10.0 pF injection array on vn and leaves the rest on vc, which the pipette
+follows, so the array injects (7/5)(code / 128) * Cinj of the electrode's
 charging current: 0.109 pF a code at tt, up to 13.9 pF. At code 0 every unit
 sits on vc and the array carries neither current nor A6's noise, but A1's loop
 carries its whole capacitance at every code. Any C-fast bit also selects the
@@ -182,7 +182,7 @@ vref supplies 3.9 uA at zero signal through A2's taps and Rw's match. Over
 full scale A4's ladder adds (iout - vref) / 200 kOhm at compensation code 0,
 and the load runs from 15 uA at iout = 0.2 V to -7 uA at iout = 2.6 V
 (operating points of the channel at tt on the 5 MOhm range). A6's gain leg
-adds (vc - vref) / 150 kOhm, and the lag bank's shunts a transient current
+adds (vc - vref) / 250 kOhm, and the lag bank's shunts a transient current
 while vc moves with C-fast on. The lag trim is set once per cell by a search on the loop itself
 (`benches/comp_step.py`): it takes the first code that settles with the
 cell's admittance raised by 5% and whose next two codes settle too. The
