@@ -3,7 +3,7 @@
 # =============================================================================
 
 CELLS   := a1 opamp bias mdac ctrl driver cinj
-BENCHES := function power noise bandwidth linearity offset comp_step comp_cfast leak \
+BENCHES := function power noise bandwidth linearity offset comp_step comp_cfast comp_cfast_wide leak \
            a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop model
 CONFIG  := signoff/hauclamp.toml
 BENCH   ?= function
@@ -17,7 +17,7 @@ REGION_CPUS  ?= 0,1,2
 
 CROSSINGS        := fast_hot_low,slow_passives_low,fast_passives_high
 CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop power function noise bandwidth \
-                    linearity comp_step comp_cfast leak pip_load
+                    linearity comp_step comp_cfast comp_cfast_wide leak pip_load
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 

@@ -146,8 +146,7 @@ def run():
     a3, _, _ = model_fit.a3_block()
     factor = mim_unit() / MIM_UNIT_TT
     figure("mim_factor", factor)
-    placeholder = dict(cinj=1e-12, cfast_k=1.0, a6_pole=1e6, a6_white=1e-9, a6_corner=0.0,
-                       lag_zero_short=1e-6, lag_step_short=1e-6)
+    placeholder = dict(cinj=1e-12, cfast_k=1.0, a6_pole=1e6, a6_white=1e-9, a6_corner=0.0)
     base = model.Channel(**a1, **a2a4, **a3, **placeholder)
 
     path = os.path.join(os.environ["SIGNOFF_DIR"], "candidates.csv")

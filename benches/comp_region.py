@@ -10,6 +10,7 @@ import os
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -46,6 +47,7 @@ ELECTRODE_RESOLUTION = 0.05e-12
 
 # transistor points
 SPECIFICATION_POINT = (4, 75)
+SPECIFICATION_POINT_CFAST = (4, 80)
 POINT_TRIALS = 6
 
 CODE_FIELDS = ["rs_mohm", "comp_pct", "comp_code", "lag_code", "lag_us", "stable", "reversals", "tau_us",
@@ -59,6 +61,12 @@ POINT_FIELDS = ["point", "rs_mohm", "comp_pct", "comp_code", "rcomp_mohm", "lag_
                 "model_tau_us", "model_overshoot_pct", "model_reversals", "transistor_tau_us",
                 "transistor_overshoot_pct", "transistor_reversals", "a1_rail_us", "map_tau_us",
                 "fine_tau_us", "failure"]
+
+# the same records with C-fast set
+CFAST_CODE_FIELDS = CODE_FIELDS + ["cfast_code", "vn_low_v", "vn_high_v"]
+CFAST_MAP_FIELDS = MAP_FIELDS + ["cfast_code", "left_ff"]
+CFAST_ELECTRODE_FIELDS = ELECTRODE_FIELDS + ["cfast_code", "left_ff", "beyond_array"]
+CFAST_POINT_FIELDS = POINT_FIELDS + ["cfast_code", "a6_low_v", "a6_high_v"]
 
 
 def figure(name, value):
@@ -107,8 +115,9 @@ def tail_drift(time, value, start, end):
     return abs(np.mean(last) - np.mean(before)) / abs(change)
 
 
-def model_step(channel, cell, code, lag, record):
-    """comp_step's steps on the model: tau, overshoot, reversals and drift."""
+def model_step(channel, cell, code, lag, record, cfast=0):
+    """comp_step's steps on the model: tau, overshoot, reversals and drift,
+    with A1's output range and, with C-fast on, A6's."""
     time = np.arange(0.0, record.stop + record.grid / 2, record.grid)
 
     # The command is sampled in the middle of each interval, where a linear
@@ -116,7 +125,7 @@ def model_step(channel, cell, code, lag, record):
     # on a coarse grid.
     command = model.ramp_steps(time + record.grid / 2, -comp_step.HOLD_V, -comp_step.HOLD_V + comp_step.STEP_V,
                                record.first, record.second, comp_step.EDGE)
-    states = model.simulate(channel, cell, code, lag, time, command)
+    states = model.simulate(channel, cell, code, lag, time, command, cfast_code=cfast)
     membrane, pip, output = states[:, model.MEMBRANE], states[:, model.PIP], states[:, model.O1]
 
     up = (time >= record.first - 50e-6) & (time < record.second)
@@ -129,28 +138,38 @@ def model_step(channel, cell, code, lag, record):
     drift = max(tail_drift(time[up], membrane[up], record.first, record.second),
                 tail_drift(time[down], membrane[down], record.second, time[-1]))
     steady = time >= record.first - 50e-6
-    return {"tau": max(depolarizing[0], hyperpolarizing[0]),
+    step = {"tau": max(depolarizing[0], hyperpolarizing[0]),
             "overshoot": max(depolarizing[1], hyperpolarizing[1]),
             "reversals": reversals, "drift": drift,
             "o1_low": float(np.min(output[steady])), "o1_high": float(np.max(output[steady]))}
+    if cfast:
+        driver = states[steady, model.VN]
+        step.update(vn_low=float(np.min(driver)), vn_high=float(np.max(driver)))
+    return step
 
 
 def headroom():
-    """A1's output window from vref, comp_step's rail margin inside each rail."""
+    """Output window of A1 and A6 from vref, comp_step's rail margin inside
+    each rail."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
     return comp_step.RAIL_MARGIN_V - vref, vdd - comp_step.RAIL_MARGIN_V - vref
 
 
 def within(step, window):
-    return window[0] < step["o1_low"] and step["o1_high"] < window[1]
+    swings = [(step["o1_low"], step["o1_high"])]
+    if "vn_low" in step:
+        swings.append((step["vn_low"], step["vn_high"]))
+    return all(window[0] < low and high < window[1] for low, high in swings)
 
 
 def settles(step, window):
-    """Settled, and inside A1's output window.
+    """Settled, and inside the output window of A1 and, with C-fast on, A6.
 
     The model has no rails, so a step that takes A1's output within the rail
     margin is refused: the transistors clip there and overshoot far more.
+    A6 swings (12/5)(vc - vref), and a clipped driver leaves the electrode's
+    charge to the command path.
     """
     return measure.settled(step["reversals"]) and step["drift"] <= DRIFT_LIMIT and within(step, window)
 
@@ -167,21 +186,37 @@ def nearest_code(channel, target):
     return min(range(model.CODES), key=lambda code: abs(model.rcomp(channel, code) - target))
 
 
+def cfast_code(channel, electrode):
+    """C-fast code that the search sets for an electrode, the one nearest
+    neutralizing it with pip's own capacitance. None where that code lies
+    at an end of the array, which the search refuses."""
+    if not electrode >= 0.0:
+        raise ModelError(f"electrode of {electrode!r} F")
+    code = model.cfast_code_for(channel, electrode + channel.c_pip)
+    return code if 0 < code < model.CFAST_CODES - 1 else None
+
+
+def left_over(channel, electrode, cfast):
+    """Capacitance that the command still charges through Rf, F."""
+    return model.command_load(channel, electrode, cfast)
+
+
 def beyond_top(channel, target):
     top = model.rcomp(channel, model.CODES - 1)
     return target > top + (top - model.rcomp(channel, model.CODES - 2)) / 2
 
 
-def code_rows(channel, cell, code, record, window):
-    """One row for each lag code. Unstable codes are not simulated."""
+def code_rows(channel, cell, code, record, window, cfast=0):
+    """One row for each lag code, the short lag with C-fast on. Unstable
+    codes are not simulated."""
     rows = []
     for lag in range(comp_step.LAG_CODES):
-        row = {"lag_code": lag, "lag_us": f"{1e6 * model.lag(channel, lag):.2f}", "settled": 0, "meets": 0,
+        row = {"lag_code": lag, "lag_us": f"{1e6 * model.lag(channel, lag, cfast):.2f}", "settled": 0, "meets": 0,
                "failure": ""}
-        row["stable"] = int(model.stable(channel, cell, code, lag))
+        row["stable"] = int(model.stable(channel, cell, code, lag, cfast_code=cfast))
         if row["stable"]:
             try:
-                step = model_step(channel, cell, code, lag, record)
+                step = model_step(channel, cell, code, lag, record, cfast)
             except measure.MeasureError as error:
                 row["failure"] = f"measurement: {error}"
             except ModelError as error:
@@ -192,6 +227,8 @@ def code_rows(channel, cell, code, record, window):
                            o1_low_v=f"{step['o1_low']:.3f}", o1_high_v=f"{step['o1_high']:.3f}",
                            settled=int(settles(step, window)), meets=int(meets(step, window)),
                            railed=int(not within(step, window)), step=step)
+                if cfast:
+                    row.update(vn_low_v=f"{step['vn_low']:.3f}", vn_high_v=f"{step['vn_high']:.3f}")
         rows.append(row)
     return rows
 
@@ -233,15 +270,21 @@ def failed_by_simulation(rows):
 # Map over Rs and compensation
 # -----------------------------------------------------------------------------
 
-def sweep_map(channel, window, folder):
+def sweep_map(channel, window, folder, cfast=0):
+    """Every point of the map, C-fast off or at the code given, which is
+    the same at every point because the electrode is."""
     points = {}
     failures = {"simulation": 0, "measurement": 0}
-    with open(os.path.join(folder, "map.csv"), "w", newline="") as map_stream, \
-            open(os.path.join(folder, "codes.csv"), "w", newline="") as code_stream:
-        map_stream.write(header(channel))
-        code_stream.write(header(channel))
-        map_writer = csv.DictWriter(map_stream, fieldnames=MAP_FIELDS)
-        code_writer = csv.DictWriter(code_stream, fieldnames=CODE_FIELDS, extrasaction="ignore")
+    suffix = "_cfast" if cfast else ""
+    constant = {"cfast_code": cfast, "left_ff": f"{1e15 * left_over(channel, model.Cell().electrode, cfast):.1f}"}
+    with open(os.path.join(folder, f"map{suffix}.csv"), "w", newline="") as map_stream, \
+            open(os.path.join(folder, f"codes{suffix}.csv"), "w", newline="") as code_stream:
+        map_stream.write(header(channel, cfast))
+        code_stream.write(header(channel, cfast))
+        map_writer = csv.DictWriter(map_stream, fieldnames=CFAST_MAP_FIELDS if cfast else MAP_FIELDS,
+                                    extrasaction="ignore")
+        code_writer = csv.DictWriter(code_stream, fieldnames=CFAST_CODE_FIELDS if cfast else CODE_FIELDS,
+                                     extrasaction="ignore")
         map_writer.writeheader()
         code_writer.writeheader()
         for rs_mohm in RS_MOHM:
@@ -250,30 +293,32 @@ def sweep_map(channel, window, folder):
             for comp_pct in COMP_PCT:
                 target = comp_pct / 100 * cell.rs
                 code = nearest_code(channel, target)
-                rows = code_rows(channel, cell, code, record, window)
+                rows = code_rows(channel, cell, code, record, window, cfast)
                 for row in rows:
-                    code_writer.writerow({"rs_mohm": rs_mohm, "comp_pct": comp_pct, "comp_code": code, **row})
+                    code_writer.writerow({"rs_mohm": rs_mohm, "comp_pct": comp_pct, "comp_code": code,
+                                          **constant, **row})
                 found, meeting = summary(rows)
                 over = beyond_top(channel, target)
                 map_writer.writerow({"rs_mohm": rs_mohm, "comp_pct": comp_pct, "comp_code": code,
                                      "rcomp_mohm": f"{model.rcomp(channel, code) / 1e6:.3f}",
                                      "comp_set_pct": f"{100 * model.rcomp(channel, code) / cell.rs:.1f}",
                                      "beyond_top": int(over), "gap_us": f"{1e6 * (record.second - record.first):.0f}",
-                                     "grid_us": f"{1e6 * record.grid:.3f}", **found})
+                                     "grid_us": f"{1e6 * record.grid:.3f}", **constant, **found})
                 map_stream.flush()
                 code_stream.flush()
                 failures["simulation"] += failed_by_simulation(rows)
                 failures["measurement"] += found["failures"] - failed_by_simulation(rows)
                 points[(rs_mohm, comp_pct)] = {"held": bool(meeting) and not over, "rows": rows, "code": code,
                                                "best": found.get("best_code")}
-            print(f"map: {rs_mohm:g} MOhm done", file=sys.stderr, flush=True)
+            print(f"map{suffix}: {rs_mohm:g} MOhm done", file=sys.stderr, flush=True)
     return points, failures
 
 
-def header(channel):
+def header(channel, cfast=0):
+    mode = f", C-fast code {cfast} ({1e12 * model.neutralized(channel, cfast):.3f} pF neutralized)" if cfast else ""
     return (f"# {os.environ['SIGNOFF_CORNER']} ({os.environ['SIGNOFF_PROCESS']}, {os.environ['SIGNOFF_VDD']} V, "
             f"{os.environ['SIGNOFF_TEMP']} C), model fitted at this corner, Rf {model.rf_true(channel) / 1e6:.4g} MOhm "
-            f"at {channel.temperature_c:g} C with the kit's temperature coefficient\n")
+            f"at {channel.temperature_c:g} C with the kit's temperature coefficient{mode}\n")
 
 
 def region_edge(points):
@@ -289,15 +334,26 @@ def region_edge(points):
 # Electrode range at the specification's Rs and 75%
 # -----------------------------------------------------------------------------
 
-def electrode_held(channel, window, electrode, code):
+def electrode_held(channel, window, electrode, code, with_cfast=False):
+    """Whether some lag code holds the cell with this electrode, its summary
+    and rows, and the C-fast code set for it. With C-fast on, an electrode
+    whose code lies at an end of the array is not held and not simulated."""
     cell = model.Cell(rs=ELECTRODE_RS, electrode=electrode)
-    rows = code_rows(channel, cell, code, record_for(cell), window)
+    cfast = 0
+    if with_cfast:
+        cfast = cfast_code(channel, electrode)
+        if cfast is None:
+            return False, {"beyond_array": 1}, [], None
+    rows = code_rows(channel, cell, code, record_for(cell), window, cfast)
     found, meeting = summary(rows)
-    return bool(meeting), found, rows
+    if with_cfast:
+        found.update(cfast_code=cfast, left_ff=f"{1e15 * left_over(channel, electrode, cfast):.1f}", beyond_array=0)
+    return bool(meeting), found, rows, cfast
 
 
-def sweep_electrode(channel, window, folder):
-    """Largest electrode for which a lag code meets both rows.
+def sweep_electrode(channel, window, folder, with_cfast=False):
+    """Largest electrode for which a lag code meets both rows, C-fast off or
+    set for each electrode.
 
     The coarse sweep keeps every electrode's result, and the last held step
     is refined by bisection to the given resolution.
@@ -305,16 +361,18 @@ def sweep_electrode(channel, window, folder):
     code = nearest_code(channel, ELECTRODE_COMP * ELECTRODE_RS)
     results = []
     failures = 0
-    with open(os.path.join(folder, "electrode.csv"), "w", newline="") as stream:
+    name = "electrode_cfast.csv" if with_cfast else "electrode.csv"
+    with open(os.path.join(folder, name), "w", newline="") as stream:
         stream.write(header(channel))
-        writer = csv.DictWriter(stream, fieldnames=ELECTRODE_FIELDS)
+        writer = csv.DictWriter(stream, fieldnames=CFAST_ELECTRODE_FIELDS if with_cfast else ELECTRODE_FIELDS)
         writer.writeheader()
 
         def one(electrode_pf):
             nonlocal failures
-            held, found, rows = electrode_held(channel, window, electrode_pf * 1e-12, code)
+            held, found, rows, _ = electrode_held(channel, window, electrode_pf * 1e-12, code, with_cfast)
             failures += failed_by_simulation(rows)
-            writer.writerow({"electrode_pf": f"{electrode_pf:.3f}", "comp_code": code, **found})
+            writer.writerow({"electrode_pf": f"{electrode_pf:.3f}", "comp_code": code, "stable_codes": 0,
+                             "railed_codes": 0, "failures": 0, **found})
             stream.flush()
             return held
 
@@ -355,7 +413,7 @@ def comparison_record(cell):
     return record_for(cell, grid=FINE_GRID, first=first)
 
 
-def candidates(points):
+def candidates(points, specification=SPECIFICATION_POINT):
     """Points of the map to try for each transistor point, in order.
 
     The small and large ends take the map's held points at the smallest and
@@ -363,27 +421,27 @@ def candidates(points):
     """
     held = [key for key, point in points.items() if point["held"]]
     return {"small": sorted(held, key=lambda key: (key[0], -key[1]))[:POINT_TRIALS],
-            "specification": [SPECIFICATION_POINT],
+            "specification": [specification],
             "edge": sorted(held, key=lambda key: (-key[0], -key[1]))[:POINT_TRIALS]}
 
 
-def choose(simulated, window, keys):
+def choose(simulated, window, keys, cfast=0):
     """First point that the model holds on the simulated Rf, with its code
     and best lag code there. A point at the region's edge can be lost to
     the few percent by which the simulated Rf differs."""
     for rs_mohm, comp_pct in keys:
         cell = model.Cell(rs=rs_mohm * 1e6)
         code = nearest_code(simulated, comp_pct / 100 * cell.rs)
-        found, meeting = summary(code_rows(simulated, cell, code, record_for(cell), window))
+        found, meeting = summary(code_rows(simulated, cell, code, record_for(cell), window, cfast))
         if meeting:
             return rs_mohm, comp_pct, code, found["best_code"]
     return None
 
 
-def transistor_point(spice, channel, window, name, keys, points):
+def transistor_point(spice, channel, window, name, keys, points, cfast=0):
     """One point of the map on the transistors, with the model beside it."""
     simulated = simulated_rf(channel)
-    choice = choose(simulated, window, keys)
+    choice = choose(simulated, window, keys, cfast)
     if choice is None:
         tried = ", ".join(f"{rs:g} MOhm at {comp:g}%" for rs, comp in keys) or "none"
         return {"point": name, "failure": f"no point that the model holds on the simulated Rf (tried {tried})"}
@@ -394,38 +452,47 @@ def transistor_point(spice, channel, window, name, keys, points):
            "rcomp_mohm": f"{model.rcomp(simulated, code) / 1e6:.3f}", "lag_code": lag,
            "first_us": f"{1e6 * record.first:.0f}", "gap_us": f"{1e6 * (record.second - record.first):.0f}",
            "failure": ""}
+    if cfast:
+        row["cfast_code"] = cfast
 
     # model on the simulated Rf, and the map's best code on a fine grid
-    step = model_step(simulated, cell, code, lag, record)
+    step = model_step(simulated, cell, code, lag, record, cfast)
     row.update(model_tau_us=f"{1e6 * step['tau']:.2f}", model_overshoot_pct=f"{step['overshoot']:.2f}",
                model_reversals=step["reversals"])
     point = points[(rs_mohm, comp_pct)]
     if point["best"] is not None:
         coarse = point["rows"][point["best"]]["step"]["tau"]
-        fine = model_step(channel, cell, point["code"], point["best"], record_for(cell, grid=FINE_GRID))["tau"]
+        fine = model_step(channel, cell, point["code"], point["best"], record_for(cell, grid=FINE_GRID),
+                          cfast)["tau"]
         row.update(map_tau_us=f"{1e6 * coarse:.2f}", fine_tau_us=f"{1e6 * fine:.2f}")
 
     try:
-        steps = comp_step.steps(spice, f"point_{name}", code, lag, rs=cell.rs,
-                                timing=(record.first, record.second, record.stop))
+        steps = comp_step.steps(spice, f"point_{name}{'_cfast' if cfast else ''}", code, lag, rs=cell.rs,
+                                timing=(record.first, record.second, record.stop), cfast=cfast)
     except (BenchError, measure.MeasureError) as error:
         row["failure"] = f"transistors: {error}"
         return row
     row.update(transistor_tau_us=f"{1e6 * steps['tau']:.2f}", transistor_overshoot_pct=f"{steps['overshoot']:.2f}",
                transistor_reversals=steps["reversals"], a1_rail_us=f"{1e6 * steps['rail']:.1f}")
+    if cfast:
+        row.update(a6_low_v=f"{steps['driver_low']:.3f}", a6_high_v=f"{steps['driver_high']:.3f}")
     return row
 
 
-def transistor_points(channel, window, points, folder):
+def transistor_points(channel, window, points, folder, cfast=0):
+    """Three points of a map on the transistors, with C-fast at the map's
+    code if it has one, written to transistor.csv or transistor_cfast.csv."""
+    suffix = "_cfast" if cfast else ""
+    specification = SPECIFICATION_POINT_CFAST if cfast else SPECIFICATION_POINT
     rows = []
-    with Spice("channel", comp_step.channel_deck()) as spice:
-        for name, keys in candidates(points).items():
-            row = transistor_point(spice, channel, window, name, keys, points)
-            print(f"point: {row}", file=sys.stderr, flush=True)
+    with Spice(f"channel{suffix}", comp_step.channel_deck()) as spice:
+        for name, keys in candidates(points, specification).items():
+            row = transistor_point(spice, channel, window, name, keys, points, cfast)
+            print(f"point{suffix}: {row}", file=sys.stderr, flush=True)
             rows.append(row)
-    with open(os.path.join(folder, "transistor.csv"), "w", newline="") as stream:
-        stream.write(header(channel))
-        writer = csv.DictWriter(stream, fieldnames=POINT_FIELDS)
+    with open(os.path.join(folder, f"transistor{suffix}.csv"), "w", newline="") as stream:
+        stream.write(header(channel, cfast))
+        writer = csv.DictWriter(stream, fieldnames=CFAST_POINT_FIELDS if cfast else POINT_FIELDS)
         writer.writeheader()
         writer.writerows(rows)
     return rows
@@ -441,6 +508,31 @@ def revision():
     return found.stdout.strip() if found.returncode == 0 else "unknown"
 
 
+def map_figures(points, prefix):
+    held = [key for key, point in points.items() if point["held"]]
+    figure(f"{prefix}region_points", len(held))
+    figure(f"{prefix}map_points", len(points))
+    edge = region_edge(points)
+    if edge:
+        figure(f"{prefix}region_rs_max_mohm", edge[0])
+        figure(f"{prefix}region_comp_at_rs_max_pct", edge[1])
+
+
+def electrode_figures(found, prefix):
+    code, electrode, complete, _ = found
+    figure(f"{prefix}electrode_comp_code", code)
+    if electrode is not None:
+        figure(f"{prefix}electrode_max_pf", electrode)
+        figure(f"{prefix}electrode_below_all_held", int(complete))
+
+
+def point_figures(rows, prefix):
+    for row in rows:
+        for key in ("model_tau_us", "transistor_tau_us", "model_overshoot_pct", "transistor_overshoot_pct"):
+            if row.get(key):
+                figure(f"{prefix}{row['point']}_{key}", float(row[key]))
+
+
 def run():
     folder = os.environ["SIGNOFF_DIR"]
     started = clock.monotonic()
@@ -449,45 +541,57 @@ def run():
     a1 = model_fit.a1_block()
     a2a4 = model_fit.a2a4_block()
     a3, _, _ = model_fit.a3_block()
-    channel = model.Channel(**a1, **a2a4, **a3)
+    a6 = model_fit.a6_block()
+    channel = model.Channel(**a1, **a2a4, **a3, **a6)
     with open(os.path.join(folder, "channel.json"), "w") as stream:
         json.dump({**dataclasses.asdict(channel), "revision": revision()}, stream, indent=1)
+    cfast = cfast_code(channel, model.Cell().electrode)
+    if cfast is None:
+        raise BenchError("the C-fast code for the 5 pF electrode lies at an end of the array")
     figure("rf_mohm", model.rf_true(channel) / 1e6)
     figure("rf_simulated_mohm", channel.rf / 1e6)
     figure("c_pip_ff", channel.c_pip * 1e15)
     figure("lag_zero_us", channel.lag_zero * 1e6)
     figure("lag_top_us", model.lag(channel, comp_step.LAG_CODES - 1) * 1e6)
+    figure("lag_short_zero_us", model.lag(channel, 0, cfast) * 1e6)
+    figure("lag_short_top_us", model.lag(channel, comp_step.LAG_CODES - 1, cfast) * 1e6)
     figure("rcomp_top_mohm", model.rcomp(channel, model.CODES - 1) / 1e6)
+    figure("cfast_code", cfast)
+    figure("cfast_step_ff", model.neutralized(channel, 1) * 1e15)
+    figure("cfast_top_pf", model.neutralized(channel, model.CFAST_CODES - 2) * 1e12)
+    figure("cfast_left_ff", left_over(channel, model.Cell().electrode, cfast) * 1e15)
     figure("fit_seconds", clock.monotonic() - started)
 
-    # map
+    # The transistor points run in their own ngspice processes beside the
+    # model's sweeps, so that a corner takes less than the sum of both.
     window = headroom()
-    points, failures = sweep_map(channel, window, folder)
-    held = [key for key, point in points.items() if point["held"]]
-    figure("region_points", len(held))
-    figure("map_points", len(points))
-    edge = region_edge(points)
-    if edge:
-        figure("region_rs_max_mohm", edge[0])
-        figure("region_comp_at_rs_max_pct", edge[1])
-    figure("map_seconds", clock.monotonic() - started)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points, failures = sweep_map(channel, window, folder)
+        map_figures(points, "")
+        figure("map_seconds", clock.monotonic() - started)
+        plain_points = pool.submit(transistor_points, channel, window, points, folder)
 
-    # electrode range
-    code, electrode, complete, electrode_failures = sweep_electrode(channel, window, folder)
-    failures["simulation"] += electrode_failures
-    figure("electrode_comp_code", code)
-    if electrode is not None:
-        figure("electrode_max_pf", electrode)
-        figure("electrode_below_all_held", int(complete))
-    figure("electrode_seconds", clock.monotonic() - started)
+        cfast_points, cfast_failures = sweep_map(channel, window, folder, cfast)
+        map_figures(cfast_points, "cfast_")
+        figure("cfast_map_seconds", clock.monotonic() - started)
+        short_points = pool.submit(transistor_points, channel, window, cfast_points, folder, cfast)
 
-    # transistors
-    rows = transistor_points(channel, window, points, folder)
-    for row in rows:
-        for key in ("model_tau_us", "transistor_tau_us", "model_overshoot_pct", "transistor_overshoot_pct"):
-            if row.get(key):
-                figure(f"{row['point']}_{key}", float(row[key]))
-    point_failures = [row for row in rows if row["failure"]]
+        # electrode range, C-fast off and set for each electrode
+        for key in failures:
+            failures[key] += cfast_failures[key]
+        plain = sweep_electrode(channel, window, folder)
+        electrode_figures(plain, "")
+        short = sweep_electrode(channel, window, folder, with_cfast=True)
+        electrode_figures(short, "cfast_")
+        failures["simulation"] += plain[3] + short[3]
+        figure("electrode_seconds", clock.monotonic() - started)
+
+        rows = plain_points.result()
+        cfast_rows = short_points.result()
+    point_figures(rows, "")
+    point_figures(cfast_rows, "cfast_")
+    point_failures = [(f"{row['point']}{' with C-fast' if mode else ''}", row["failure"])
+                      for mode, found in ((0, rows), (cfast, cfast_rows)) for row in found if row["failure"]]
 
     figure("simulation_failures", failures["simulation"])
     figure("measurement_failures", failures["measurement"])
@@ -496,8 +600,8 @@ def run():
     if failures["simulation"]:
         raise BenchError(f"{failures['simulation']} model runs failed to simulate")
     if point_failures:
-        raise BenchError("transistor points failed: " + "; ".join(f"{row['point']}: {row['failure']}"
-                                                                  for row in point_failures))
+        raise BenchError("transistor points failed: " + "; ".join(f"{name}: {failure}"
+                                                                  for name, failure in point_failures))
 
 
 def main():

@@ -434,9 +434,9 @@ def lag_search(spice, code, rcomp, electrode, lags, cfast=0, leak=0, capacitance
     def settles(lag):
         if over is None:
             return measure.settled(search_trial(spice, code, lag, electrode))
-        if not measure.settled(search_trial(spice, code, lag, electrode, cfast, leak, admittance=1, extra=DRIFT)):
+        if not measure.settled(search_trial(spice, code, lag, electrode, over, leak, admittance=1)):
             return False
-        return measure.settled(search_trial(spice, code, lag, electrode, over, leak, admittance=1))
+        return measure.settled(search_trial(spice, code, lag, electrode, cfast, leak, admittance=1, extra=DRIFT))
 
     try:
         lag, tried = measure.first_settled(settles, first, LAG_CODES)
@@ -553,81 +553,88 @@ def trim():
         figure("a1_rail_wide_us", 1e6 * wide["rail"])
 
 
-def trim_cfast():
-    """The three compensations in their order, leak and C-fast before
-    break-in and then Rcomp and the short lag, for the specification's cell
-    at 80% and the wide electrode at 75%."""
+def before_break_in(electrode, target):
+    """Leak and C-fast before break-in for the electrode given, then the
+    compensation code nearest the target Rcomp. Returns the leak code, the
+    C-fast search's code, residual and step, the compensation code and its
+    Rcomp."""
     with Spice("before", before_break_in_deck()) as spice:
         leak_code, _, _ = leak_search(spice)
-        cfast, residual, cfast_step = cfast_search(spice, leak_code)
-        spice.command(f"alterparam electrode = {WIDE_ELECTRODE:g}", "reset")
-        wide_cfast, wide_residual, _ = cfast_search(spice, leak_code)
+        spice.command(f"alterparam electrode = {electrode:g}", "reset")
+        searched = cfast_search(spice, leak_code)
         spice.command(f"alterparam electrode = {ELECTRODE:g}", "reset")
-        (code, code_80), table = choose_codes(spice, [TARGET_RCOMP, TARGET_80])
+        (code,), table = choose_codes(spice, [target])
+    return leak_code, searched, code, table[code]
+
+
+def short_lags(spice, cfast):
+    lags = [measured_lag(spice, 0, cfast), measured_lag(spice, LAG_CODES - 1, cfast)]
+    figure("lag_short_zero_us", 1e6 * lags[0])
+    figure("lag_short_top_us", 1e6 * lags[1])
+    return lags
+
+
+def step_figures(result, case, driver):
+    figure(f"tau_{case}_us", 1e6 * result["tau"])
+    figure(f"overshoot_{case}_pct", result["overshoot"])
+    figure(f"reversals_{case}", result["reversals"])
+    figure(f"a1_rail_{case}_us", 1e6 * result["rail"])
+    figure(f"a6_low_{driver}_v", result["driver_low"])
+    figure(f"a6_high_{driver}_v", result["driver_high"])
+
+
+def trim_cfast():
+    """The three compensations in their order for the specification's cell
+    at 80%: leak and C-fast before break-in, then Rcomp and the short lag.
+    The 80% trim is then run with 0.25 pF more at pip and with C-fast 1 pF
+    over."""
+    leak_code, (cfast, residual, cfast_step), code, rcomp = before_break_in(ELECTRODE, TARGET_80)
     figure("leak_code", leak_code)
     figure("cfast_code", cfast)
     figure("cfast_residual_pf", 1e12 * abs(residual))
     figure("cfast_step_pf", 1e12 * cfast_step)
-    figure("cfast_code_wide", wide_cfast)
-    figure("cfast_residual_wide_pf", 1e12 * abs(wide_residual))
-    figure("comp_code", code)
-    figure("comp_code_80", code_80)
-    figure("comp_80_pct", 100 * table[code_80] / CELL_RS)
-
-    with Spice("channel", channel_deck()) as spice:
-        cfast_rows(spice, leak_code, (cfast, residual, cfast_step), (wide_cfast, wide_residual),
-                   (code, table[code]), (code_80, table[code_80]))
-
-
-def cfast_rows(spice, leak_code, searched, wide_searched, code_75, code_80):
-    """The specification's cell at 80% and the wide electrode at 75% with
-    C-fast, leak and the short lag set by the searches, then the 80% trim
-    with 0.25 pF more at pip and with C-fast 1 pF over."""
-    cfast, residual, cfast_step = searched
-    lags = [measured_lag(spice, 0, cfast), measured_lag(spice, LAG_CODES - 1, cfast)]
-    figure("lag_short_zero_us", 1e6 * lags[0])
-    figure("lag_short_top_us", 1e6 * lags[1])
+    figure("comp_code_80", code)
+    figure("comp_80_pct", 100 * rcomp / CELL_RS)
 
     # The lag search starts from Rcomp times what C-fast leaves with the
     # margin, and each trial must also settle with C-fast 1 pF over.
-    code, rcomp = code_80
-    left = max(residual, 0.0) + DRIFT
-    over = over_code(cfast, cfast_step)
-    lag, trials = lag_search(spice, code, rcomp, ELECTRODE, lags, cfast, leak_code, left, over)
-    figure("lag_code_80", lag)
-    figure("search_trials_80", trials)
-    result = steps(spice, "steps_80", code, lag, leak=leak_code, cfast=cfast)
-    figure("tau_80_us", 1e6 * result["tau"])
-    figure("overshoot_80_pct", result["overshoot"])
-    figure("reversals_80", result["reversals"])
-    figure("a1_rail_80_us", 1e6 * result["rail"])
-    figure("a6_low_80_v", result["driver_low"])
-    figure("a6_high_80_v", result["driver_high"])
+    with Spice("channel", channel_deck()) as spice:
+        lags = short_lags(spice, cfast)
+        left = max(residual, 0.0) + DRIFT
+        over = over_code(cfast, cfast_step)
+        lag, trials = lag_search(spice, code, rcomp, ELECTRODE, lags, cfast, leak_code, left, over)
+        figure("lag_code_80", lag)
+        figure("search_trials_80", trials)
+        step_figures(steps(spice, "steps_80", code, lag, leak=leak_code, cfast=cfast), "80", "80")
 
-    drift = steps(spice, "steps_80_drift", code, lag, extra=DRIFT, leak=leak_code, cfast=cfast)
-    figure("tau_cfast_drift_us", 1e6 * drift["tau"])
-    figure("overshoot_cfast_drift_pct", drift["overshoot"])
-    figure("reversals_cfast_drift", drift["reversals"])
+        drift = steps(spice, "steps_80_drift", code, lag, extra=DRIFT, leak=leak_code, cfast=cfast)
+        figure("tau_cfast_drift_us", 1e6 * drift["tau"])
+        figure("overshoot_cfast_drift_pct", drift["overshoot"])
+        figure("reversals_cfast_drift", drift["reversals"])
 
-    figure("cfast_code_over", over)
-    figure("reversals_cfast_over", over_neutralized(spice, code, lag, leak_code, over))
+        figure("cfast_code_over", over)
+        figure("reversals_cfast_over", over_neutralized(spice, code, lag, leak_code, over))
 
-    # wide electrode at 75%
-    wide_cfast, wide_residual = wide_searched
-    code, rcomp = code_75
-    left = max(wide_residual, 0.0) + DRIFT
-    wide_lag, wide_trials = lag_search(spice, code, rcomp, WIDE_ELECTRODE, lags, wide_cfast, leak_code, left,
-                                       over_code(wide_cfast, cfast_step))
-    figure("lag_code_wide_cfast", wide_lag)
-    figure("search_trials_wide_cfast", wide_trials)
-    wide = steps(spice, "steps_wide_cfast", code, wide_lag, electrode=WIDE_ELECTRODE, leak=leak_code,
-                 cfast=wide_cfast)
-    figure("tau_wide_cfast_us", 1e6 * wide["tau"])
-    figure("overshoot_wide_cfast_pct", wide["overshoot"])
-    figure("reversals_wide_cfast", wide["reversals"])
-    figure("a1_rail_wide_cfast_us", 1e6 * wide["rail"])
-    figure("a6_low_wide_v", wide["driver_low"])
-    figure("a6_high_wide_v", wide["driver_high"])
+
+def trim_cfast_wide():
+    """The same order of compensations for the 10 pF electrode at 75%."""
+    leak_code, (cfast, residual, cfast_step), code, rcomp = before_break_in(WIDE_ELECTRODE, TARGET_RCOMP)
+    figure("leak_code", leak_code)
+    figure("cfast_code_wide", cfast)
+    figure("cfast_residual_wide_pf", 1e12 * abs(residual))
+    figure("cfast_step_pf", 1e12 * cfast_step)
+    figure("comp_code", code)
+    figure("comp_pct", 100 * rcomp / CELL_RS)
+
+    with Spice("channel", channel_deck()) as spice:
+        lags = short_lags(spice, cfast)
+        left = max(residual, 0.0) + DRIFT
+        lag, trials = lag_search(spice, code, rcomp, WIDE_ELECTRODE, lags, cfast, leak_code, left,
+                                 over_code(cfast, cfast_step))
+        figure("lag_code_wide_cfast", lag)
+        figure("search_trials_wide_cfast", trials)
+        wide = steps(spice, "steps_wide_cfast", code, lag, electrode=WIDE_ELECTRODE, leak=leak_code, cfast=cfast)
+        step_figures(wide, "wide_cfast", "wide")
 
 
 def over_code(cfast, step):
@@ -696,6 +703,8 @@ def main(arguments):
             scan()
         elif arguments == ["--cfast"]:
             trim_cfast()
+        elif arguments == ["--cfast-wide"]:
+            trim_cfast_wide()
         elif not arguments:
             trim()
         else:

@@ -66,13 +66,15 @@ vleak3   leak3_drv 0 0
 vleak4   leak4_drv 0 pwl(0 0 300u 0 300.1u {hi})
 vleak5   leak5_drv 0 0
 
-* C-fast off; comp_step runs the channel with it
-vcfast0  cfast0_drv 0 0
+* C-fast code 49 from 805 us for the rest of the run, set on the 500 kOhm
+* range before the compensation comes on, as a user sets it. Any C-fast bit
+* also selects the short lag, so lag code 24 then gives 3.9 us nominal.
+vcfast0  cfast0_drv 0 pwl(0 0 805u 0 805.1u {hi})
 vcfast1  cfast1_drv 0 0
 vcfast2  cfast2_drv 0 0
 vcfast3  cfast3_drv 0 0
-vcfast4  cfast4_drv 0 0
-vcfast5  cfast5_drv 0 0
+vcfast4  cfast4_drv 0 pwl(0 0 805u 0 805.1u {hi})
+vcfast5  cfast5_drv 0 pwl(0 0 805u 0 805.1u {hi})
 vcfast6  cfast6_drv 0 0
 
 * simulator temperature, for Rf's coefficient in the post step

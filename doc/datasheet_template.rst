@@ -61,7 +61,7 @@ static 3.3 V CMOS levels.
 | comp0 to comp5 | input     | compensation fraction, code / 64, off at code 0      |
 +----------------+-----------+------------------------------------------------------+
 | lag0 to lag5   | input     | lag trim, 12.3 + 0.6 * code us nominal, and          |
-|                |           | 0.3 * (code + 1) us with any C-fast bit set          |
+|                |           | 0.3 + 0.15 * code us with any C-fast bit set         |
 +----------------+-----------+------------------------------------------------------+
 | leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm          |
 +----------------+-----------+------------------------------------------------------+
@@ -186,8 +186,8 @@ the pipette follows, so the array supplies the charging current of
 12.0 pF at fast. At code 0 every unit sits on vc, so the array carries neither
 current nor A6's noise. A1's loop carries the whole array at every code, and
 the noise, bandwidth and A1 loop rows are taken with it in place. Any C-fast
-bit switches the 20 fixed lag units out and moves the lag bits down one
-place, so the lag is 0.3 * (code + 1) us nominal.
+bit switches the 20 fixed lag units out and moves the lag bits down two
+places, from a quarter unit up, so the lag is 0.3 + 0.15 * code us nominal.
 
 The codes are set in a fixed order, as the step bench ``comp_step`` does:
 the leak before break-in, then C-fast before break-in with the seal
@@ -198,7 +198,10 @@ starts from Rcomp times the capacitance that C-fast leaves, and takes the
 first code that settles both with 0.25 pF more at the pipette and with C-fast
 1 pF over, with the next two codes settling too. The C-fast code must not be
 changed while the compensation is on, because a code change then moves the
-charge Cneut * (vc - vref) into the cell through the compensation.
+charge Cneut * (vc - vref) into the cell through the compensation. The
+whole-channel transient ``function`` sets C-fast to code 49 at 805 us, on
+the 500 kOhm range before the compensation comes on, and keeps it through the
+compensated hold and the overload, so its clamp row is taken with C-fast on.
 
 The table gives the searches and the steps at 80% of the specification's
 cell and for the 10 pF electrode at 75%, with the noise at C-fast code 49 and
@@ -213,7 +216,9 @@ A6's closed loop, from the sign-off run on the transistors with A1 extracted.
 ---------------------
 
 The usable full scale is recorded in doc/fullscale_sweep.rst (``make
-fullscale_sweep``, on the transistors with A1 extracted, compensation off). It
+fullscale_sweep``, on the transistors with A1 extracted, compensation off).
+That record was made before the leak subtraction and C-fast were added and
+has not been run again since. It
 is the largest excursion of iout from vref, up to the specification's 1.2 V,
 over which the DC transfer stays within 1.2 mV of its small-signal line and
 the pipette within 1 mV of its potential at zero current. Every command from
@@ -233,11 +238,12 @@ agrees with the 3.3 V points within 17.5 mV of linear range.
 
 The compensable region is recorded in doc/comp_region.rst (``make
 comp_region``, from the model fitted at each corner, with three points of each
-corner's map on the transistors). The table gives, at each series resistance,
-the compensation for which some lag code holds tau at most 70 us and
-overshoot at most 10% for the 100 mV step, with the specification's 5 pF
-electrode. Above 10 MOhm no point is held, and from about 9 MOhm at 90% the
-fraction lies beyond the DAC's top code.
+corner's map on the transistors), once with C-fast off and once with C-fast
+set for the 5 pF electrode and the short lag. The table gives, at each series
+resistance, the compensation for which some lag code holds tau at most 70 us
+and overshoot at most 10% for the 100 mV step, with the specification's 5 pF
+electrode, first with C-fast off and then with it set. Above 10 MOhm no point
+is held in either map.
 
 .. list-table::
    :header-rows: 1
@@ -248,64 +254,95 @@ fraction lies beyond the DAC's top code.
      - slow_cold
      - fast
    * - 2
-     - 30 to 70%
-     - 40 to 65%
-     - 40 to 60%
-     - 20 to 75%
+     - 30-70%, 10-80%
+     - 40-65%, 10-75%
+     - 40-60%, 20-80%
+     - 20-75%, 20-80%
+   * - 2.5
+     - 40-75%, 30-80%
+     - 50-65%, 30-75%
+     - 50-70%, 30-80%
+     - 40-75%, 30-80%
    * - 3
-     - 50 to 75%
-     - 60 to 70%
-     - 50 to 70%
-     - 50 to 80%
+     - 50-75%, 40-80%
+     - 60-70%, 50-80%
+     - 50-70%, 50-80%
+     - 50-75%, 40-80%
+   * - 3.5
+     - 60-75%, 50-80%
+     - 60-75%, 50-80%
+     - 60-75%, 60-80%
+     - 50-75%, 50-80%
    * - 4
-     - 60 to 75%
-     - 60 to 75%
-     - 60 to 75%
-     - 60 to 75%
+     - 60-75%, 60-85%
+     - 60-75%, 60-80%
+     - 60-75%, 60-80%
+     - 60-75%, 60-85%
    * - 5
-     - 65 to 80%
-     - 65 to 75%
-     - 65 to 75%
-     - 65 to 75%
+     - 65-75%, 65-85%
+     - 65-75%, 65-80%
+     - 65-75%, 65-80%
+     - 65-75%, 65-80%
    * - 6
-     - 70 to 75%
-     - 70 to 75%
-     - 65 to 75%
-     - 70 to 80%
+     - 70-75%, 70-80%
+     - 70-75%, 70-80%
+     - 70-75%, 70-80%
+     - 70-80%, 70-80%
    * - 7
-     - 70 to 80%
-     - 75%
-     - 75%
-     - 70 to 80%
-   * - 8 to 10
-     - 75% at 10 MOhm only
-     - 75% at 8 MOhm
-     - 75% at 8 and 9 MOhm
-     - 75 to 80% at 8 MOhm
+     - 70-75%, 75-80%
+     - 70-75%, 75-80%
+     - 75%, 75-80%
+     - 70-80%, 75-80%
+   * - 8
+     - 75%, 75-80%
+     - 75%, 75-80%
+     - 75%, 75-80%
+     - 75-80%, 75-80%
+   * - 9
+     - none, 80%
+     - 75%, 80%
+     - 75%, 80%
+     - none, none
+   * - 10
+     - 75%, none
+     - none, 80%
+     - none, 80%
+     - none, none
 
-The model agrees with the transistors within 1% on tau and 0.5 points on
-overshoot at the small and the specification's points. At the large-Rs edge
-of each corner's region the transistors ring once more than the model (three
-reversals against two) and overshoot by up to 4.3 points more, so the region's
-large-Rs end is optimistic by about one step of Rs.
+With C-fast off the model agrees with the transistors within 4.7% on tau and
+3.7 points on overshoot at the three points of each corner. At the large-Rs
+edge of each corner's region the transistors ring once more than the model or
+reach a rail, so the region's large-Rs end is optimistic by about one step of
+Rs. With C-fast set the model agrees within 1.5% on tau and 0.8 points on
+overshoot, and the transistors miss only at the small point at tt (10.2%
+overshoot against the model's 9.4%). Neither map adds the margins of the lag
+search, which with C-fast on also requires the trim to settle with C-fast
+1 pF over, so the search can choose a longer lag than the map's best code
+(section 7).
 
 The electrode range that the lag holds at 4 MOhm and 75% is given below, from
-the same record. It is narrow at slow and slow_cold, where the shortest lag
-is 15.2 to 15.8 us and only two or three lag codes hold the 5 pF electrode.
+the same record. With C-fast off it is narrow at slow and slow_cold, where
+the shortest lag is 15.6 to 16.3 us (comp_step). With C-fast each electrode takes its own
+code, and the array's top code bounds the range.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - electrode held, pF
+     - electrode held, C-fast off, pF
+     - electrode held, C-fast set, pF
    * - tt
-     - 2.0 to 11.9
+     - 2.0 to 11.66
+     - 2.0 to 13.69
    * - slow
-     - 4.0 to 6.5
+     - 4.0 to 6.59
+     - 2.0 to 15.75
    * - slow_cold
-     - 4.0 to 6.0
+     - 4.0 to 6.06
+     - 2.0 to 15.72
    * - fast
-     - 2.0 to 11.5
+     - 2.0 to 11.53
+     - 2.0 to 11.78
 
 The project rows comp_wide_ringing and comp_wide_rail show on the transistors
 that the same trim settles a 10 pF electrode at every corner without railing
@@ -374,8 +411,8 @@ doc/plot_figures.py and doc/plot_layout.py, and say so.
 
 .. figure:: comp_region.png
 
-   Compensable region at tt from the model (doc/write_comp_region.py, from
-   ``make comp_region``).
+   Compensable region at tt from the model, C-fast off on the left and set
+   on the right (doc/write_comp_region.py, from ``make comp_region``).
 
 .. figure:: a1_layout.png
 

@@ -1105,8 +1105,57 @@ for that trial at fast. The driver's swing grows by 3%.
 ---------------------------
 
 With A6, the array and the larger ctrl, one transient of the channel takes
-about three times as long as before: a C-fast residual of 120 us about 15 s,
-a search trial about 20 s and the two steps about 46 s at slow. With the
-C-fast searches and rows inside ``comp_step`` the bench took about 21
-minutes a corner. The C-fast rows are now the bench ``comp_cfast``, the
-same script with its own processes, so that the two run side by side.
+about a third longer than before (linearity at tt, 10.8 s against 7.9 s for
+one run with A6 taken out, both with ngspice's two default threads). The C-fast rows run in two benches of their own,
+``comp_cfast`` for the 80% trim and ``comp_cfast_wide`` for the 10 pF
+electrode, the same script in separate processes, and the three step benches
+are listed first so that they start first. Alone on the machine,
+``comp_cfast`` took 5.5 minutes at fast and ``comp_cfast_wide`` 1.5 minutes
+at tt. Each lag trial with C-fast on runs the case with C-fast 1 pF over
+first, because that case fails at the short codes and a failed trial then
+needs no second transient.
+
+11.8 Tau at 80% with C-fast
+---------------------------
+
+comp_80_tau misses its 40 us at fast by 0.08 us. With C-fast 1 pF above the
+searched code the command path sees a net negative capacitance, and the
+compensation then has a right-half-plane pole near 1 / (Rcomp * C) unless
+the lag is longer than Rcomp times that capacitance. At 80% the lag adds
+roughly f / (1 - f), four times itself, to tau. At fast code 30 also sets
+79.56% rather than 80%, which adds about 2% to tau. The three attempts
+below were each run with ``signoff sim signoff/hauclamp.toml comp_cfast``
+at the corners named.
+
+==========  ==================================  =========  ==========================
+attempt     change                              lag code   tau at 80%, us
+==========  ==================================  =========  ==========================
+1           short lag in 0.3 us steps           not kept   40.26 at slow, 40.46 at fast
+2           short lag in 0.15 us steps          11         40.08 at fast, 37.11 at tt
+3           lag search without the 1 pF over    0          35.51 at fast
+            trial (a copy of the bench)
+==========  ==================================  =========  ==========================
+
+Attempt 3 meets comp_80_tau at fast, but the channel trimmed that way
+oscillates with C-fast 1 pF over (178 pipette reversals against the 2 of
+cfast_over_ringing), so the product keeps the search of attempt 2. The lag
+that the 1 pF over case needs, code 11 (1.6 us at fast), costs about 4.6 us
+of tau. The C-fast map of ``doc/comp_region.rst``, which leaves the 1 pF
+over case out, holds the same cell at 80% with lag code 0 at every corner,
+at 31.3 to 36.8 us on the transistors. The row stays in ``signoff/pending``
+with 40.08 us. A finer
+compensation code near 80%, or a C-fast range that cannot be set 1 pF over,
+would be the next steps.
+
+11.9 Offset with C-fast in place
+--------------------------------
+
+offset_modes gave 3.07 mV at tt against its 3 mV, where it gave 2.53 mV
+before C-fast was added, and the offset with the compensation alone
+(vos_comp_mv) rose by the same amount, to 3.13 mV. Over the same 30 samples
+C-fast at code 49 moves the pipette offset by -0.018 mV (sigma 0.069 mV of
+the paired difference), so C-fast adds nothing measurable. Every device of
+A6, the array and the larger ctrl takes its own mismatch draw, and the draws
+of the existing devices change with them, which would explain the shift. No
+run has separated the two. The row stays in ``signoff/pending`` with the five
+attempts of section 3.9.

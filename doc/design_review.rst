@@ -411,9 +411,10 @@ cover them, and ``signoff/pending`` lists C-fast.
        of about 0.25 us, and the lag search starts from Rcomp times the
        capacitance left over. The compensated-step rows are kept at C-fast
        code 0 and at the searched code.
-     - ``comp_cfast``: project rows comp_80_tau, comp_80_overshoot and
-       comp_wide_cfast_overshoot at every corner (section 8 for the search
-       rule).
+     - ``comp_cfast`` and ``comp_cfast_wide``: project rows comp_80_tau,
+       comp_80_overshoot and comp_wide_cfast_overshoot at every corner
+       (section 8 for the search rule). comp_80_tau misses at fast by
+       0.08 us and stands in ``signoff/pending``.
    * - 17
      - With the seal current still in iout, the C-fast search's zero-charge
        rule lands about G tau_eff from the electrode, 0.15 to 0.19 pF for the
@@ -439,8 +440,9 @@ cover them, and ``signoff/pending`` lists C-fast.
      - Blocks the wide-electrode rows with C-fast on
      - Cinj between 7 and 10 pF, at least 11 pF neutralized at the low MIM
        corner, and a seventh bit if six cannot give both range and step.
-     - Seven bits and a 10.0 pF array with k = 7/5 (section 8, finding 40). Project row
-       comp_wide_cfast_overshoot at every corner.
+     - Seven bits and a 10.0 pF array with k = 7/5 (section 8, finding 40).
+       ``comp_cfast_wide``: project row comp_wide_cfast_overshoot at every
+       corner.
    * - 19
      - With the compensation on at code 24, each op-amp's offset reaches vc
        with a gain of 3.6 (A3), about 2.8 (A4), about 1.7 (A2 with Rw) and
@@ -453,7 +455,8 @@ cover them, and ``signoff/pending`` lists C-fast.
        third in hand.
      - Project row offset_modes (compensation at code 24, leak at code 16,
        30 fixed-seed samples at tt, C-fast at code 49), with the attempts in
-       design_notes.rst.
+       design_notes.rst. It misses at 3.07 mV and stands in
+       ``signoff/pending``.
    * - 20
      - At the searched C-fast code vc's 1.89 pA through the electrode
        cancels, but A6's output noise times alpha (1.57 for the
@@ -464,7 +467,8 @@ cover them, and ``signoff/pending`` lists C-fast.
      - The plan claims no noise saving. In the switched array only the units
        on vn carry A6's noise, none at code 0, and the noise bench prints the
        figure at code 49.
-     - ``noise``, figure in_rms_cfast_pa at every corner
+     - ``noise``: project row noise_5m_cfast (in_rms_cfast_pa) at every
+       corner, 5.8 to 7.1 pA against 12 pA
    * - 21
      - The fitted model has one capacitance at pip. Run with a negative
        electrode for an over-neutralized C-fast, it is unstable at every
@@ -581,7 +585,7 @@ it afterwards. The table below lists both reviews' findings.
        electrode's 1 pF-over trial needs code 130.
      - Blocks the wide-electrode C-fast row at fast
      - The driver's gain rises from 7/3 to 12/5, with Cinj kept at 10.0 pF.
-     - Project row comp_wide_cfast_overshoot at fast
+     - ``comp_cfast_wide``: project row comp_wide_cfast_overshoot at fast
 
 Finding 29 of the review of the macro plan (Cinj raises A1's share of the
 noise past its 2.0 pA budget in a model that scales A1's whole noise with

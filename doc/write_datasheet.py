@@ -220,18 +220,20 @@ def leak_table():
 
 def cfast_table():
     spec = os.path.join(SIGNOFF, "hauclamp", "spec")
-    step_names = ["cfast_code", "cfast_step_pf", "cfast_residual_pf", "cfast_code_wide", "cfast_residual_wide_pf",
-                  "comp_80_pct", "lag_short_zero_us", "lag_code_80", "tau_80_us", "overshoot_80_pct",
-                  "a6_low_80_v", "a6_high_80_v", "overshoot_cfast_drift_pct", "cfast_code_over",
-                  "reversals_cfast_over", "lag_code_wide_cfast", "tau_wide_cfast_us", "overshoot_wide_cfast_pct"]
-    step_labels = ["C-fast code, specification's electrode", "step, pF", "residual, pF",
-                   "C-fast code, 10 pF electrode", "residual, 10 pF electrode, pF", "compensation set, %",
+    step_names = ["cfast_code", "cfast_step_pf", "cfast_residual_pf", "comp_80_pct", "lag_short_zero_us",
+                  "lag_code_80", "tau_80_us", "overshoot_80_pct", "a6_low_80_v", "a6_high_80_v",
+                  "overshoot_cfast_drift_pct", "cfast_code_over", "reversals_cfast_over"]
+    step_labels = ["C-fast code, specification's electrode", "step, pF", "residual, pF", "compensation set, %",
                    "short lag at code 0, us", "lag code", "tau, us", "overshoot, %", "A6 lowest, V", "A6 highest, V",
-                   "overshoot with 0.25 pF more, %", "C-fast code 1 pF over", "reversals 1 pF over",
-                   "lag code, 10 pF electrode at 75%", "tau, 10 pF electrode, us", "overshoot, 10 pF electrode, %"]
+                   "overshoot with 0.25 pF more, %", "C-fast code 1 pF over", "reversals 1 pF over"]
+    wide_names = ["cfast_code_wide", "cfast_residual_wide_pf", "lag_code_wide_cfast", "tau_wide_cfast_us",
+                  "overshoot_wide_cfast_pct"]
+    wide_labels = ["C-fast code, 10 pF electrode", "residual, 10 pF electrode, pF", "lag code, 10 pF electrode at 75%",
+                   "tau, 10 pF electrode, us", "overshoot, 10 pF electrode, %"]
     rows = []
     for folder, log, names, labels in (
             ("comp_cfast", "command.log", step_names, step_labels),
+            ("comp_cfast_wide", "command.log", wide_names, wide_labels),
             ("noise", "run.log", ["in_rms_cfast_pa"], ["noise at C-fast code 49, pA"]),
             ("a6_loop", "run.log", ["vn_f3db_mhz_code0", "vn_f3db_mhz_code127", "idd_a6_ua"],
              ["A6 closed-loop bandwidth at code 0, MHz", "A6 closed-loop bandwidth at code 127, MHz",

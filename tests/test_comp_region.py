@@ -17,6 +17,7 @@ import measure  # noqa: E402
 from channels import quiet  # noqa: E402
 import write_comp_region  # noqa: E402
 from model import channel as model  # noqa: E402
+from model.channel import ModelError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 WINDOW = (-1.25, 1.75)
@@ -238,3 +239,158 @@ def test_held_electrodes_with_a_refined_top():
                [(4.5, "0-2"), (3.5, ""), (6.0, ""), (4.0, "0-1"), (5.0, "2-4"), (5.5, "4-6"), (5.75, "6")]]
     assert write_comp_region.held_electrodes(entries) == "4.00-5.75"
     assert write_comp_region.held_electrodes(entries[1:3]) == "none"
+
+
+# -----------------------------------------------------------------------------
+# C-fast
+# -----------------------------------------------------------------------------
+
+def cfast_channel(**changes):
+    # 1.4 * 10 pF / 128 = 0.109375 pF a code
+    return quiet(cinj=10e-12, cfast_k=1.4, **changes)
+
+
+@pytest.mark.parametrize("electrode, code", [(5e-12, 48), (10e-12, 94), (13.45e-12, 126), (1e-12, 12)])
+def test_cfast_code_nearest_electrode_and_pip(electrode, code):
+    # (electrode + 0.3 pF) / 0.109375 pF: 48.5, 94.2, 125.7 and 11.9
+    assert comp_region.cfast_code(cfast_channel(), electrode) == code
+
+
+@pytest.mark.parametrize("c_pip, electrode", [(0.3e-12, 13.6e-12), (0.3e-12, 20e-12), (0.03e-12, 0.0)])
+def test_cfast_code_refused_at_an_end_of_the_array(c_pip, electrode):
+    # 127.1 and 185.6 lie at or beyond the top, and 0.03 pF alone asks for 0
+    assert comp_region.cfast_code(cfast_channel(c_pip=c_pip), electrode) is None
+
+
+@pytest.mark.parametrize("electrode", [float("nan"), -1e-12])
+def test_cfast_code_refuses_a_garbled_electrode(electrode):
+    with pytest.raises(ModelError):
+        comp_region.cfast_code(cfast_channel(), electrode)
+
+
+def test_left_over_after_neutralizing():
+    # 5.3 pF less 48 * 0.109375 pF
+    channel = cfast_channel()
+    assert comp_region.left_over(channel, 5e-12, 48) == pytest.approx(0.05e-12, rel=1e-6)
+    assert comp_region.left_over(channel, 5e-12, 0) == pytest.approx(5.3e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("driver, expected", [(None, True), ((-1.2, 1.7), True), ((-1.3, 1.7), False),
+                                              ((-1.2, 1.8), False)])
+def test_meets_with_the_driver_inside_the_window(driver, expected):
+    step = {"tau": 40e-6, "overshoot": 2.0, "reversals": 1, "drift": 0.001, "o1_low": -0.5, "o1_high": 0.5}
+    if driver is not None:
+        step.update(vn_low=driver[0], vn_high=driver[1])
+    assert comp_region.meets(step, WINDOW) is expected
+
+
+def test_model_step_follows_the_driver_with_cfast():
+    # compensation off and r3f = r3a, so vc goes from -80 to +20 mV and A6
+    # drives 2.4 times that: -192 and +48 mV
+    channel = cfast_channel()
+    cell = model.Cell()
+    record = comp_region.record_for(cell)
+    step = comp_region.model_step(channel, cell, 0, 10, record, cfast=48)
+    assert step["vn_low"] == pytest.approx(-0.192, abs=1e-3)
+    assert step["vn_high"] == pytest.approx(0.048, abs=1e-3)
+    assert "vn_low" not in comp_region.model_step(channel, cell, 0, 10, record)
+
+
+def test_code_rows_take_the_short_lag_with_cfast():
+    # 0.15 + 0.3 * 10 us against 12 + 0.6 * 10 us
+    channel = cfast_channel()
+    cell = model.Cell(rs=2e6)
+    record = comp_region.record_for(cell)
+    short = comp_region.code_rows(channel, cell, 10, record, WINDOW, cfast=48)
+    assert short[10]["lag_us"] == "3.15"
+    assert short[10]["vn_low_v"] < short[10]["vn_high_v"]
+    assert comp_region.code_rows(channel, cell, 10, record, WINDOW)[10]["lag_us"] == "18.00"
+
+
+def test_electrode_beyond_the_array_is_not_simulated():
+    channel = cfast_channel()
+    held, found, rows, code = comp_region.electrode_held(channel, WINDOW, 14e-12, 24, with_cfast=True)
+    assert (held, found, rows, code) == (False, {"beyond_array": 1}, [], None)
+
+
+def test_candidates_with_the_cfast_specification_point():
+    points = {key: {"held": True} for key in [(2, 80), (4, 80), (9, 80)]}
+    found = comp_region.candidates(points, comp_region.SPECIFICATION_POINT_CFAST)
+    assert found["specification"] == [(4, 80)]
+    assert found["small"][0] == (2, 80) and found["edge"][0] == (9, 80)
+
+
+# -----------------------------------------------------------------------------
+# C-fast records read by the writer
+# -----------------------------------------------------------------------------
+
+CONDITION = "# tt (tt, 3.3 V, 27 C), C-fast code 47 (5.139 pF neutralized)\n"
+
+
+def write_case(folder, name, fields, rows):
+    path = folder / name
+    path.write_text(CONDITION + ",".join(fields) + "\n" + "".join(",".join(row) + "\n" for row in rows))
+    return str(path)
+
+
+def cfast_map_row(cfast_code="47", meeting="0-12", best=("0", "32.77", "2.42")):
+    values = {"rs_mohm": "4", "comp_pct": "80", "comp_code": "26", "rcomp_mohm": "3.224", "comp_set_pct": "80.6",
+              "beyond_top": "0", "gap_us": "1231", "grid_us": "0.985", "stable_codes": "64", "railed_codes": "0",
+              "meeting_codes": meeting, "best_code": best[0], "best_tau_us": best[1], "best_overshoot_pct": best[2],
+              "settled_tau_us": best[1], "failures": "0", "cfast_code": cfast_code, "left_ff": "-10.0"}
+    return [values[field] for field in comp_region.CFAST_MAP_FIELDS]
+
+
+def test_writer_reads_a_cfast_map(tmp_path):
+    path = write_case(tmp_path, "map_cfast.csv", comp_region.CFAST_MAP_FIELDS, [cfast_map_row()])
+    condition, rows = write_comp_region.read_map(path, cfast=True)
+    assert condition.endswith("(5.139 pF neutralized)")
+    assert rows[0]["held"] and rows[0]["cfast_code"] == 47 and rows[0]["left_ff"] == -10.0
+    assert rows[0]["best_tau_us"] == pytest.approx(32.77)
+
+
+@pytest.mark.parametrize("row, fields", [
+    (cfast_map_row(cfast_code="0"), comp_region.CFAST_MAP_FIELDS),
+    (cfast_map_row(cfast_code="x"), comp_region.CFAST_MAP_FIELDS),
+    (cfast_map_row(cfast_code=""), comp_region.CFAST_MAP_FIELDS),
+    (cfast_map_row()[:-2], comp_region.MAP_FIELDS)])
+def test_writer_refuses_a_garbled_cfast_map(tmp_path, row, fields):
+    path = write_case(tmp_path, "map_cfast.csv", fields, [row])
+    with pytest.raises(write_comp_region.RecordError):
+        write_comp_region.read_map(path, cfast=True)
+
+
+def electrode_row(electrode, meeting, cfast_code, beyond):
+    values = {"electrode_pf": electrode, "comp_code": "24", "stable_codes": "64", "railed_codes": "0",
+              "meeting_codes": meeting, "best_code": "0" if meeting else "", "best_tau_us": "40.0" if meeting else "",
+              "best_overshoot_pct": "1.0" if meeting else "", "settled_tau_us": "", "failures": "0",
+              "cfast_code": cfast_code, "left_ff": "1.0" if cfast_code else "", "beyond_array": beyond}
+    return [values[field] for field in comp_region.CFAST_ELECTRODE_FIELDS]
+
+
+def test_writer_reads_the_cfast_electrode_range(tmp_path):
+    rows = [electrode_row("13.750", "", "", "1"), electrode_row("5.000", "0-20", "47", "0"),
+            electrode_row("13.500", "0-3", "125", "0")]
+    path = write_case(tmp_path, "electrode_cfast.csv", comp_region.CFAST_ELECTRODE_FIELDS, rows)
+    entries = write_comp_region.read_electrode(path, cfast=True)
+    assert write_comp_region.held_electrodes(entries) == "5.00-13.50"
+    lines, complete = write_comp_region.electrode_table({"tt": {"cfast_electrode": entries}}, "cfast_electrode")
+    assert complete
+    assert lines[1].split()[:4] == ["Corner", "Code", "C-fast", "Held"]
+    assert lines[3].split() == ["tt", "24", "125", "5.00-13.50", "13.50", "0-3", "40.0", "1.0", "0-20"]
+
+
+def test_writer_refuses_an_electrode_held_beyond_the_array(tmp_path):
+    path = write_case(tmp_path, "electrode_cfast.csv", comp_region.CFAST_ELECTRODE_FIELDS,
+                      [electrode_row("14.000", "0-3", "", "1")])
+    with pytest.raises(write_comp_region.RecordError):
+        write_comp_region.read_electrode(path, cfast=True)
+
+
+def test_agreement_of_the_cfast_points():
+    points = [compared_point("specification", 32.8, 32.3, 2.4, 3.2)]
+    text = write_comp_region.agreement({"tt": {"points": [], "cfast_points": points}}, "cfast_points")
+    assert "within 1.5% of the transistors' at every point compared (+1.5% at tt, specification)" in text
+    assert "within 0.8 points (-0.8 at tt, specification)" in text
+    assert write_comp_region.agreement({"tt": {"points": points, "cfast_points": []}},
+                                       "cfast_points") == "No point was compared."

@@ -49,7 +49,7 @@ follows, so the array injects (7/5)(code / 128) * Cinj of the electrode's
 charging current: 0.109 pF a code at tt, up to 13.9 pF. At code 0 every unit
 sits on vc and the array carries neither current nor A6's noise, but A1's loop
 carries its whole capacitance at every code. Any C-fast bit also selects the
-short lag, 0.3 * (code + 1) us nominal, because with the electrode neutralized
+short lag, 0.3 + 0.15 * code us nominal, because with the electrode neutralized
 the lag only has to damp the cell's own loop. The C-fast code is set before
 break-in, after the leak and with the compensation off, because a code change
 under the compensation moves charge into the cell.
@@ -71,42 +71,51 @@ below the specification's are the project's own.
 `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
-| row                  | limit            | tt        | worst corner          | status              |
-|----------------------|------------------|-----------|-----------------------|---------------------|
-| noise_5m             | at most 12 pA    | 6.45 pA   | 6.86 pA (slow)        | met                 |
-| noise_5m_stretch     | at most 8 pA     | 6.45 pA   | 6.86 pA (slow)        | met (stretch)       |
-| bw_5m                | at least 30 kHz  | 169 kHz   | 116 kHz (slow_cold)   | met                 |
-| bw_500k              | at least 200 kHz | 304 kHz   | 231 kHz (slow)        | met                 |
-| pm_5m                | at least 45 deg  | 77.9 deg  | 75.9 deg (fast)       | met                 |
-| pm_500k              | at least 45 deg  | 69.8 deg  | 68.8 deg (fast)       | met                 |
-| comp_tau             | at most 70 us    | 47.3 us   | 48.2 us (slow)        | met                 |
-| comp_overshoot       | at most 10%      | 3.5%      | 6.6% (slow)           | met                 |
-| nl_5m                | at most 0.1%     | 0.0017%   | 0.0019% (fast)        | met                 |
-| nl_500k              | at most 0.1%     | 0.0008%   | 0.0010% (slow)        | met                 |
-| offset_sigma         | at most 3 mV     | 1.39 mV   | tt only, 30 samples   | met                 |
-| power                | at most 3 mW     | 1.61 mW   | tt only               | met                 |
-| function_typical     | at most 2%       | 0.47%     | tt only               | met                 |
-| function             | at most 25%      | 0.47%     | 22.75% (slow_cold)    | met                 |
-| function_clamp       | at most 2 mV     | 0.25 mV   | 0.29 mV (slow)        | met                 |
-| pm_a2                | at least 45 deg  | 72.2 deg  | 68.5 deg (fast)       | met                 |
-| pm_a3                | at least 45 deg  | 111.2 deg | 106.8 deg (slow_cold) | met, all 64 codes   |
-| pm_a4                | at least 45 deg  | 68.0 deg  | 61.5 deg (fast)       | met, all 64 codes   |
-| model_noise          | at most 10%      | 0.08%     | 0.12% (slow)          | met, model          |
-| nl_5m_mismatch       | at most 0.1%     | 0.0019%   | 0.0155% (slow_cold)   | met, 30 samples     |
-| nl_500k_mismatch     | at most 0.1%     | 0.0012%   | 0.0152% (slow_cold)   | met, 30 samples     |
-| comp_drift_tau       | at most 70 us    | 44.5 us   | 45.6 us (slow)        | met                 |
-| comp_drift_overshoot | at most 10%      | 1.1%      | 5.3% (slow)           | met                 |
-| comp_wide_ringing    | at most 2        | 2         | 2 (every corner)      | met                 |
-| comp_wide_rail       | at most 0 us     | 0 us      | 0 us (every corner)   | met                 |
-| model_a1_noise       | at most 2.0 pA   | 0.72 pA   | 0.76 pA (slow)        | met, model          |
-| pip_load             | at most 500 fF   | 73.6 fF   | one extracted netlist | met                 |
-| rf_orientation       | r1 on pip        | 1         | one extracted netlist | met                 |
-| leak_residual        | at most 0.625 nS | 0.014 nS  | 0.29 nS (fast)        | met                 |
-| leak_monotonic       | DNL of -0.5 step | -0.03     | -0.03 (tt)            | met, all 64 codes   |
-| leak_inl             | at most 1 step   | 0.017     | 0.018 (fast)          | met, all 64 codes   |
-| pm_a5                | at least 45 deg  | 68.3 deg  | 61.8 deg (fast)       | met, all 64 codes   |
-| noise_5m_leak        | at most 12 pA    | 6.47 pA   | 6.88 pA (slow)        | met                 |
-| offset_modes         | at most 3 mV     | 2.53 mV   | tt only, 30 samples   | met, not 2.0 mV     |
+| row                       | limit            | tt        | worst corner          | status              |
+|---------------------------|------------------|-----------|-----------------------|---------------------|
+| noise_5m                  | at most 12 pA    | 6.53 pA   | 6.96 pA (slow)        | met                 |
+| noise_5m_stretch          | at most 8 pA     | 6.53 pA   | 6.96 pA (slow)        | met (stretch)       |
+| bw_5m                     | at least 30 kHz  | 210 kHz   | 144 kHz (slow_cold)   | met                 |
+| bw_500k                   | at least 200 kHz | 341 kHz   | 257 kHz (slow)        | met                 |
+| pm_5m                     | at least 45 deg  | 67.4 deg  | 65.0 deg (fast)       | met                 |
+| pm_500k                   | at least 45 deg  | 72.8 deg  | 71.3 deg (fast)       | met                 |
+| comp_tau                  | at most 70 us    | 48.1 us   | 49.2 us (slow)        | met                 |
+| comp_overshoot            | at most 10%      | 4.1%      | 7.4% (slow)           | met                 |
+| nl_5m                     | at most 0.1%     | 0.0011%   | 0.0012% (slow)        | met                 |
+| nl_500k                   | at most 0.1%     | 0.0011%   | 0.0011% (tt)          | met                 |
+| offset_sigma              | at most 3 mV     | 1.52 mV   | tt only, 30 samples   | met                 |
+| power                     | at most 3 mW     | 2.08 mW   | tt only               | met                 |
+| function_typical          | at most 2%       | 0.47%     | tt only               | met                 |
+| function                  | at most 25%      | 0.47%     | 22.75% (slow_cold)    | met                 |
+| function_clamp            | at most 2 mV     | 0.24 mV   | 0.25 mV (slow_cold)   | met                 |
+| pm_a2                     | at least 45 deg  | 72.2 deg  | 68.5 deg (fast)       | met                 |
+| pm_a3                     | at least 45 deg  | 77.6 deg  | 67.5 deg (slow_cold)  | met, all 64 codes   |
+| pm_a4                     | at least 45 deg  | 68.0 deg  | 61.5 deg (fast)       | met, all 64 codes   |
+| model_noise               | at most 10%      | 0.17%     | 0.25% (slow)          | met, model          |
+| cfast_residual            | at most 0.2 pF   | 0.012 pF  | 0.037 pF (fast)       | met                 |
+| comp_80_tau               | at most 40 us    | 37.1 us   | 40.08 us (fast)       | missed, pending     |
+| comp_80_overshoot         | at most 10%      | 2.0%      | 2.0% (tt)             | met                 |
+| comp_wide_cfast_overshoot | at most 10%      | 0.0%      | 0.0% (every corner)   | met                 |
+| cfast_drift_overshoot     | at most 10%      | 0.03%     | 0.03% (tt)            | met                 |
+| cfast_over_ringing        | at most 2        | 2         | 2 (tt)                | met                 |
+| noise_5m_cfast            | at most 12 pA    | 6.41 pA   | 7.12 pA (slow)        | met                 |
+| nl_5m_mismatch            | at most 0.1%     | 0.0012%   | 0.0075% (slow_cold)   | met, 30 samples     |
+| nl_500k_mismatch          | at most 0.1%     | 0.0013%   | 0.0082% (slow_cold)   | met, 30 samples     |
+| comp_drift_tau            | at most 70 us    | 45.3 us   | 46.7 us (slow)        | met                 |
+| comp_drift_overshoot      | at most 10%      | 1.9%      | 6.0% (slow)           | met                 |
+| comp_wide_ringing         | at most 2        | 2         | 2 (every corner)      | met                 |
+| comp_wide_rail            | at most 0 us     | 0 us      | 0 us (every corner)   | met                 |
+| model_a1_noise            | at most 2.0 pA   | 1.29 pA   | 1.48 pA (slow)        | met, model          |
+| pip_load                  | at most 500 fF   | 73.6 fF   | one extracted netlist | met                 |
+| rf_orientation            | r1 on pip        | 1         | one extracted netlist | met                 |
+| leak_residual             | at most 0.625 nS | 0.014 nS  | 0.29 nS (fast)        | met                 |
+| leak_monotonic            | DNL of -0.5 step | -0.02     | -0.03 (slow_cold)     | met, all 64 codes   |
+| leak_inl                  | at most 1 step   | 0.015     | 0.016 (slow)          | met, all 64 codes   |
+| pm_a5                     | at least 45 deg  | 68.3 deg  | 61.8 deg (fast)       | met, all 64 codes   |
+| noise_5m_leak             | at most 12 pA    | 6.55 pA   | 6.98 pA (slow)        | met                 |
+| offset_modes              | at most 3 mV     | 3.07 mV   | tt only, 30 samples   | missed, pending     |
+| pm_a6                     | at least 45 deg  | 68.5 deg  | 64.7 deg (fast)       | met, all 128 codes  |
+| bw_500k_margin            | at least 220 kHz | -         | 257 kHz (slow)        | met, slow only      |
 
 function is the transimpedance error with Rf's kit temperature coefficient
 applied at the corner's temperature and sheet resistance. The bench prints the
@@ -174,7 +183,7 @@ are static 3.3 V CMOS levels.
 | iout             | output    | vref + Rf * Ip, full scale +-1.2 V                            |
 | range            | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                          |
 | comp0 to comp5   | input     | compensation fraction, code / 64                              |
-| lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 * (code + 1) us with C-fast on |
+| lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 + 0.15 * code us with C-fast on |
 | leak0 to leak5   | input     | leak subtraction, 0.625 nS * code on 5 MOhm                   |
 | cfast0 to cfast6 | input     | electrode neutralization, 0.109 pF * code at tt, off at code 0 |
 
@@ -214,9 +223,12 @@ this revision shared the machine with a CI run and stopped at the bench's
 40-minute time-out, after codes 45 to 49, which the record states. The
 time-out is now 60 minutes. `make comp_region` maps the membrane's tau and overshoot
 against Rs, compensation and lag code from the model fitted at the same four
-corners, runs three points of the map on the transistors, outside CI (7
-minutes on three cores), and writes `doc/comp_region.rst` and
-`doc/comp_region.png`. `make fullscale_sweep` runs the DC transfer at every
+corners, once with C-fast off and once with it set for the electrode, runs
+three points of each map on the transistors, outside CI (13 minutes on three
+cores, beside a sign-off run), and writes `doc/comp_region.rst` and
+`doc/comp_region.png`. `make cfast_choice` compares the candidates for Cinj,
+the driver's gain and the short lag step in the model at each corner, outside
+CI, and writes `doc/cfast_choice.rst`. `make fullscale_sweep` runs the DC transfer at every
 command from -150 to +150 mV, at 3.0, 3.3 and 3.6 V, on both ranges and at
 the four corners, outside CI (95 minutes on three cores), and writes
 `doc/fullscale_sweep.rst`. `make crossings` runs every bench once at the crossings
@@ -228,8 +240,8 @@ none. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
 this machine (8 cores) a clean clone took 15 minutes, with an empty HOME.
-The records of `make comp_region` and `make fullscale_sweep` were made before
-the leak subtraction was added and have not been run again since.
+The records of `make fullscale_sweep` and `make lag_scan` were made before
+the leak subtraction and C-fast were added and have not been run again since.
 
 5. Files
 --------
