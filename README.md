@@ -98,7 +98,7 @@ below the specification's are the project's own.
 | comp_wide_cfast_overshoot | at most 10%      | 0.0%      | 0.0% (every corner)   | met                 |
 | cfast_drift_overshoot     | at most 10%      | 0.03%     | 0.03% (tt)            | met                 |
 | cfast_over_ringing        | at most 2        | 2         | 2 (tt)                | met                 |
-| noise_5m_cfast            | at most 12 pA    | 6.41 pA   | 7.12 pA (slow)        | met                 |
+| noise_5m_cfast            | at most 12 pA    | 6.54 pA   | 7.12 pA (slow)        | met                 |
 | nl_5m_mismatch            | at most 0.1%     | 0.0012%   | 0.0075% (slow_cold)   | met, 30 samples     |
 | nl_500k_mismatch          | at most 0.1%     | 0.0013%   | 0.0082% (slow_cold)   | met, 30 samples     |
 | comp_drift_tau            | at most 70 us    | 45.3 us   | 46.7 us (slow)        | met                 |
@@ -239,7 +239,7 @@ plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
 everything, builds the netlists from the schematics and A1's layout, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
-this machine (8 cores) a clean clone took 15 minutes, with an empty HOME.
+this machine (8 cores) a clean clone took 13.4 minutes, with an empty HOME.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
 the leak subtraction and C-fast were added and have not been run again since.
 
