@@ -2,7 +2,8 @@
 # Makefile: netlists, benches and sign-off of hauclamp
 # =============================================================================
 
-CELLS   := a1 opamp bias mdac ctrl driver cinj
+CELLS   := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+LAYOUTS := $(patsubst layout/%.tcl,%,$(filter-out layout/channel.tcl,$(wildcard layout/*.tcl)))
 BENCHES := function power noise bandwidth linearity offset comp_step comp_cfast comp_cfast_wide leak \
            a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop model
 CONFIG  := signoff/hauclamp.toml
@@ -51,24 +52,40 @@ build/netlist/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # -----------------------------------------------------------------------------
-# Layout of A1 from Magic
+# Leaf layouts from Magic
 # -----------------------------------------------------------------------------
 
-layout: build/layout/a1.gds
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/pex/%.spice)
 
-# magic exits 0 on most failures, so the script exits 1 itself and the GDS is
-# checked for
-build/layout/a1.gds: layout/a1.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/a1.tcl \
-	    </dev/null >a1.log 2>&1 || { cat a1.log; exit 1; }
-	@test -s $@ || { cat build/layout/a1.log; echo "no $@"; exit 1; }
+# Each leaf is drawn in a folder of its own, because the kit's generators name
+# their device cells alike. magic exits 0 on most failures, so each script
+# exits 1 itself and the GDS is checked for.
+build/layout/%.gds: layout/%.tcl layout/channel.tcl
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
+	    </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/$*.log; echo "no $@"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
-# the datasheet's picture of the layout, which is generated and never edited
-layout_image: build/layout/a1.gds
+# The channel simulates each leaf from this flat extraction, with parallel
+# fingers folded into one device, which its configuration names as the leaf's
+# extracted netlist.
+build/pex/%.spice: build/layout/%.gds layout/extract/merged.tcl layout/extract/combine.py
+	rm -rf build/pex/$* $@
+	@mkdir -p build/pex/$*
+	cd build/pex/$* && CELL=$* CELL_FOLDER=$(abspath build/layout/$*) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/extract/merged.tcl </dev/null >$*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s build/pex/$*/$*_flat.spice || { cat build/pex/$*/$*.log; echo "no extraction of $*"; exit 1; }
+	$(PYTHON) layout/extract/combine.py $* build/pex/$*/$*_flat.spice $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+# the datasheet's pictures of the layouts, which are generated and never edited
+layout_image: layout
 	klayout -zz -r doc/plot_layout.py -rd gds=build/layout/a1.gds -rd png=doc/a1_layout.png
 	@test -s doc/a1_layout.png
+	klayout -zz -r doc/plot_leaves.py -rd folder=build/layout -rd png=doc/leaves_layout.png
+	@test -s doc/leaves_layout.png
 
 # -----------------------------------------------------------------------------
 # Benches and sign-off

@@ -510,5 +510,109 @@ def main(arguments):
     return run("measure", KINDS[arguments[0]], arguments[1:])
 
 
+# -----------------------------------------------------------------------------
+# Leaf figures
+# -----------------------------------------------------------------------------
+
+def dac_record(path):
+    """A DAC's output against its code from a record of two columns, the
+    code running 0, 1, 2 and so on to the top of a binary range."""
+    rows = read_columns(path, 2)
+    codes = rows[:, 0]
+    count = codes.size
+    if count < 4 or count & (count - 1):
+        raise MeasureError(f"{path}: {count} codes is no binary range")
+    if not np.allclose(codes, np.arange(count), rtol=0.0, atol=1e-6):
+        raise MeasureError(f"{path}: codes do not run 0, 1, 2 and so on")
+    return rows[:, 1]
+
+
+def figure_dac_steps(paths):
+    """Worst DNL and INL over every record, in steps of each record's own
+    endpoint line."""
+    worst_dnl, worst_inl, counts = np.inf, 0.0, set()
+    for path in paths:
+        values = dac_record(path)
+        counts.add(values.size)
+        _, dnl, inl = dac_linearity(values)
+        worst_dnl = min(worst_dnl, float(np.min(dnl)))
+        worst_inl = max(worst_inl, float(np.max(np.abs(inl))))
+    if len(counts) != 1:
+        raise MeasureError("the records hold different numbers of codes")
+    return {"dnl_lsb": worst_dnl, "inl_lsb": worst_inl, "codes": counts.pop()}
+
+
+def code_steps(paths):
+    """Every step between adjacent codes over the records, with each
+    record's span from its first code to its last."""
+    steps, spans = [], []
+    for path in paths:
+        values = dac_record(path)
+        steps.append(np.diff(values))
+        spans.append(values[-1] - values[0])
+    return np.concatenate(steps), spans
+
+
+def figure_least_step(paths):
+    steps, _ = code_steps(paths)
+    return {"pf": float(np.min(steps))}
+
+
+def figure_greatest_step(paths):
+    steps, spans = code_steps(paths)
+    return {"pf": float(np.max(steps)), "range_pf": float(min(spans))}
+
+
+# -----------------------------------------------------------------------------
+# Switching transients
+# -----------------------------------------------------------------------------
+
+def wrong_way_kicks(time, value, on, off, quiet=20e-6):
+    """Excursions of a record the wrong way after a mode is switched on at
+    on and off again at off.
+
+    The levels are the means over the quiet time before each switching, and
+    the level before off is the one that switching on leads to. Each kick is
+    the record's largest excursion beyond the level it starts from, away from
+    the level it goes to, up to the next switching or the end of the record,
+    and 0 when it never moves that way. Returns the kicks at on and at off
+    and the worse of the two.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("non-finite sample")
+    if time.size < 2 or not np.all(np.diff(time) >= 0) or not time[-1] > time[0]:
+        raise MeasureError("time is not increasing")
+    if not (quiet > 0 and on - quiet >= time[0] and off - quiet >= on and time[-1] > off):
+        raise MeasureError("record does not hold both switchings with their quiet times")
+
+    levels = []
+    for switching in (on, off):
+        window = (time >= switching - quiet) & (time <= switching)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError("too few samples before a switching")
+        levels.append(np.mean(value[window]))
+    start, new = levels
+    if new == start:
+        raise MeasureError("the level does not move between the switchings")
+    direction = np.sign(new - start)
+
+    held = (time >= on) & (time <= off)
+    after = time >= off
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("too few samples after switching off")
+    kick_on = max(0.0, float(np.max((start - value[held]) * direction)))
+    kick_off = max(0.0, float(np.max((value[after] - new) * direction)))
+    return kick_on, kick_off, max(kick_on, kick_off)
+
+
+KINDS["dac_steps"] = figure_dac_steps
+KINDS["least_step"] = figure_least_step
+KINDS["greatest_step"] = figure_greatest_step
+
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

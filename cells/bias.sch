@@ -64,7 +64,3 @@ C {devices/lab_pin.sym} 1820 330 0 0 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l33 lab=ibias}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l34 lab=vss}
 T {5 uA unit, A6} 1840 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 0 0 0 {name=Cw_ibias value=20f m=1}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l25 lab=ibias}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l26 lab=vss}
-T {gate line to six outputs} 2140 40 0 0 0.2 0.2 {}

@@ -340,35 +340,3 @@ C {devices/lab_pin.sym} 920 1530 0 0 {name=l239 lab=vss}
 C {devices/lab_pin.sym} 920 1500 0 0 {name=l240 lab=vss}
 T {Small inverters, as in the mdac. The codes are static, so the two gates of a plate may overlap for a few ns
 at a code change, and vn and vc then meet through two switches.} 0 1700 0 0 0.2 0.2 {}
-T {Wire loads} 0 1770 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 1890 0 0 {name=Cw_plate0 value=5.5f m=1}
-C {devices/lab_pin.sym} 0 1860 0 0 {name=l241 lab=plate0}
-C {devices/lab_pin.sym} 0 1920 0 0 {name=l242 lab=vss}
-C {devices/capa.sym} 300 1890 0 0 {name=Cw_plate1 value=6f m=1}
-C {devices/lab_pin.sym} 300 1860 0 0 {name=l243 lab=plate1}
-C {devices/lab_pin.sym} 300 1920 0 0 {name=l244 lab=vss}
-C {devices/capa.sym} 600 1890 0 0 {name=Cw_plate2 value=7f m=1}
-C {devices/lab_pin.sym} 600 1860 0 0 {name=l245 lab=plate2}
-C {devices/lab_pin.sym} 600 1920 0 0 {name=l246 lab=vss}
-C {devices/capa.sym} 900 1890 0 0 {name=Cw_plate3 value=9f m=1}
-C {devices/lab_pin.sym} 900 1860 0 0 {name=l247 lab=plate3}
-C {devices/lab_pin.sym} 900 1920 0 0 {name=l248 lab=vss}
-C {devices/capa.sym} 1200 1890 0 0 {name=Cw_plate4 value=13f m=1}
-C {devices/lab_pin.sym} 1200 1860 0 0 {name=l249 lab=plate4}
-C {devices/lab_pin.sym} 1200 1920 0 0 {name=l250 lab=vss}
-C {devices/capa.sym} 1500 1890 0 0 {name=Cw_plate5 value=21f m=1}
-C {devices/lab_pin.sym} 1500 1860 0 0 {name=l251 lab=plate5}
-C {devices/lab_pin.sym} 1500 1920 0 0 {name=l252 lab=vss}
-C {devices/capa.sym} 1800 1890 0 0 {name=Cw_plate6 value=37f m=1}
-C {devices/lab_pin.sym} 1800 1860 0 0 {name=l253 lab=plate6}
-C {devices/lab_pin.sym} 1800 1920 0 0 {name=l254 lab=vss}
-C {devices/capa.sym} 2100 1890 0 0 {name=Cw_pip value=30f m=1}
-C {devices/lab_pin.sym} 2100 1860 0 0 {name=l255 lab=pip}
-C {devices/lab_pin.sym} 2100 1920 0 0 {name=l256 lab=vss}
-C {devices/capa.sym} 0 2090 0 0 {name=Cw_vn value=20f m=1}
-C {devices/lab_pin.sym} 0 2060 0 0 {name=l257 lab=vn}
-C {devices/lab_pin.sym} 0 2120 0 0 {name=l258 lab=vss}
-C {devices/capa.sym} 300 2090 0 0 {name=Cw_vc value=20f m=1}
-C {devices/lab_pin.sym} 300 2060 0 0 {name=l259 lab=vc}
-C {devices/lab_pin.sym} 300 2120 0 0 {name=l260 lab=vss}
-T {Plates at 12.4 aF/um2 of metal3 plus 5 fF of wiring each} 0 2290 0 0 0.2 0.2 {}

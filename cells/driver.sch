@@ -82,19 +82,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 230 0 0 {name=CC model=cap_mim_m3_1 W=20 L
 C {devices/lab_pin.sym} 900 200 0 0 {name=l44 lab=zc}
 C {devices/lab_pin.sym} 900 260 0 0 {name=l45 lab=out}
 T {Miller, 0.8 pF} 940 270 0 0 0.2 0.2 {}
-T {Wire loads} 0 430 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 550 0 0 {name=Cw_inp value=10f m=1}
-C {devices/lab_pin.sym} 0 520 0 0 {name=l46 lab=inp}
-C {devices/lab_pin.sym} 0 580 0 0 {name=l47 lab=vss}
-C {devices/capa.sym} 300 550 0 0 {name=Cw_inn value=10f m=1}
-C {devices/lab_pin.sym} 300 520 0 0 {name=l48 lab=inn}
-C {devices/lab_pin.sym} 300 580 0 0 {name=l49 lab=vss}
-C {devices/capa.sym} 600 550 0 0 {name=Cw_tail value=10f m=1}
-C {devices/lab_pin.sym} 600 520 0 0 {name=l50 lab=tail}
-C {devices/lab_pin.sym} 600 580 0 0 {name=l51 lab=vss}
-C {devices/capa.sym} 900 550 0 0 {name=Cw_first value=10f m=1}
-C {devices/lab_pin.sym} 900 520 0 0 {name=l52 lab=first}
-C {devices/lab_pin.sym} 900 580 0 0 {name=l53 lab=vss}
-C {devices/capa.sym} 1200 550 0 0 {name=Cw_out value=20f m=1}
-C {devices/lab_pin.sym} 1200 520 0 0 {name=l54 lab=out}
-C {devices/lab_pin.sym} 1200 580 0 0 {name=l55 lab=vss}

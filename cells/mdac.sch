@@ -8,7 +8,7 @@ T {============================================
 mdac.sch: 6-bit R-2R multiplying DAC ladder
 ============================================} -400 -700 0 0 0.4 0.4 {}
 T {Ladder} 0 -620 0 0 0.4 0.4 {}
-T {one 200 kOhm unit, the same geometry everywhere so that every ratio is exact} 60 -510 0 0 0.2 0.2 {}
+T {one 200 kOhm unit, the same geometry everywhere so that every ratio is exact. L is the extracted length of the drawn snake (8 x 53.03 um).} 60 -510 0 0 0.2 0.2 {}
 T {half of 2R, one unit} 60 -410 0 0 0.2 0.2 {}
 T {R, one unit} 260 -570 0 0 0.2 0.2 {}
 T {half of 2R, one unit} 460 -510 0 0 0.2 0.2 {}
@@ -66,10 +66,6 @@ T {small, twice the NMOS} 2060 90 0 0 0.2 0.2 {}
 T {minimum width} 2060 190 0 0 0.2 0.2 {}
 T {small, twice the NMOS} 2060 290 0 0 0.2 0.2 {}
 T {minimum width} 2060 390 0 0 0.2 0.2 {}
-T {Wire loads} 0 500 0 0 0.4 0.4 {}
-T {runs past all legs} 20 650 0 0 0.15 0.15 {}
-T {ladder top only} 220 650 0 0 0.15 0.15 {}
-T {runs past all legs} 420 650 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=vin}
@@ -81,79 +77,79 @@ C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=b2}
 C {devices/ipin.sym} -400 -360 0 0 {name=p9 lab=b3}
 C {devices/ipin.sym} -400 -330 0 0 {name=p10 lab=b4}
 C {devices/ipin.sym} -400 -300 0 0 {name=p11 lab=b5}
-C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R5a W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -500 0 0 {name=R5a W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l1 lab=vin}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=mid5}
 C {devices/lab_pin.sym} -20 -500 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R5b W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R5b W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l4 lab=mid5}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l5 lab=leg5}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 -560 0 0 {name=Rs5 W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 -560 0 0 {name=Rs5 W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -590 0 0 {name=l7 lab=vin}
 C {devices/lab_pin.sym} 200 -530 0 0 {name=l8 lab=tap4}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R4a W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -500 0 0 {name=R4a W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -530 0 0 {name=l10 lab=tap4}
 C {devices/lab_pin.sym} 400 -470 0 0 {name=l11 lab=mid4}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R4b W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R4b W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -430 0 0 {name=l13 lab=mid4}
 C {devices/lab_pin.sym} 400 -370 0 0 {name=l14 lab=leg4}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -560 0 0 {name=Rs4 W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 -560 0 0 {name=Rs4 W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -590 0 0 {name=l16 lab=tap4}
 C {devices/lab_pin.sym} 600 -530 0 0 {name=l17 lab=tap3}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -500 0 0 {name=R3a W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -500 0 0 {name=R3a W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -530 0 0 {name=l19 lab=tap3}
 C {devices/lab_pin.sym} 800 -470 0 0 {name=l20 lab=mid3}
 C {devices/lab_pin.sym} 780 -500 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=R3b W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -400 0 0 {name=R3b W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -430 0 0 {name=l22 lab=mid3}
 C {devices/lab_pin.sym} 800 -370 0 0 {name=l23 lab=leg3}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -560 0 0 {name=Rs3 W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 -560 0 0 {name=Rs3 W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -590 0 0 {name=l25 lab=tap3}
 C {devices/lab_pin.sym} 1000 -530 0 0 {name=l26 lab=tap2}
 C {devices/lab_pin.sym} 980 -560 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -500 0 0 {name=R2a W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -500 0 0 {name=R2a W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -530 0 0 {name=l28 lab=tap2}
 C {devices/lab_pin.sym} 1200 -470 0 0 {name=l29 lab=mid2}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2b W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -400 0 0 {name=R2b W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -430 0 0 {name=l31 lab=mid2}
 C {devices/lab_pin.sym} 1200 -370 0 0 {name=l32 lab=leg2}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -560 0 0 {name=Rs2 W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -560 0 0 {name=Rs2 W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -590 0 0 {name=l34 lab=tap2}
 C {devices/lab_pin.sym} 1400 -530 0 0 {name=l35 lab=tap1}
 C {devices/lab_pin.sym} 1380 -560 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -500 0 0 {name=R1a W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -500 0 0 {name=R1a W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -530 0 0 {name=l37 lab=tap1}
 C {devices/lab_pin.sym} 1600 -470 0 0 {name=l38 lab=mid1}
 C {devices/lab_pin.sym} 1580 -500 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=R1b W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=R1b W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l40 lab=mid1}
 C {devices/lab_pin.sym} 1600 -370 0 0 {name=l41 lab=leg1}
 C {devices/lab_pin.sym} 1580 -400 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 -560 0 0 {name=Rs1 W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 -560 0 0 {name=Rs1 W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -590 0 0 {name=l43 lab=tap1}
 C {devices/lab_pin.sym} 1800 -530 0 0 {name=l44 lab=tap0}
 C {devices/lab_pin.sym} 1780 -560 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -500 0 0 {name=R0a W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -500 0 0 {name=R0a W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -530 0 0 {name=l46 lab=tap0}
 C {devices/lab_pin.sym} 2000 -470 0 0 {name=l47 lab=mid0}
 C {devices/lab_pin.sym} 1980 -500 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=R0b W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -400 0 0 {name=R0b W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -430 0 0 {name=l49 lab=mid0}
 C {devices/lab_pin.sym} 2000 -370 0 0 {name=l50 lab=leg0}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 -500 0 0 {name=Rta W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -500 0 0 {name=Rta W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 -530 0 0 {name=l52 lab=tap0}
 C {devices/lab_pin.sym} 2400 -470 0 0 {name=l53 lab=midt}
 C {devices/lab_pin.sym} 2380 -500 0 0 {name=l54 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=Rtb W=0.69 L=424 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -400 0 0 {name=Rtb W=0.69 L=423.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2400 -430 0 0 {name=l55 lab=midt}
 C {devices/lab_pin.sym} 2400 -370 0 0 {name=l56 lab=legt}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l57 lab=vss}
@@ -342,12 +338,3 @@ C {devices/lab_pin.sym} 2020 370 0 0 {name=l202 lab=b0_buf}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l204 lab=b0_bar}
 C {devices/lab_pin.sym} 2020 400 0 0 {name=l205 lab=vss}
-C {devices/capa.sym} 0 600 0 0 {name=Cw_sum m=1 value=20f}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l206 lab=sum}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l207 lab=vss}
-C {devices/capa.sym} 200 600 0 0 {name=Cw_vin m=1 value=10f}
-C {devices/lab_pin.sym} 200 570 0 0 {name=l208 lab=vin}
-C {devices/lab_pin.sym} 200 630 0 0 {name=l209 lab=vss}
-C {devices/capa.sym} 400 600 0 0 {name=Cw_vref m=1 value=20f}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l210 lab=vref}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l211 lab=vss}

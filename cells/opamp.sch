@@ -25,11 +25,11 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 lab=ib}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 T {5 uA into the NMOS bias string} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RB2 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RB2 W=0.35 L=149.97 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=bias_nc}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l10 lab=bias_n}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 lab=vss}
-T {sets the bottom current with RF3 and RF4} 640 40 0 0 0.2 0.2 {}
+T {sets the bottom current with RF3 and RF4, L as the drawn snake extracts} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=MB3 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l12 lab=bias_n}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=vss}
@@ -47,22 +47,22 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l20 lab=bias_top}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 lab=bias_p}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
 T {half of a top mirror device} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RB4 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RB4 W=0.35 L=59.99 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l23 lab=bias_p}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l24 lab=bias_pc}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l25 lab=vss}
-T {PMOS cascode headroom} 1840 40 0 0 0.2 0.2 {}
+T {PMOS cascode headroom, L as the drawn snake extracts} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 0 0 0 {name=MB5 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l26 lab=bias_pc}
 C {devices/lab_pin.sym} 2120 30 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l28 lab=bias_n}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l29 lab=vss}
 T {5 uA out of the PMOS bias string} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB5 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB5 W=0.35 L=39.995 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l31 lab=switch_top}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l32 lab=vss}
-T {tail headroom at the crossover} 40 240 0 0 0.2 0.2 {}
+T {tail headroom at the crossover, L as the drawn snake extracts} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 200 0 0 {name=MB6 L=1 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l33 lab=switch_gate}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l34 lab=switch_top}
@@ -147,16 +147,16 @@ C {devices/lab_pin.sym} 1820 370 0 0 {name=l86 lab=vdd}
 C {devices/lab_pin.sym} 1780 400 0 0 {name=l87 lab=fold_left}
 C {devices/lab_pin.sym} 1820 400 0 0 {name=l88 lab=vdd}
 T {x3, same bottom current as the PMOS pair} 1840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=RF1 W=2 L=249.86 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 400 0 0 {name=RF1 W=2 L=249.83 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 370 0 0 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 2100 430 0 0 {name=l90 lab=source_left}
 C {devices/lab_pin.sym} 2080 400 0 0 {name=l91 lab=vss}
-T {degeneration against mirror 1/f, wide for matching} 2140 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RF2 W=2 L=249.86 model=res_high_po spiceprefix=X mult=1}
+T {degeneration against mirror 1/f, wide for matching, L as extracted} 2140 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RF2 W=2 L=249.83 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l93 lab=source_right}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l94 lab=vss}
-T {degeneration against mirror 1/f, wide for matching} 40 640 0 0 0.2 0.2 {}
+T {degeneration against mirror 1/f, wide for matching, L as extracted} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 600 0 0 {name=MF1 L=10 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l95 lab=top_left}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l96 lab=source_left}
@@ -193,16 +193,16 @@ C {devices/lab_pin.sym} 1820 630 0 0 {name=l116 lab=bottom_right}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l117 lab=bias_nc}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l118 lab=vss}
 T {NMOS cascode, large because its 1/f acts through RF3 and RF4} 1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 600 0 0 {name=RF3 W=2 L=188.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 600 0 0 {name=RF3 W=2 L=188.52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 570 0 0 {name=l119 lab=bottom_left}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l120 lab=vss}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l121 lab=vss}
-T {resistor sink, no 1/f, wide for matching} 2140 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RF4 W=2 L=188.5 model=res_high_po spiceprefix=X mult=1}
+T {resistor sink, no 1/f, wide for matching, L as extracted} 2140 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RF4 W=2 L=188.52 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l122 lab=bottom_right}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l123 lab=vss}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l124 lab=vss}
-T {resistor sink, no 1/f, wide for matching} 40 840 0 0 0.2 0.2 {}
+T {resistor sink, no 1/f, wide for matching, L as extracted} 40 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 800 0 0 {name=MO1 L=0.8 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l125 lab=out}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l126 lab=vdd}
@@ -221,34 +221,6 @@ C {devices/lab_pin.sym} 900 830 0 0 {name=l134 lab=drive}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l135 lab=vss}
 T {zero nulling resistor} 940 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 770 0 0 {name=l136 lab=out}
-C {devices/lab_pin.sym} 1200 830 0 0 {name=l137 lab=comp}
-T {Miller capacitor, 9 units of 1.82 pF set GBW} 1240 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 800 0 0 {name=Cw_inp value=20f m=1}
-C {devices/lab_pin.sym} 1500 770 0 0 {name=l138 lab=inp}
-C {devices/lab_pin.sym} 1500 830 0 0 {name=l139 lab=vss}
-T {wire estimate} 1540 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 800 0 0 {name=Cw_inn value=20f m=1}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l140 lab=inn}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l141 lab=vss}
-T {wire estimate} 1840 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 800 0 0 {name=Cw_bottom_left value=10f m=1}
-C {devices/lab_pin.sym} 2100 770 0 0 {name=l142 lab=bottom_left}
-C {devices/lab_pin.sym} 2100 830 0 0 {name=l143 lab=vss}
-T {wire estimate} 2140 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1000 0 0 {name=Cw_bottom_right value=10f m=1}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l144 lab=bottom_right}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l145 lab=vss}
-T {wire estimate} 40 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1000 0 0 {name=Cw_drive value=10f m=1}
-C {devices/lab_pin.sym} 300 970 0 0 {name=l146 lab=drive}
-C {devices/lab_pin.sym} 300 1030 0 0 {name=l147 lab=vss}
-T {wire estimate} 340 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 1000 0 0 {name=Cw_tail_p value=20f m=1}
-C {devices/lab_pin.sym} 600 970 0 0 {name=l148 lab=tail_p}
-C {devices/lab_pin.sym} 600 1030 0 0 {name=l149 lab=vss}
-T {wire estimate} 640 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1000 0 0 {name=Cw_out value=20f m=1}
-C {devices/lab_pin.sym} 900 970 0 0 {name=l150 lab=out}
-C {devices/lab_pin.sym} 900 1030 0 0 {name=l151 lab=vss}
-T {wire estimate} 940 1040 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l136 lab=comp}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l137 lab=out}
+T {Miller capacitor, 9 units of 1.82 pF set GBW, bottom plate on out} 1240 840 0 0 0.2 0.2 {}
