@@ -552,6 +552,49 @@ def trim():
         figure("reversals_wide", wide["reversals"])
         figure("a1_rail_wide_us", 1e6 * wide["rail"])
 
+        # compensation switched on and off at the hold, leak and lag as trimmed
+        kick = kicks(spice, code, lag, leak_code)
+        figure("kick_on_mv", 1e3 * kick["on"])
+        figure("kick_off_mv", 1e3 * kick["off"])
+        figure("kick_mv", 1e3 * kick["worse"])
+        figure("kick_shift_mv", 1e3 * kick["shift"])
+        figure("kick_pip_span_mv", 1e3 * kick["pip_span"])
+
+
+def switched(code, on, off):
+    """Turns the code's bits on at on and off again at off, from code 0."""
+    return [f"alter @vcomp{bit}[pwl] = [ 0 0 {on:.6g} 0 {on + 1e-7:.6g} 3.3 {off:.6g} 3.3 {off + 1e-7:.6g} 0 ]"
+            for bit in range(6) if code >> bit & 1]
+
+
+def kicks(spice, code, lag, leak, on=20e-6, off=320e-6, stop=520e-6):
+    """The membrane's wrong-way kicks and the pipette's span while the
+    compensation is switched on at on and off at off, at the -80 mV hold.
+
+    The compensation settles within off - on, and the kick at off comes
+    well within stop - off, although the membrane takes Rs * Cm to return.
+    """
+    settings = {"lag_code": lag, "leak_code": leak, "cfast_code": 0, "cell_electrode": ELECTRODE,
+                "cell_admittance": 1, "cell_rs": CELL_RS, "pip_extra": 0, "cmd_low": -HOLD_V,
+                "cmd_high": -HOLD_V, "cmd_first": 2 * stop, "cmd_second": 3 * stop}
+    spice.command(*(f"alterparam {key} = {value:.6g}" for key, value in settings.items()), "reset",
+                  *switched(code, on, off), "save v(vref)", "destroy all", f"tran 0.1u {stop:.6g} 0 0.25u")
+    rows = spice.record("kick", ["v(pip)", "v(xcell.vm)", "v(vref)", "v(xdut.o1)", "v(xdut.vc)"])
+
+    # Both plates of the cell move with vref's small bounce at each edge,
+    # so the membrane and the pipette are taken against it.
+    time, pip, membrane = rows[:, 0], rows[:, 1] - rows[:, 3], rows[:, 2] - rows[:, 3]
+    if time[0] != 0.0 or time[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"kick: the record runs from {time[0]:.3g} to {time[-1]:.3g} s")
+    if abs(rows[0, 4] - rows[0, 5]) > OFFSET_LIMIT_V:
+        raise BenchError("kick: A1 output far from vc at the start, operating point suspect")
+
+    kick_on, kick_off, worse = measure.wrong_way_kicks(time, membrane, on, off)
+    before_on = (time >= on - 20e-6) & (time <= on)
+    before_off = (time >= off - 20e-6) & (time <= off)
+    shift = np.mean(membrane[before_off]) - np.mean(membrane[before_on])
+    return {"on": kick_on, "off": kick_off, "worse": worse, "shift": shift, "pip_span": np.ptp(pip)}
+
 
 def before_break_in(electrode, target):
     """Leak and C-fast before break-in for the electrode given, then the

@@ -74,9 +74,14 @@ The compensation is on only when range is 1 and the code is not zero.
 3. Conditions
 =============
 
-Every row is held at the four corners below. The cell is R_s 4 MOhm, C_m
-40 pF, R_m 100 MOhm, a 100 MOhm seal and a 5 pF electrode, and command steps
-have a 5 us 10-90% edge.
+The rows are held at the four corners below, with these exceptions:
+offset_sigma, offset_modes, power and function_typical at tt only (mismatch
+is drawn at tt, and the specification sets power and the nominal
+transimpedance there), nl_5m_mismatch and nl_500k_mismatch at tt, slow and
+slow_cold, bw_500k_margin at slow, and the register's rows once, because its
+flow times vccd's corners itself. The cell is R_s 4 MOhm, C_m 40 pF, R_m
+100 MOhm, a 100 MOhm seal and a 5 pF electrode, and command steps have a
+5 us 10-90% edge.
 
 +-----------+---------+------------+--------------+----------------------+
 | corner    | process | supply, V  | temperature  | resistors, MIM       |
@@ -103,7 +108,7 @@ slow and 6.7% above it at slow_cold.
 -----------------
 
 The table gives every row of the specification at each corner, from the
-sign-off run named in section 11. Rows with mismatch samples give the worst of
+sign-off run named in section 12. Rows with mismatch samples give the worst of
 their fixed-seed samples, and offset_sigma gives the sigma of 30 samples. A
 dash marks a corner at which the row is not taken.
 
@@ -377,17 +382,140 @@ The model agrees with the transistors on integrated noise within 0.2% at
 every corner, against the 10% of the model_noise row. A1's share is held to
 the 2.0 pA of the noise budget by the model_a1_noise row.
 
-10. Area
+10. Control register
+====================
+
+The control register (rtl/hauclamp_reg.sv) holds every code of the channel
+and is loaded over a serial chain through the channel array. It is
+synthesised and routed on sky130_fd_sc_hd at vccd (1.60 to 1.95 V) by the
+kit's stock OpenROAD flow (flow/reg_flow.sh). It is not yet placed on the
+channel, whose benches drive the code pins directly.
+
+10.1 Pins
+---------
+
+The register has the pins below. rst_n, sclk, sdi and load are vccd-level
+inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - sclk
+     - input
+     - shift clock, 20 MHz at most, run only while a setting is loaded
+   * - sdi
+     - input
+     - serial data, sampled on the rising edge of sclk
+   * - sdo
+     - output
+     - serial data to the next channel's sdi, launched on the falling edge
+   * - load
+     - input
+     - checks the frame and loads it on the first rising edge of sclk at
+       which it is high
+   * - rst_n
+     - input
+     - asynchronous reset to the quiet state, low active, released with
+       sclk idle
+   * - range, comp5..0, lag5..0, leak5..0, cfast6..0
+     - output
+     - the 26 code bits, bit 0 the least significant of each bus
+   * - frame_error
+     - output
+     - sticky, set by a refused load, cleared by rst_n
+   * - load_passed
+     - output
+     - high from a load that passed the frame check until load falls or the
+       next sclk edge
+
+10.2 Frame
+----------
+
+A frame has 40 bits and is shifted in from bit 39, the farthest channel's
+frame first. The table gives the frame sent and the frame read back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - frame sent
+     - frame read back
+   * - 39:34
+     - sync field 101100
+     - reply pattern 01001, then frame_error at bit 34
+   * - 33
+     - range
+     - range
+   * - 32:27
+     - comp5 to comp0
+     - comp5 to comp0
+   * - 26:21
+     - lag5 to lag0
+     - lag5 to lag0
+   * - 20:15
+     - leak5 to leak0
+     - leak5 to leak0
+   * - 14:8
+     - cfast6 to cfast0
+     - cfast6 to cfast0
+   * - 7:0
+     - CRC-8 of bits 39:8
+     - CRC-8 of bits 39:8
+
+The CRC-8 has the polynomial 0x2F, the initial value 0xFF and no final XOR,
+and is fed most significant bit first. In a 40-bit frame it detects every
+error of up to three bits and every error of an odd number of bits. The
+sync field's leading and trailing parts never match, so every frame slipped
+by one to five bits fails it whatever the codes.
+
+10.3 Load and read-back
+-----------------------
+
+The host shifts one frame for each channel of the chain on the rising edges
+of sclk and raises load for one rising edge, holding it until sclk falls.
+At that edge every channel checks its frame. A frame whose sync field and
+CRC check is taken into the shadow, so every code changes on one edge, and
+load_passed rises. A refused frame leaves the shadow as it was and sets
+frame_error. Either way the setting in use, the flag and a fresh CRC are
+copied into the shift register behind the reply pattern, which no channel
+takes as a frame, so the next frames shifted through read back what every
+channel applies. rst_n sets the quiet state: every code bit 0, which is the
+500 kOhm range with every code 0, on which ctrl keeps the compensation off
+whatever the comp code. sdo leaves through a falling-edge stage, so the hop
+to the next channel has half a clock period of hold margin against the
+skew of sclk between neighbours, and sclk may run along the chain in either
+direction within the skew given below.
+
+The table gives the routed register's timing at vccd's slow (ss, 1.60 V)
+and fast (ff, 1.95 V) corners with a 5% derate at the 50 ns clock, alone and
+as two chained copies with the hop, its area and power, and the figures of
+its bench and reset test, from the sign-off run (``reg_flow``,
+``reg_bench``, ``reg_reset``). The power is taken from the routed register
+by OpenROAD at the typical corner (1.80 V, 25 C) with sdi toggling on half
+the cycles and no net counted above one transition a cycle, which leaves out
+glitches. A one-off simulation of the routed netlist with 2000 random bits,
+which the project does not keep, gave 227 uW. With sclk stopped only
+leakage remains.
+
+{{register}}
+
+11. Area
 ========
 
-A1 with its feedback network is drawn. The other blocks are not laid out
-yet, so their area is the summed area of their devices (MOS gate area,
-resistor body, MIM plate) from their netlists, which is an estimate that
-leaves out wiring, spacing and wells.
+The channel's area is the sum of its leaves, each counted as often as the
+channel places it, plus an allowance of a fifth of that sum for the wiring
+between the leaves. A drawn leaf gives the bounding box of its layout from
+its own sign-off run (signoff/LEAF.toml). A leaf not yet drawn, and any device
+still held in a SPICE level, gives the summed area of its devices (MOS gate
+area, resistor body, MIM plate), an estimate that leaves out wiring, spacing
+and wells. The table gives each leaf's share.
 
 {{area}}
 
-11. Curves and run
+12. Curves and run
 ==================
 
 The tables and the curves come from one ``signoff run`` of each
@@ -418,3 +546,8 @@ doc/plot_figures.py and doc/plot_layout.py, and say so.
 
    Layout of A1 with its feedback network (doc/plot_layout.py, from
    ``make layout_image``).
+
+.. figure:: leaves_layout.png
+
+   Every drawn leaf at one scale (doc/plot_leaves.py, from build/layout/*.gds
+   by ``make layout_image``).

@@ -1159,3 +1159,160 @@ A6, the array and the larger ctrl takes its own mismatch draw, and the draws
 of the existing devices change with them, which would explain the shift. No
 run has separated the two. The row stays in ``signoff/pending`` with the five
 attempts of section 3.9.
+
+12. Drawn leaves
+================
+
+Every leaf is drawn by its own script in ``layout/`` from the kit's device
+generators and the procedures of ``layout/channel.tcl``, which were taken out
+of A1's script unchanged (A1's GDS is the same shape for shape). Each leaf
+has its own configuration, ``signoff/LEAF.toml``, with DRC, LVS and one row
+on the leaf alone, and the channel's configuration gives every drawn leaf its
+layout.
+
+12.1 Extraction with merged fingers
+-----------------------------------
+
+Magic's extraction writes every finger as a device of its own. The op-amp's
+37 schematic devices became 230 in the extracted netlist, and with four
+op-amps in the channel one linearity run at tt took 47 s against 13 s on the
+schematics (ngspice alone on one core). The same netlist with parallel devices
+of equal size merged into one device with M (``ext2spice merge
+conservative``, ``layout/extract/merged.tcl``) keeps every finger's junction
+areas and every wiring capacitance (cthresh 0) and has 53 devices. The run
+then took 15.5 s with the same figures to 0.1 uV of settling. The channel's
+configuration names these netlists as the leaves' extracted netlists, and
+signoff still matches each one against its schematic. A1 stays on signoff's
+own extraction, which pip_load and rf_orientation read.
+
+With Magic's netlists of every leaf the channel's DC operating point on the
+500 kOhm range did not converge by gmin or source stepping, and the
+transient operating point that ngspice fell back to left A1's output
+1.26 V from vref (a latched state of the loop). The merged netlists converge
+by gmin stepping alone. KLU also converged on Magic's netlists, in case the
+merged ones ever stop doing so.
+
+12.2 Capacitance that Magic adds over the MIM plates
+----------------------------------------------------
+
+Magic counts coupling from the metal4 over each MIM unit's top plate to its
+metal3 bottom plate, about 4.5 fF a 6.1 um unit of Cinj and about 71 fF a
+27.25 um unit of the lag bank. The extracted array is therefore about 0.64 pF
+(6%) larger than the schematic's at tt, with steps of 0.115 to 0.124 pF a
+code against 0.109 pF, and the extracted lag is about 4.5% longer (0.624
+against 0.596 us a step at tt). In silicon the top plate shields most of that
+coupling, so these figures are pessimistic for the lag and optimistic for the
+C-fast range. The C-fast search and the lag search measure both on the
+channel, so the codes they choose follow the extracted values.
+
+The a3_network leaf's own row first failed at slow (0.56 steps against 0.5),
+because a plate that is switched out follows fb, and metal5 buses crossing
+other groups' plates coupled about 7 fF a crossing into the selected plates,
+which adds lag at some codes and not at others. The 32, 20 and 16 groups now
+fill whole columns, the centre columns reach their buses through three
+widened gaps, and each plate track in the channel runs between two driven
+gate lines. The row gives 0.07 to 0.13 steps.
+
+The a4_feedback leaf's row holds its corner within 5% of the schematic's
+devices with 0.06 points in hand at fast (4.94%). Magic extracts 22.5 fF
+between Cfb's plates beside the model's own edge term, and at the low MIM
+corner Cfb shrinks by 11.5% while that 22.5 fF does not. The extra
+capacitance raises A4's margin, so the thin margin is in a check of the
+drawing, not of the loop.
+
+12.3 Figures moved by the extraction
+------------------------------------
+
+The table compares the clean-clone CI run of the channel on the schematics
+(A1 alone extracted, revision 016d0a2) with a sign-off run on every leaf
+extracted, and lists each row and corner that moved by more than a tenth of
+its margin. Both runs are on the transistors; the second shared the machine
+with other runs, which moves no figure.
+
+==========================  =========  ==========  =========  ===========
+row                         corner     schematics  extracted  of margin
+==========================  =========  ==========  =========  ===========
+comp_80_tau, us             slow       39.68       41.00      miss
+comp_80_tau, us             slow_cold  38.91       40.18      miss
+comp_80_tau, us             tt         37.11       37.82      25%
+comp_overshoot, %           slow       7.35        7.82       18%
+comp_overshoot, %           slow_cold  6.72        7.23       16%
+comp_drift_overshoot, %     slow       5.98        6.56       14%
+pm_a3, deg                  slow_cold  67.5        74.0       29%
+pm_a4, deg                  fast       61.5        59.1       14%
+pm_a5, deg                  fast       61.8        59.4       14%
+bw_500k_margin, kHz         slow       257.2       263.2      16%
+cfast_residual, pF          tt         0.012       0.034      12%
+function_clamp, mV          slow       0.24        0.46       13%
+==========================  =========  ==========  =========  ===========
+
+The lag bank's extracted capacitance (section 12.2) lengthens every lag by
+about 4.5%, which the lag search with C-fast on cannot take back at 80%,
+so comp_80_tau rises by 0.7 to 1.3 us and now misses at slow, slow_cold and
+fast. The same longer lag raises the overshoot of the 75% trim at slow. A3's
+margin rises once the extraction replaces the estimates of 100 fF on its
+summing node and 0.78 pF on fb (the extracted summing node carries about
+168 fF), and Cfb's and the ladder's extracted capacitance slow A4's and A5's
+loops by about 3 degrees. offset_modes fell from 3.07 to 2.81 mV with the
+mismatch draws of the extracted devices, and the other rows moved by
+less than a tenth of their margins.
+
+13. Kick when the compensation is switched
+==========================================
+
+The fraction switch is a pair of 120/0.5 um PMOS in series, and it first
+stood at A3's summing node. When fon_b fell, the 3.3 V gate edge moved about
+1 pC of gate charge out of the summing node. A3 turned that charge into a
+step of vc, and the compensation's positive loop amplified the pipette's
+response to it. ``comp_step`` switches the compensation of the trimmed
+channel from code 0 to its 75% code and back, with the specification's cell
+held at -80 mV and the leak and lag as trimmed. The membrane moved 6.1 to
+7.1 mV the wrong way before it settled 2.2 to 2.4 mV the right way, and the
+pipette swung over 75 to 105 mV. Switching off gave 0.19 to 0.22 mV, which
+the positive loop, open by then, does not amplify.
+
+Attempt 1 moved the switch to stand between frac and R3b, so that the charge
+of its gate edges flows into A4's output. Only the share that passes through
+R3b before the switch closes, or that is left on the node between the switch
+and R3b after it opens, reaches the summing node. The devices and their
+sizes were unchanged. It met the row comp_on_kick (1 mV at every corner), as
+the table below gives, with the membrane's wrong-way kicks at switch-on and
+switch-off and the pipette's span over the run, before and after the move.
+
+=========  =========  ==========  ===========  =========  ==========  ===========
+corner     on before  off before  span before  on after   off after   span after
+=========  =========  ==========  ===========  =========  ==========  ===========
+tt         6.88 mV    0.21 mV     95 mV        0.00 mV    0.25 mV     12 mV
+slow       6.32 mV    0.22 mV     84 mV        0.00 mV    0.26 mV     11 mV
+slow_cold  6.11 mV    0.20 mV     75 mV        0.00 mV    0.23 mV     11 mV
+fast       7.11 mV    0.19 mV     105 mV       0.30 mV    0.23 mV     14 mV
+=========  =========  ==========  ===========  =========  ==========  ===========
+
+The kick that is left comes mostly at switch-off, where it was already 0.2 mV
+before the move. The switch's charge at the summing node was therefore not
+its main source. The membrane is taken against vref in this run, because
+vref's 10 Ohm source lets it bounce by about 0.3 mV at each edge, and that
+bounce moves both sides of the cell alike.
+
+The other figures of ``comp_step`` moved little. The lag search kept its
+codes at tt, slow and slow_cold and took 17 in place of 18 at fast, where the
+overshoot fell from 2.3% to 1.0%. comp_tau moved by at most 0.2 us and
+comp_overshoot by at most 0.05 points elsewhere. The 10 pF electrode's lag
+code rose from 21 to 24 at slow and from 23 to 25 at slow_cold, and
+comp_wide_ringing and comp_wide_rail still read 2 reversals and 0 us at
+every corner. A3's margin (``a3_loop``) moved by less than 1 degree, and its
+lowest value, at slow_cold, rose from 74.0 to 75.0 degrees.
+At slow, ``comp_cfast`` and ``comp_cfast_wide`` chose the same codes as
+before, and comp_80_tau moved from 41.00 to 41.04 us.
+
+Attempt 1 was nevertheless taken back, because frac swings 0.2 to 2.6 V over
+the compensation's range, and the PMOS pair with its gate at 0 V has 490 Ohm
+at 1.4 V but 35 kOhm at 0.95 V and about 1 MOhm at 0.8 V at slow_cold
+(a DC run of the pair on the kit's ss models at 0 C). The compensation would
+open for pipette currents that take iout about 1 V above vref at code 24,
+which no row of the step bench reaches, so its rows could not show it
+(finding 7 of the first review). The switch stands at the summing node again,
+where the row gives 6.1 to 7.1 mV, and comp_on_kick stays in
+``signoff/pending`` with one recorded attempt. The next one is a
+charge-cancelling dummy at the summing node, driven by the complement of
+fon_b.

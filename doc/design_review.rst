@@ -601,3 +601,88 @@ in series with the fixed lag units, the noise at C-fast code 0 (the
 transmission gates' noise is positive in ``.noise``), the unselected groups'
 load on A3 (at most 3.3 pF above A1's loop bandwidth), and the order of the
 three searches in the step bench's ngspice processes.
+
+9. Review of the control register plan
+======================================
+
+One reviewer had the specification, the whole plan, the earlier findings and
+the register's plan (architecture section 7.6), with the built channel's
+netlists for cross-checks, and worked by reading and hand calculation.
+Finding 26 came up while the plan was written, and finding 27 from a run of
+the landed channel. The level shifters, the hold and the register on the
+running channel are built next, so findings 24 and 25 name the runs that
+will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A parity bit passes a frame slipped by one bit when a chain of
+       channels gets equal frames, and comp 24 rotated becomes 48 or 12.
+       With sdi stuck high an all-ones frame (comp 63) has good parity, and
+       a read-back after a refused load shows the frame sent.
+     - High, many channels take a wrong setting silently
+     - A 6-bit sync field (101100, whose leading and trailing parts never
+       match, so every slip of 1 to 5 bits fails it) and a CRC-8 (0x2F)
+       checked at load. Every load copies the setting in use and the sticky
+       error flag back into the shift register.
+     - ``reg_bench``: rows reg_bench_failures and reg_bench_frames, with
+       frames slipped by 1 and 4 bits, all-ones, bad CRC and mid-shift loads
+       refused in each of three chained copies. The planted fault
+       reg_crc_polynomial.patch is caught by it.
+   * - 23
+     - sdo launched on the edge that captures the next sdi leaves about
+       0.17 ns of hold margin at fast against the sclk skew between
+       neighbours.
+     - High, a failing hop slips every frame downstream
+     - sdo leaves through a falling-edge stage, and the flow times two
+       chained copies with the hop.
+     - ``reg_flow``: the pair's setup and hold rows at slow and fast with a
+       5% derate, and its allowed neighbour skew of about half a clock
+       period either way.
+   * - 24
+     - At power-up the shadow comes up at random, and a hold that lets go
+       near 1 V applies range 1 with a comp code above 24 to about a quarter
+       of several hundred channels.
+     - High
+     - A vdd-domain latch holds every level-shifted output low, set by a
+       vccd-low detector and the level-shifted rst_n, cleared only by a load
+       that passed the frame check (the register's load_passed output).
+     - The power-up run of the register on the channel in both supply
+       orders, built next. ``reg_reset`` shows that rst_n leaves no output
+       unknown.
+   * - 25
+     - The level shifter sized at vccd 1.60 V with vdd 3.0 V may not flip at
+       vccd 1.60 V with vdd 3.6 V on sf.
+     - High
+     - Size the shifter at that crossing with 3-sigma mismatch and keep the
+       crossing as a row.
+     - The level shifter's row and the channel's register bench at four
+       corners, built next.
+   * - 26
+     - The register reset to the 5 MOhm range while the hold pulled every
+       output low, which is the 500 kOhm range: two quiet states.
+     - Minor
+     - One quiet state, every code bit 0, on which ctrl keeps the
+       compensation off.
+     - ``reg_reset`` (no output of the gate netlist unknown after rst_n)
+       and ``reg_bench``, whose every reset, one of them in the middle of a
+       frame, must show every code and the flag at 0.
+   * - 27
+     - Switching the compensation on during a -80 mV hold: fon_b's 3.3 V edge
+       couples about 1 pC through the 2 x 120/0.5 um fraction switch into
+       A3's summing node, and the positive loop turns it into a wrong-way
+       kick of the membrane, 3.0 mV at tt with lag code 24.
+     - Moderate, every mode change of the compensation disturbs the cell
+     - Not mended yet. Moving the switch to frac met the row but opened the
+       compensation for iout about 1 V above vref, because the PMOS pair
+       then sits at frac's swing (design_notes.rst, section 13). A
+       charge-cancelling dummy at the summing node is the next attempt.
+     - ``comp_step``: project row comp_on_kick at every corner, 6.1 to
+       7.1 mV with the trimmed lag, in ``signoff/pending``.

@@ -34,19 +34,11 @@ SOURCES = {
 }
 
 # blocks of the channel besides A1, with their instances
-BLOCKS = {
-    "bias": [("bias", 1)],
-    "ctrl": [("ctrl", 1)],
-    "a2": [("a2", 1), ("opamp", 1)],
-    "a3": [("a3", 1), ("opamp", 1)],
-    "a4": [("a4", 1), ("opamp", 1), ("mdac", 1)],
-    "a5": [("a4", 1), ("opamp", 1), ("mdac", 1)],
-    "a6": [("a6", 1), ("driver", 1), ("cinj", 1)],
-}
-NETLISTS = {"bias": "build/netlist/bias.spice", "ctrl": "build/netlist/ctrl.spice",
-            "opamp": "build/netlist/opamp.spice", "mdac": "build/netlist/mdac.spice",
-            "driver": "build/netlist/driver.spice", "cinj": "build/netlist/cinj.spice",
-            "a2": "spice/a2.spice", "a3": "spice/a3.spice", "a4": "spice/a4.spice", "a6": "spice/a6.spice"}
+LEVELS = ["spice/hauclamp.spice", "spice/a2.spice", "spice/a3.spice", "spice/a4.spice", "spice/a6.spice"]
+NETLIST_FOLDER = "build/netlist"
+
+# top-level wiring between the leaves, as a share of the leaves' sum
+WIRING_ALLOWANCE = 0.20
 
 
 class DatasheetError(Exception):
@@ -253,6 +245,44 @@ def wide_table():
 
 
 # -----------------------------------------------------------------------------
+# Control register
+# -----------------------------------------------------------------------------
+
+REGISTER_FIGURES = [
+    ("reg_flow", "reg_setup_slack_slow_ns", "register, worst setup slack at slow, ns"),
+    ("reg_flow", "reg_hold_slack_slow_ns", "register, worst hold slack at slow, ns"),
+    ("reg_flow", "reg_setup_slack_fast_ns", "register, worst setup slack at fast, ns"),
+    ("reg_flow", "reg_hold_slack_fast_ns", "register, worst hold slack at fast, ns"),
+    ("reg_flow", "reg_pair_setup_slack_slow_ns", "two chained, worst setup slack at slow, ns"),
+    ("reg_flow", "reg_pair_hold_slack_slow_ns", "two chained, worst hold slack at slow, ns"),
+    ("reg_flow", "reg_pair_setup_slack_fast_ns", "two chained, worst setup slack at fast, ns"),
+    ("reg_flow", "reg_pair_hold_slack_fast_ns", "two chained, worst hold slack at fast, ns"),
+    ("reg_flow", "reg_pair_skew_late_ns", "next channel's sclk may arrive later by, ns"),
+    ("reg_flow", "reg_pair_skew_early_ns", "next channel's sclk may arrive earlier by, ns"),
+    ("reg_flow", "reg_drc_violations", "routed register, DRC violations"),
+    ("reg_flow", "reg_antenna_violations", "routed register, antenna violations"),
+    ("reg_flow", "reg_core_area_um2", "routed register, core area, um2"),
+    ("reg_flow", "reg_power_shift_uw", "power shifting at 20 MHz, tt 1.80 V, uW"),
+    ("reg_flow", "reg_power_idle_uw", "power with sclk stopped, tt 1.80 V, uW"),
+    ("reg_bench", "frames", "frames checked by the chained bench"),
+    ("reg_bench", "failures", "failing cases of the chained bench"),
+    ("reg_reset", "unknown_outputs", "outputs unknown after rst_n, gate netlist"),
+]
+
+
+def register_table():
+    """The register's figures from the sign-off run, which runs its benches
+    once, in the folder of the typical corner."""
+    spec = os.path.join(SIGNOFF, "hauclamp", "spec")
+    rows = []
+    for bench in dict.fromkeys(bench for bench, _, _ in REGISTER_FIGURES):
+        wanted = [(name, label) for folder, name, label in REGISTER_FIGURES if folder == bench]
+        found = printed(os.path.join(spec, bench, "tt", "command.log"), [name for name, _ in wanted])
+        rows += [[label, number(found[name]), bench] for name, label in wanted]
+    return grid(["figure", "value", "bench"], rows)
+
+
+# -----------------------------------------------------------------------------
 # Area
 # -----------------------------------------------------------------------------
 
@@ -282,15 +312,83 @@ def device_area(path):
     return area
 
 
-def area_table(a1_area):
-    rows = [["a1 (with Rf, Cf and the 500 kOhm branch)", f"{a1_area:,.0f}", "drawn layout, bounding box"]]
-    total = a1_area
-    for block, parts in BLOCKS.items():
-        block_area = sum(device_area(NETLISTS[name]) * count for name, count in parts)
-        total += block_area
-        rows.append([block, f"{block_area:,.0f}", "estimate, summed device area"])
-    rows.append(["channel", f"{total:,.0f}", "a1 drawn, the rest estimated"])
-    return grid(["block", "area, um2", "source"], rows)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def subcircuits(paths):
+    """Each subcircuit's text, by name, from the files given."""
+    found = {}
+    for path in paths:
+        with open(os.path.join(ROOT, path)) as stream:
+            text = re.sub(r"\n\+", " ", stream.read())
+        for match in SUBCKT.finditer(text):
+            end = text.lower().index(".ends", match.end())
+            found[match.group(1)] = text[match.end():end]
+    return found
+
+
+def copies(top, definitions):
+    """How many times each subcircuit is placed under top."""
+    counts = {}
+
+    def walk(name, factor):
+        for line in definitions[name].splitlines():
+            words = line.split()
+            if not words or words[0][:1].lower() != "x" or "=" in words[-1]:
+                continue
+            child = words[-1]
+            if child in definitions:
+                counts[child] = counts.get(child, 0) + factor
+                walk(child, factor)
+
+    walk(top, 1)
+    return counts
+
+
+def leaf_area(leaf):
+    """Area of a drawn leaf from its own sign-off run, or None if it has
+    none."""
+    path = os.path.join(SIGNOFF, leaf, "report.json")
+    if not os.path.exists(path):
+        return None
+    with open(path) as stream:
+        figures = json.load(stream)["figures"]
+    key = f"{leaf}.area_um2"
+    if key not in figures:
+        raise DatasheetError(f"{path} has no {key}")
+    return float(figures[key])
+
+
+def area_table(leaves):
+    """Each leaf's area times its copies in the channel, from its layout
+    where it is drawn, with the top-level wiring allowance."""
+    netlists = [os.path.join(NETLIST_FOLDER, f"{leaf}.spice") for leaf in leaves]
+    definitions = subcircuits(LEVELS + netlists)
+    counts = copies("hauclamp", definitions)
+    entries = []
+    for leaf in leaves:
+        if leaf not in counts:
+            raise DatasheetError(f"leaf {leaf} is not placed in the channel")
+        drawn = leaf_area(leaf)
+        if drawn is None:
+            area, source = device_area(os.path.join(NETLIST_FOLDER, f"{leaf}.spice")), "estimate, summed device area"
+        else:
+            area, source = drawn, "drawn layout, bounding box"
+        entries.append((leaf, counts[leaf], area, source))
+    for level in LEVELS:
+        level_area = device_area(level)
+        if level_area > 0.0:
+            entries.append((os.path.basename(level), 1, level_area, "estimate, devices still in the level"))
+    leaves_sum = sum(count * area for _, count, area, _ in entries)
+    total = leaves_sum * (1.0 + WIRING_ALLOWANCE)
+    rows = [[name, count, f"{area:,.0f}", f"{count * area:,.0f}", f"{100 * count * area / total:.1f}%", source]
+            for name, count, area, source in entries]
+    rows.append(["top-level wiring", "", "", f"{leaves_sum * WIRING_ALLOWANCE:,.0f}",
+                 f"{100 * WIRING_ALLOWANCE / (1.0 + WIRING_ALLOWANCE):.1f}%",
+                 f"allowance, {100 * WIRING_ALLOWANCE:.0f}% of the leaves"])
+    drawn_count = sum(1 for entry in entries if entry[3].startswith("drawn"))
+    rows.append(["channel", "", "", f"{total:,.0f}", "100%", f"{drawn_count} of {len(entries)} parts drawn"])
+    return grid(["leaf", "copies", "area each, um2", "area, um2", "share", "source"], rows)
 
 
 # -----------------------------------------------------------------------------
@@ -304,8 +402,8 @@ def main():
         locked = read_rows("signoff/hauclamp.limits.toml")
         project = read_rows("signoff/hauclamp.toml")
         a1_rows = read_rows("signoff/a1.limits.toml")
-        with open(os.path.join(SIGNOFF, "a1", "report.json")) as stream:
-            a1_area = json.load(stream)["figures"]["a1.area_um2"]
+        with open(os.path.join(ROOT, "signoff", "hauclamp.toml"), "rb") as stream:
+            leaves = tomllib.load(stream)["library"]["cells"]
         parts = {
             "rows": rows_table(locked, values, "hauclamp"),
             "project_rows": rows_table(project, values, "hauclamp"),
@@ -315,7 +413,8 @@ def main():
             "wide": wide_table(),
             "cfast": cfast_table(),
             "leak": leak_table(),
-            "area": area_table(a1_area),
+            "area": area_table(leaves),
+            "register": register_table(),
         }
         with open(TEMPLATE) as stream:
             text = stream.read()

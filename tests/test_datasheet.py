@@ -62,6 +62,22 @@ def test_device_area_refuses_a_device_without_size(tmp_path):
         datasheet.device_area(str(path))
 
 
+def test_copies_follow_the_hierarchy():
+    definitions = datasheet.subcircuits([os.path.join(CASES, "placed_levels.spice")])
+    assert datasheet.copies("top", definitions) == {"level": 2, "leaf": 3}
+
+
+def test_leaf_area_needs_its_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "SIGNOFF", str(tmp_path))
+    assert datasheet.leaf_area("opamp") is None
+    (tmp_path / "opamp").mkdir()
+    (tmp_path / "opamp" / "report.json").write_text('{"figures": {"bias.area_um2": 10}}')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.leaf_area("opamp")
+    (tmp_path / "opamp" / "report.json").write_text('{"figures": {"opamp.area_um2": 4800.5}}')
+    assert datasheet.leaf_area("opamp") == pytest.approx(4800.5)
+
+
 # -----------------------------------------------------------------------------
 # Run records
 # -----------------------------------------------------------------------------

@@ -456,3 +456,64 @@ def test_search_stops_on_a_garbled_trial():
 
     with pytest.raises(measure.MeasureError):
         measure.first_settled(settles, 20, 64)
+
+
+# -----------------------------------------------------------------------------
+# Wrong-way kicks at a mode's switching
+# -----------------------------------------------------------------------------
+
+ON, OFF = 100e-6, 400e-6
+
+
+def switched_record(kick_on, kick_off, shift=4.8e-3, offset=-0.08):
+    """A level that dips kick_on the wrong way at ON before it moves by shift,
+    and overshoots kick_off the wrong way at OFF before it returns."""
+    corners = [(0.0, 0.0), (ON, 0.0), (ON + 10e-6, -kick_on), (ON + 100e-6, shift), (OFF, shift),
+               (OFF + 10e-6, shift + kick_off), (OFF + 100e-6, 0.0), (600e-6, 0.0)]
+    time = np.linspace(0.0, 600e-6, 6001)
+    value = np.interp(time, *zip(*corners))
+    return time, offset + value
+
+
+def test_kicks_of_a_known_record():
+    on, off, worse = measure.wrong_way_kicks(*switched_record(3.0e-3, 1.0e-3), ON, OFF)
+    assert on == pytest.approx(3.0e-3, rel=1e-6)
+    assert off == pytest.approx(1.0e-3, rel=1e-6)
+    assert worse == pytest.approx(3.0e-3, rel=1e-6)
+
+
+def test_kicks_keep_their_size_with_the_sign_swapped():
+    time, value = switched_record(3.0e-3, 1.0e-3)
+    on, off, _ = measure.wrong_way_kicks(time, -value, ON, OFF)
+    assert on == pytest.approx(3.0e-3, rel=1e-6)
+    assert off == pytest.approx(1.0e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("kick_on, kick_off", [(2.5e-3, 0.4e-3), (0.4e-3, 2.5e-3)])
+def test_kicks_take_the_worse_switching(kick_on, kick_off):
+    on, off, worse = measure.wrong_way_kicks(*switched_record(kick_on, kick_off), ON, OFF)
+    assert (on, off) == (pytest.approx(kick_on, rel=1e-6), pytest.approx(kick_off, rel=1e-6))
+    assert worse == pytest.approx(2.5e-3, rel=1e-6)
+
+
+def test_a_record_that_only_moves_the_right_way_has_no_kick():
+    time, value = switched_record(-1.0e-3, -1.0e-3)
+    assert measure.wrong_way_kicks(time, value, ON, OFF) == (0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("garble", ["reversed", "nan", "short", "flat", "order"])
+def test_kicks_refuse_a_garbled_record(garble):
+    time, value = switched_record(3.0e-3, 1.0e-3)
+    on, off = ON, OFF
+    if garble == "reversed":
+        time = time[::-1]
+    elif garble == "nan":
+        value[3000] = np.nan
+    elif garble == "short":
+        value = value[:-1]
+    elif garble == "flat":
+        value = np.full_like(time, -0.08)
+    else:
+        on, off = OFF, ON
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_way_kicks(time, value, on, off)

@@ -12,6 +12,14 @@ switched capacitor array injects the electrode's charging current into the
 pipette (C-fast). The channel uses only 5 V MOS devices, the kit's poly
 resistors and MIM capacitors, on a 3.0 to 3.6 V supply over 0 to 70 C.
 
+What is not built or not met yet is listed in `signoff/pending`, which CI
+prints. The control register's logic stands alone: the level shifters, the
+power-up hold and the register on the running channel come next, and the
+channel is driven from its static code pins until then. comp_80_tau, the
+compensated step at 80% with C-fast, misses its 40 us at slow, slow_cold and
+fast by up to 1.0 us, and offset_modes meets its 3 mV but not the 2.0 mV
+that would leave a third in hand.
+
 1. Block diagram
 ----------------
 
@@ -59,15 +67,19 @@ under the compensation moves charge into the cell.
 
 The table below gives each row at the typical corner (3.3 V, 27 C) and at its
 worst corner, from the `.ci/run` of this revision. The datasheet,
-`doc/datasheet.rst`, gives every row at every corner with its source and
-condition, with the power, the offset with and without compensation, the
-usable full scale, the compensable region and the area. A1 is simulated as
-extracted from its layout (capacitance only) in every bench of the channel,
-and the other blocks (bias, op-amp, DAC, control and the levels above) from
-their schematics. The A2, A3, A4 and A5 loop rows use no A1 and come from the
-schematics alone. model_noise and model_a1_noise come from the behavioural
-model, fitted at each corner to block simulations of the same cells. The rows
-below the specification's are the project's own.
+`doc/datasheet.rst`, gives every row at each corner at which it is held,
+with its source and condition, the power, the offset with and without
+compensation, the usable full scale, the compensable region and the area.
+Most rows are held at all four corners. offset_sigma, offset_modes, power
+and function_typical are held at tt only, the mismatch rows of the
+linearity at tt, slow and slow_cold, bw_500k_margin at slow, and the
+register's rows once. Every leaf is simulated as extracted from its layout
+(capacitance only) in every bench of the channel. signoff's lines say 'met
+on the schematic' where a bench still holds a leaf simulated from its
+schematic, and 'met' where every leaf it holds is extracted. model_noise and
+model_a1_noise come from the behavioural model, fitted at each corner to
+block simulations of the same cells. The rows below the specification's are
+the project's own.
 `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
@@ -147,15 +159,29 @@ overshoot within 0.4 points, and the leak at code 31, where the subtracted
 conductance agrees within 0.2% (figures that gate nothing). A1's share of the noise is held to its 2.0 pA
 budget by the project row model_a1_noise.
 
-A1 has its own configuration, `signoff/a1.toml`, which signs it off alone
-with zero DRC errors (KLayout deck and Magic's full rules), an LVS match and
-its loop phase margin on both ranges at every corner (75.9 degrees or more on
-the 5 MOhm range and 68.9 degrees or more on the 500 kOhm range, biased by a
-bench current source). A1 with its feedback network covers 24,958 um2
-(`a1.area_um2`). The picture below is generated from the layout
-(`make layout_image`).
+Every leaf is drawn by a short Magic script in `layout/` and has its own
+configuration in `signoff/`, which signs it off alone with zero DRC errors
+(KLayout deck and Magic's full rules), an LVS match and one row on the leaf
+with its real load at every corner. The table lists them.
 
-![A1 layout](doc/a1_layout.png)
+| leaf        | own row              | what it holds                                                       |
+|-------------|----------------------|---------------------------------------------------------------------|
+| a1          | a1_pm_5m, a1_pm_500k | A1's loop phase margin on both ranges, at least 45 degrees          |
+| opamp       | opamp_pm_follower    | follower's loop margin into A2's network, at least 45 degrees       |
+| bias        | bias_out_error       | every output within 1% of 5 uA into a diode load                    |
+| mdac        | mdac_dnl             | ladder DNL over the 64 codes, at least -0.5 LSB                     |
+| ctrl        | ctrl_truth_errors    | no output off its rail over 44 input vectors                        |
+| driver      | driver_pm            | A6's loop margin into the array at code 127, at least 45 degrees    |
+| cinj        | cinj_step            | every C-fast step rising and at most 0.2 pF                         |
+| a2_network  | a2_network_balance   | common-mode gain at most 0.1% of the differential gain              |
+| a3_network  | a3_network_lag       | lag within half a step of its straight line, every code, both modes |
+| a4_feedback | a4_feedback_corner   | RC corner within 5% of the schematic's devices                      |
+| a6_feedback | a6_feedback_ratio    | divider at 5/12 within 0.1%                                         |
+
+The picture below shows every drawn leaf at one scale, generated from the
+layouts (`make layout_image`). The datasheet gives each leaf's area.
+
+![drawn leaves](doc/leaves_layout.png)
 
 The input noise, the compensated step and the response of the current output
 at tt are shown below (`make plots` after a sign-off run, from its records of
@@ -171,21 +197,24 @@ this revision, with the model's noise of each source beside the transistors').
 -------
 
 The channel `hauclamp` (spice/hauclamp.spice) has the pins below. Logic inputs
-are static 3.3 V CMOS levels.
+are static 3.3 V CMOS levels. In every code bus the pin numbered 0 is the
+least significant bit (comp0, lag0, leak0, cfast0). The compensation acts
+only on the 5 MOhm range: on the 500 kOhm range ctrl keeps the fraction
+switch open whatever the comp code.
 
-| pin              | direction | function                                                      |
-|------------------|-----------|---------------------------------------------------------------|
-| vdd, vss         | supply    | 3.0 to 3.6 V, 0 V                                             |
-| vref             | input     | reference and bath potential, 1.4 V, 3.9 uA load              |
-| ibias            | input     | 10 uA bias current into the pin                               |
-| vclamp           | input     | command, the pipette follows vref - (vclamp - vref)           |
-| pip              | input     | pipette electrode                                             |
-| iout             | output    | vref + Rf * Ip, full scale +-1.2 V                            |
-| range            | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                          |
-| comp0 to comp5   | input     | compensation fraction, code / 64                              |
-| lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 + 0.15 * code us with C-fast on |
-| leak0 to leak5   | input     | leak subtraction, 0.625 nS * code on 5 MOhm                   |
-| cfast0 to cfast6 | input     | electrode neutralization, 0.109 pF * code at tt, off at code 0 |
+| pin              | direction | function                                                                               |
+|------------------|-----------|----------------------------------------------------------------------------------------|
+| vdd, vss         | supply    | 3.0 to 3.6 V, 0 V                                                                      |
+| vref             | input     | reference and bath potential, 1.4 V, 3.9 uA load                                       |
+| ibias            | input     | 10 uA bias current into the pin                                                        |
+| vclamp           | input     | command, the pipette follows vref - (vclamp - vref)                                    |
+| pip              | input     | pipette electrode                                                                      |
+| iout             | output    | vref + Rf * Ip, full scale +-1.2 V                                                     |
+| range            | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                                                   |
+| comp0 to comp5   | input     | compensation fraction, code / 64, on the 5 MOhm range only                             |
+| lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 + 0.15 * code us with C-fast on            |
+| leak0 to leak5   | input     | leak subtraction, 0.625 nS * code on 5 MOhm nominal (0.54 to 0.73 nS over the corners) |
+| cfast0 to cfast6 | input     | electrode neutralization, about 0.12 pF * code at tt, off at code 0                    |
 
 vref supplies 3.9 uA at zero signal through A2's taps and Rw's match. Over
 full scale A4's ladder adds (iout - vref) / 200 kOhm at compensation code 0,
@@ -196,6 +225,40 @@ while vc moves with C-fast on. The lag trim is set once per cell by a search on 
 (`benches/comp_step.py`): it takes the first code that settles with the
 cell's admittance raised by 5% and whose next two codes settle too. The
 actual lag is 1.31 times nominal at slow and 0.74 times at fast.
+
+The control register (rtl/hauclamp_reg.sv) holds every code of the channel
+and is loaded over a serial chain. It is built on sky130_fd_sc_hd at vccd
+(1.60 to 1.95 V) and is not yet placed on the channel, which the benches
+still drive from its static pins. Its pins are listed below.
+
+| pin              | direction | function                                                            |
+|------------------|-----------|---------------------------------------------------------------------|
+| sclk             | input     | shift clock, 20 MHz at most, run only while a setting is loaded    |
+| sdi              | input     | serial data, sampled on the rising edge of sclk                     |
+| sdo              | output    | serial data to the next channel's sdi, launched on the falling edge |
+| load             | input     | checks the frame and loads it on the first rising edge it is high   |
+| rst_n            | input     | asynchronous reset to the quiet state, low active                   |
+| range .. cfast   | output    | the 26 code bits, every one 0 in the quiet state                    |
+| frame_error      | output    | sticky, set by a refused load, cleared by rst_n                     |
+| load_passed      | output    | high from a load that passed the frame check until load falls       |
+
+A frame has 40 bits, shifted in from bit 39. A load is taken only when the
+sync field and the CRC-8 (polynomial 0x2F, initial value 0xFF, most
+significant bit first) check. Otherwise the shadow keeps its setting and
+frame_error is set. Every load, good or refused, copies the setting in use
+and the flag back into the shift register with the reply pattern in place of
+the sync field, so the next frame shifted through reads back what the
+channel applies. The host sends the farthest channel's frame first.
+
+| bits  | frame sent         | frame read back                            |
+|-------|--------------------|--------------------------------------------|
+| 39:34 | sync field 101100  | reply pattern 01001, then frame_error (34) |
+| 33    | range              | range                                      |
+| 32:27 | comp5 .. comp0     | comp5 .. comp0                             |
+| 26:21 | lag5 .. lag0       | lag5 .. lag0                               |
+| 20:15 | leak5 .. leak0     | leak5 .. leak0                             |
+| 14:8  | cfast6 .. cfast0   | cfast6 .. cfast0                           |
+| 7:0   | CRC-8 of bits 39:8 | CRC-8 of bits 39:8                         |
 
 4. Use
 ------
@@ -214,8 +277,12 @@ This one runs the tests of the project's own measurement code:
 
     make test
 
-Both install the Python packages they need. `make layout` draws A1 into
-`build/layout/a1.gds`. `make sim BENCH=noise CORNER=slow` runs one bench at
+Both install the Python packages they need. `make layout` draws every leaf
+from its script in `layout/` into `build/layout/LEAF.gds`, and extracts each
+one flat into `build/pex/LEAF.spice` with parallel fingers merged, which the
+channel's configuration names as the leaf's extracted netlist. Magic's own
+extraction writes every finger as a device, which made the channel's
+transients two to four times slower with the op-amp's 40-finger pairs. `make sim BENCH=noise CORNER=slow` runs one bench at
 one corner, and `make signoff` runs the whole sign-off.
 `make lag_scan` runs the step bench at every lag code at tt, slow, slow_cold
 and fast, outside CI, and writes the table to `doc/lag_scan.rst`. Its run on
@@ -237,7 +304,7 @@ of the specification's ranges, outside CI, and prints the table recorded in
 leak DAC's steps. `make datasheet` writes `doc/datasheet.rst` and its
 plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
-everything, builds the netlists from the schematics and A1's layout, runs
+everything, builds the netlists from the schematics and the leaves' layouts, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
 this machine (8 cores) a clean clone took 13.4 minutes, with an empty HOME.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
@@ -250,9 +317,12 @@ The sources are arranged as follows.
 
 | folder      | contents                                                        |
 |-------------|-----------------------------------------------------------------|
-| cells/      | xschem leaf cells: a1, opamp, bias, mdac, ctrl, driver, cinj    |
-| layout/     | Magic script that draws A1 and its feedback network             |
+| cells/      | xschem leaf cells, one a leaf (table of section 2)              |
+| layout/     | Magic scripts of the leaves and their shared procedures         |
 | spice/      | hand-written levels above: a2, a3, a4 (A4 and A5), a6, channel  |
+| rtl/        | control register in SystemVerilog                               |
+| tb/         | register testbench and reset test (Icarus)                      |
+| flow/       | register synthesis and OpenROAD flow scripts                    |
 | benches/    | ngspice benches, the step bench and the measurement code        |
 | model/      | behavioural model of the channel and the fits of its parameters |
 | signoff/    | sign-off configuration, the locked limits and the pending list  |
