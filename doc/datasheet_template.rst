@@ -63,13 +63,16 @@ static 3.3 V CMOS levels.
 | lag0 to lag5   | input     | lag trim, 12.3 + 0.6 * code us nominal, and          |
 |                |           | 0.3 + 0.15 * code us with any C-fast bit set         |
 +----------------+-----------+------------------------------------------------------+
-| leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm          |
+| leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm nominal, |
+|                |           | 0.54 to 0.73 nS * code with Rf over the corners      |
 +----------------+-----------+------------------------------------------------------+
-| cfast0 to      | input     | electrode neutralization, 0.109 pF * code at tt,     |
-| cfast6         |           | off at code 0                                        |
+| cfast0 to      | input     | electrode neutralization, about 0.12 pF * code at tt |
+| cfast6         |           | as extracted, off at code 0                          |
 +----------------+-----------+------------------------------------------------------+
 
-The compensation is on only when range is 1 and the code is not zero.
+In every code bus the pin numbered 0 is the least significant bit (comp0,
+lag0, leak0, cfast0). The compensation acts only on the 5 MOhm range, and is
+on only when range is 1 and the code is not zero.
 
 3. Conditions
 =============
@@ -187,8 +190,9 @@ A6 holds vn = vref + (12/5)(vc - vref) with a fixed gain. The injection array
 (Cinj) has 128 MIM units of 78 fF at tt with their top plates on the pipette.
 The C-fast code puts code / 128 of them on vn and leaves the rest on vc, which
 the pipette follows, so the array supplies the charging current of
-(7/5)(code / 128) * Cinj, 0.109 pF a code at tt, up to 13.9 pF at tt and
-12.0 pF at fast. At code 0 every unit sits on vc, so the array carries neither
+(7/5)(code / 128) * Cinj, 0.109 pF a code at tt on the schematic. As
+extracted, with the metal4 coupling that Magic counts over each plate, it
+is about 0.12 pF a code, up to 14.7 pF at tt and 12.8 pF at fast. At code 0 every unit sits on vc, so the array carries neither
 current nor A6's noise. A1's loop carries the whole array at every code, and
 the noise, bandwidth and A1 loop rows are taken with it in place. Any C-fast
 bit switches the 20 fixed lag units out and moves the lag bits down two

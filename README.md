@@ -54,7 +54,8 @@ takes the compensation's fraction.
 A6 holds vn = vref + (12/5)(vc - vref). The C-fast code puts code / 128 of the
 10.0 pF injection array on vn and leaves the rest on vc, which the pipette
 follows, so the array injects (7/5)(code / 128) * Cinj of the electrode's
-charging current: 0.109 pF a code at tt, up to 13.9 pF. At code 0 every unit
+charging current: 0.109 pF a code at tt on the schematic and about 0.12 pF
+as extracted, up to 14.7 pF. At code 0 every unit
 sits on vc and the array carries neither current nor A6's noise, but A1's loop
 carries its whole capacitance at every code. Any C-fast bit also selects the
 short lag, 0.3 + 0.15 * code us nominal, because with the electrode neutralized
@@ -83,59 +84,61 @@ the project's own.
 `signoff run` writes the full table over every corner to
 `build/signoff/hauclamp/spec/table.md`.
 
-| row                       | limit            | tt        | worst corner          | status              |
-|---------------------------|------------------|-----------|-----------------------|---------------------|
-| noise_5m                  | at most 12 pA    | 6.53 pA   | 6.96 pA (slow)        | met                 |
-| noise_5m_stretch          | at most 8 pA     | 6.53 pA   | 6.96 pA (slow)        | met (stretch)       |
-| bw_5m                     | at least 30 kHz  | 210 kHz   | 144 kHz (slow_cold)   | met                 |
-| bw_500k                   | at least 200 kHz | 341 kHz   | 257 kHz (slow)        | met                 |
-| pm_5m                     | at least 45 deg  | 67.4 deg  | 65.0 deg (fast)       | met                 |
-| pm_500k                   | at least 45 deg  | 72.8 deg  | 71.3 deg (fast)       | met                 |
-| comp_tau                  | at most 70 us    | 48.1 us   | 49.2 us (slow)        | met                 |
-| comp_overshoot            | at most 10%      | 4.1%      | 7.4% (slow)           | met                 |
-| nl_5m                     | at most 0.1%     | 0.0011%   | 0.0012% (slow)        | met                 |
-| nl_500k                   | at most 0.1%     | 0.0011%   | 0.0011% (tt)          | met                 |
-| offset_sigma              | at most 3 mV     | 1.52 mV   | tt only, 30 samples   | met                 |
-| power                     | at most 3 mW     | 2.08 mW   | tt only               | met                 |
-| function_typical          | at most 2%       | 0.47%     | tt only               | met                 |
-| function                  | at most 25%      | 0.47%     | 22.75% (slow_cold)    | met                 |
-| function_clamp            | at most 2 mV     | 0.24 mV   | 0.25 mV (slow_cold)   | met                 |
-| pm_a2                     | at least 45 deg  | 72.2 deg  | 68.5 deg (fast)       | met                 |
-| pm_a3                     | at least 45 deg  | 77.6 deg  | 67.5 deg (slow_cold)  | met, all 64 codes   |
-| pm_a4                     | at least 45 deg  | 68.0 deg  | 61.5 deg (fast)       | met, all 64 codes   |
-| model_noise               | at most 10%      | 0.17%     | 0.25% (slow)          | met, model          |
-| cfast_residual            | at most 0.2 pF   | 0.012 pF  | 0.037 pF (fast)       | met                 |
-| comp_80_tau               | at most 40 us    | 37.1 us   | 40.08 us (fast)       | missed, pending     |
-| comp_80_overshoot         | at most 10%      | 2.0%      | 2.0% (tt)             | met                 |
-| comp_wide_cfast_overshoot | at most 10%      | 0.0%      | 0.0% (every corner)   | met                 |
-| cfast_drift_overshoot     | at most 10%      | 0.03%     | 0.03% (tt)            | met                 |
-| cfast_over_ringing        | at most 2        | 2         | 2 (tt)                | met                 |
-| noise_5m_cfast            | at most 12 pA    | 6.54 pA   | 7.12 pA (slow)        | met                 |
-| nl_5m_mismatch            | at most 0.1%     | 0.0012%   | 0.0075% (slow_cold)   | met, 30 samples     |
-| nl_500k_mismatch          | at most 0.1%     | 0.0013%   | 0.0082% (slow_cold)   | met, 30 samples     |
-| comp_drift_tau            | at most 70 us    | 45.3 us   | 46.7 us (slow)        | met                 |
-| comp_drift_overshoot      | at most 10%      | 1.9%      | 6.0% (slow)           | met                 |
-| comp_wide_ringing         | at most 2        | 2         | 2 (every corner)      | met                 |
-| comp_wide_rail            | at most 0 us     | 0 us      | 0 us (every corner)   | met                 |
-| model_a1_noise            | at most 2.0 pA   | 1.29 pA   | 1.48 pA (slow)        | met, model          |
-| pip_load                  | at most 500 fF   | 73.6 fF   | one extracted netlist | met                 |
-| rf_orientation            | r1 on pip        | 1         | one extracted netlist | met                 |
-| leak_residual             | at most 0.625 nS | 0.014 nS  | 0.29 nS (fast)        | met                 |
-| leak_monotonic            | DNL of -0.5 step | -0.02     | -0.03 (slow_cold)     | met, all 64 codes   |
-| leak_inl                  | at most 1 step   | 0.015     | 0.016 (slow)          | met, all 64 codes   |
-| pm_a5                     | at least 45 deg  | 68.3 deg  | 61.8 deg (fast)       | met, all 64 codes   |
-| noise_5m_leak             | at most 12 pA    | 6.55 pA   | 6.98 pA (slow)        | met                 |
-| offset_modes              | at most 3 mV     | 3.07 mV   | tt only, 30 samples   | missed, pending     |
-| pm_a6                     | at least 45 deg  | 68.5 deg  | 64.7 deg (fast)       | met, all 128 codes  |
-| bw_500k_margin            | at least 220 kHz | -         | 257 kHz (slow)        | met, slow only      |
+| row                       | limit            | tt       | worst corner          | status             |
+|---------------------------|------------------|----------|-----------------------|--------------------|
+| noise_5m                  | at most 12 pA    | 6.53 pA  | 6.96 pA (slow)        | met                |
+| noise_5m_stretch          | at most 8 pA     | 6.53 pA  | 6.96 pA (slow)        | met (stretch)      |
+| bw_5m                     | at least 30 kHz  | 213 kHz  | 146 kHz (slow_cold)   | met                |
+| bw_500k                   | at least 200 kHz | 350 kHz  | 263 kHz (slow)        | met                |
+| pm_5m                     | at least 45 deg  | 67.4 deg | 65.1 deg (fast)       | met                |
+| pm_500k                   | at least 45 deg  | 72.8 deg | 71.3 deg (fast)       | met                |
+| comp_tau                  | at most 70 us    | 47.0 us  | 49.5 us (slow)        | met                |
+| comp_overshoot            | at most 10%      | 3.4%     | 7.8% (slow)           | met                |
+| nl_5m                     | at most 0.1%     | 0.0012%  | 0.0012% (tt)          | met                |
+| nl_500k                   | at most 0.1%     | 0.0008%  | 0.0008% (tt)          | met                |
+| offset_sigma              | at most 3 mV     | 1.48 mV  | tt only, 30 samples   | met                |
+| power                     | at most 3 mW     | 2.08 mW  | tt only               | met                |
+| function_typical          | at most 2%       | 0.47%    | tt only               | met                |
+| function                  | at most 25%      | 0.47%    | 22.75% (slow_cold)    | met                |
+| function_clamp            | at most 2 mV     | 0.39 mV  | 0.46 mV (slow)        | met                |
+| pm_a2                     | at least 45 deg  | 70.3 deg | 66.7 deg (fast)       | met                |
+| pm_a3                     | at least 45 deg  | 83.4 deg | 74.0 deg (slow_cold)  | met, all 64 codes  |
+| pm_a4                     | at least 45 deg  | 65.1 deg | 59.1 deg (fast)       | met, all 64 codes  |
+| model_noise               | at most 10%      | 0.19%    | 0.26% (slow)          | met, model         |
+| cfast_residual            | at most 0.2 pF   | 0.034 pF | 0.034 pF (tt)         | met                |
+| comp_80_tau               | at most 40 us    | 37.8 us  | 41.0 us (slow)        | missed, pending    |
+| comp_80_overshoot         | at most 10%      | 2.6%     | 2.6% (tt)             | met                |
+| comp_wide_cfast_overshoot | at most 10%      | 0.0%     | 0.06% (slow)          | met                |
+| cfast_drift_overshoot     | at most 10%      | 0.21%    | 0.21% (tt)            | met                |
+| cfast_over_ringing        | at most 2        | 2        | 2 (tt)                | met                |
+| noise_5m_cfast            | at most 12 pA    | 6.58 pA  | 7.19 pA (slow)        | met                |
+| register rows             | see section 3    | met      | run once              | met, 15 rows       |
+| nl_5m_mismatch            | at most 0.1%     | 0.0013%  | 0.0079% (slow_cold)   | met, 30 samples    |
+| nl_500k_mismatch          | at most 0.1%     | 0.0012%  | 0.0082% (slow_cold)   | met, 30 samples    |
+| comp_on_kick              | at most 1 mV     | 6.88 mV  | 7.11 mV (fast)        | missed, pending    |
+| comp_drift_tau            | at most 70 us    | 44.2 us  | 47.1 us (slow)        | met                |
+| comp_drift_overshoot      | at most 10%      | 0.96%    | 6.6% (slow)           | met                |
+| comp_wide_ringing         | at most 2        | 2        | 2 (every corner)      | met                |
+| comp_wide_rail            | at most 0 us     | 0 us     | 0 us (every corner)   | met                |
+| model_a1_noise            | at most 2.0 pA   | 1.33 pA  | 1.53 pA (slow)        | met, model         |
+| pip_load                  | at most 500 fF   | 73.6 fF  | one extracted netlist | met                |
+| rf_orientation            | r1 on pip        | 1        | one extracted netlist | met                |
+| leak_residual             | at most 0.625 nS | 0.014 nS | 0.29 nS (fast)        | met                |
+| leak_monotonic            | DNL of -0.5 step | -0.03    | -0.03 (fast)          | met, all 64 codes  |
+| leak_inl                  | at most 1 step   | 0.019    | 0.019 (tt)            | met, all 64 codes  |
+| pm_a5                     | at least 45 deg  | 65.4 deg | 59.4 deg (fast)       | met, all 64 codes  |
+| noise_5m_leak             | at most 12 pA    | 6.55 pA  | 6.98 pA (slow)        | met                |
+| offset_modes              | at most 3 mV     | 2.81 mV  | tt only, 30 samples   | met, not 2.0 mV    |
+| pm_a6                     | at least 45 deg  | 66.7 deg | 62.9 deg (fast)       | met, all 128 codes |
+| bw_500k_margin            | at least 220 kHz | -        | 263 kHz (slow)        | met, slow only     |
 
 function is the transimpedance error with Rf's kit temperature coefficient
 applied at the corner's temperature and sheet resistance. The bench prints the
 simulated figure beside it (15.0% at slow_cold), because the simulator drops
 that coefficient, and the bandwidth and noise benches apply it in the same
-way. With compensation on at code 24 the pipette offset sigma is 2.58 mV
-(`offset`, vos_comp_mv), and 2.53 mV with the leak at code 16 as well
-(offset_modes). That row names no mode in the specification and is held to
+way. With compensation on at code 24 the pipette offset sigma is 2.86 mV
+(`offset`, vos_comp_mv), and 2.81 mV with the leak at code 16 and C-fast at
+code 49 as well (offset_modes). That row names no mode in the specification and is held to
 its 3 mV. The 2.0 mV that would leave a third in hand is not reached, and
 `signoff/pending` says why.
 
@@ -306,7 +309,8 @@ plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
 everything, builds the netlists from the schematics and the leaves' layouts, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
-this machine (8 cores) a clean clone took 13.4 minutes, with an empty HOME.
+this machine (8 cores) a clean clone took 27.1 minutes with an empty HOME,
+while another run used up to three of the cores.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
 the leak subtraction and C-fast were added and have not been run again since.
 
