@@ -84,7 +84,7 @@ build/pex/%.spice: build/layout/%.gds layout/extract/merged.tcl layout/extract/c
 layout_image: layout
 	klayout -zz -r doc/plot_layout.py -rd gds=build/layout/a1.gds -rd png=doc/a1_layout.png
 	@test -s doc/a1_layout.png
-	klayout -zz -r doc/plot_leaves.py -rd folder=build/layout -rd png=doc/leaves_layout.png
+	klayout -zz -r doc/plot_layout.py -rd folder=build/layout -rd png=doc/leaves_layout.png
 	@test -s doc/leaves_layout.png
 
 # -----------------------------------------------------------------------------

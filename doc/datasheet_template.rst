@@ -553,5 +553,5 @@ doc/plot_figures.py and doc/plot_layout.py, and say so.
 
 .. figure:: leaves_layout.png
 
-   Every drawn leaf at one scale (doc/plot_leaves.py, from build/layout/*.gds
+   Every drawn leaf at one scale (doc/plot_layout.py, from build/layout/*.gds
    by ``make layout_image``).
