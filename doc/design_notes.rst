@@ -1312,7 +1312,74 @@ at 1.4 V but 35 kOhm at 0.95 V and about 1 MOhm at 0.8 V at slow_cold
 open for pipette currents that take iout about 1 V above vref at code 24,
 which no row of the step bench reaches, so its rows could not show it
 (finding 7 of the first review). The switch stands at the summing node again,
-where the row gives 6.1 to 7.1 mV, and comp_on_kick stays in
-``signoff/pending`` with one recorded attempt. The next one is a
-charge-cancelling dummy at the summing node, driven by the complement of
-fon_b.
+where the row gave 6.1 to 7.1 mV. Attempt 2, below, mends it there.
+
+13.1 Attempt 2, a charge-cancelling dummy at the summing node
+-------------------------------------------------------------
+
+The fraction switch stays at A3's summing node, which sits at vref. On the
+frac side the pair would have to pass 0.2 to 2.6 V, and with its gate at 0 V
+it has 35 kOhm at 0.95 V and opens below 0.8 V at slow_cold, so the
+compensation would open for large currents. The gate charge that the pair
+takes from the summing node as fon_b falls is instead returned by a dummy
+PMOS, Mfd, whose source and drain are both on sum. Its gate is driven by a
+new ctrl output, fon, the complement of fon_b, so the dummy's channel is
+released into sum while the pair's channel forms, and its gate edge cancels
+the pair's overlap charge. The dummy stands in the pair's well on fmid,
+whose only paths are the pair's own junctions, so no junction of the dummy
+carries current, and its body sits as Mf2's does.
+
+The dummy is 240/0.5 um in 24 fingers of 10 um, the fingers of Mf1 and Mf2.
+A half-size dummy (60/0.5 um, 6 fingers) was tried first and took the kick
+at tt only from 6.88 to 4.90 mV. While the switch closes, fsw and fmid have
+no low-impedance path other than the switch itself (R3b is 250 kOhm), so the
+gate charge of both devices comes from sum, not only Mf2's share of it. The
+dummy must therefore match the gate area of the whole pair. The kick at tt
+was replayed with the trim held (lag code 8) for larger dummies, which gave
+0.80 mV at 200 um and 0.01 mV at 240 um.
+
+fon comes from an inverter on fon_b in ctrl, 4 um PMOS and 2 um NMOS, as
+strong as the NAND that drives fon_b, because the dummy's gate is as large
+as the pair's. fon trails fon_b by one gate delay. The kick depends on the
+net charge, which the lag capacitors integrate, and the few nanoseconds
+between the edges do not reach the membrane.
+
+The following table gives the membrane's wrong-way kicks at switch-on and
+switch-off and the pipette's span over the run, without the dummy (as in
+the table above) and with it.
+
+=========  =========  ==========  ===========  ==========  ==========  ===========
+corner     on before  off before  span before  on after    off after   span after
+=========  =========  ==========  ===========  ==========  ==========  ===========
+tt         6.88 mV    0.21 mV     95 mV        0.0002 mV   0.0008 mV   11 mV
+slow       6.32 mV    0.22 mV     84 mV        0.0003 mV   0.0007 mV   12 mV
+slow_cold  6.11 mV    0.20 mV     75 mV        0.0003 mV   0.0005 mV   12 mV
+fast       7.11 mV    0.19 mV     105 mV       0.30 mV     0.0008 mV   13 mV
+=========  =========  ==========  ===========  ==========  ==========  ===========
+
+comp_on_kick (1 mV at every corner) is met with 0.70 mV of margin at fast.
+The half-size dummy gave 4.90 mV at switch-on and 0.49 mV at switch-off at
+tt, with a span of 71 mV.
+
+The other figures of ``comp_step`` moved little. The lag search chose codes
+8, 2, 3 and 17 at tt, slow, slow_cold and fast. comp_tau reads 47.03, 49.55,
+49.10 and 46.11 us, and comp_overshoot reads 3.35%, 7.83%, 7.23% and 0.99%,
+against 7.82% and 7.23% at slow and slow_cold in section 12.3. At fast the
+search took 17 in place of 18, as it did with the switch on the frac side.
+comp_wide_ringing and comp_wide_rail still read 2 reversals and 0 us
+at every corner. A3's margin (``a3_loop``) reads 82.8, 82.2, 78.7 and 80.8
+degrees at tt, slow, slow_cold and fast, and its lowest value, at
+slow_cold, was 74.0 degrees in section 12.3.
+
+Magic extracts the dummy with a source area of 2822 um2 and a perimeter of
+20104 um, because its source and drain are one net. The channel's
+simulation therefore carries more junction capacitance between sum and
+fmid than the dummy has. fmid follows sum through the closed switch, and a
+replay at tt with the area and perimeter of the 60 um dummy's extraction
+(392 um2, 2803 um) gave 0.01 mV at switch-on, against 0.0002 mV with the
+240 um dummy's own.
+
+The dummy and its gate line add one track to a3_network, whose area rises
+from 113,858 to 114,180 um2, and the inverter and its track take ctrl from
+4,653 to 4,849 um2. a3_network_lag reads 0.133 steps and ctrl_truth_errors
+reads 0, with fon checked against the complement of fon_b in every vector.
