@@ -32,6 +32,8 @@ xa6     vdd vss ib6 vc vref pip vn vn
 +       cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6           a6
 
 * wiring estimate
+* These wires run between the levels' leaves, which no leaf's extraction
+* holds, so they stay estimates until the channel is drawn whole.
 cw_o1   o1   vss  50f
 cw_vc   vc   vss  50f
 cw_frac frac vss  30f
