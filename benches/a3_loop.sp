@@ -22,7 +22,7 @@ rfrac    fr_src   frac   100
 * switch control, compensation off, C-fast on through its lowest pin
 xctrl    vdd 0 range_in c0 c0 c0 c0 c0 c0 lag0 lag1 lag2 lag3 lag4 lag5
 +        cfast0 c0 c0 c0 c0 c0 c0 fon_b
-+        lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b fon ctrl
++        lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b ctrl
 vrange   range_in 0 {logic_high}
 vc0      c0       0 0
 vcfast0  cfast0   0 {logic_high * cfast_on}
@@ -34,7 +34,7 @@ vlag4    lag4     0 {logic_high * (floor(lag_code / 16) - 2 * floor(lag_code / 3
 vlag5    lag5     0 {logic_high * (floor(lag_code / 32) - 2 * floor(lag_code / 64))}
 
 * A3 with the probe between its output and the feedback network
-xa3      vdd 0 ib3 vclamp frac vref out fb fon_b fon
+xa3      vdd 0 ib3 vclamp frac vref out fb fon_b
 +        lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b a3
 vprobe   fb       out    dc 0 ac 1
 iprobe   0        out    dc 0 ac 0

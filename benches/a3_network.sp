@@ -14,12 +14,11 @@ vcmd     vclamp   0        dc {vref} ac 1
 vfrac    frac     0        {vref}
 
 xdut     0 vclamp frac vref sum fb fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b
-+        lsw8_b lsw16_b lsw32_b lsw20_b fon  a3_network
++        lsw8_b lsw16_b lsw32_b lsw20_b  a3_network
 efb      fb       vref     vref     sum      1e5
 
 * gates, active low, set for each code below; the fraction switch is open
 vfon     fon_b    0        {vdd}
-vfond    fon      0        0
 vlswq    lswq_b   0        {vdd}
 vlswh    lswh_b   0        {vdd}
 vlsw1    lsw1_b   0        {vdd}

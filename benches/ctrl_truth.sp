@@ -7,7 +7,7 @@ vdd      vdd       0         {vdd}
 vref     vref      0         {vref}
 
 xctrl    vdd 0 range c0 c1 c2 c3 c4 c5 l0 l1 l2 l3 l4 l5 f0 f1 f2 f3 f4 f5 f6
-+        fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b fon  ctrl
++        fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b  ctrl
 
 * -----------------------------------------------------------------------------
 * Inputs
@@ -68,7 +68,6 @@ ef6      f6        0  f6_in    0  {vdd}
 * fraction switch
 xlf1     vref fon_b   vref vref  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 xlf2     vref fon_b   vref vref  sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
-xlfd     vref fon     vref vref  sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5
 
 * series pairs
 xlqa     vref lswq_b  vref vref  sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -102,7 +101,7 @@ xlh32    vref lsw32_b vref 0     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=5  nf=1 a
 xlh20    vref lsw20_b vref 0     sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8  nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .control
-save v(vdd) v(fon_b) v(fon) v(lswq_b) v(lswh_b) v(lsw1_b) v(lsw2_b) v(lsw4_b)
+save v(vdd) v(fon_b) v(lswq_b) v(lswh_b) v(lsw1_b) v(lsw2_b) v(lsw4_b)
 +    v(lsw8_b) v(lsw16_b) v(lsw32_b) v(lsw20_b)
 
 * -----------------------------------------------------------------------------
@@ -167,12 +166,10 @@ let bit_f6 = bit(cfast, 64)
 * are out, lag bits 0 to 5 select the quarter unit, the second half unit and
 * units 1, 2, 4 and 8 (0.3 + 0.15 * code us), and units 16 and 32 are out.
 * Every gate is active low, so an output is high where its switch is open.
-* fon drives the charge dummy, which conducts while the fraction switch is open.
 let short = cfast gt 0
 let long  = 1 - short
 
 let closed_fon_b   = range * (comp gt 0)
-let closed_fon     = 1 - closed_fon_b
 let closed_lswq_b  = short * bit_l0
 let closed_lswh_b  = short * bit_l1
 let closed_lsw1_b  = long * bit_l0 + short * bit_l2
@@ -222,7 +219,7 @@ linearize
 
 let supply = v(vdd)[0]
 let errors = table_errors
-foreach output fon_b fon lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
+foreach output fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
   let wave = v($output)
   let high = 1 - closed_$output
   let i = 0

@@ -23,7 +23,6 @@ C {devices/ipin.sym} -400 -340 0 0 {name=p13 lab=lsw8_b}
 C {devices/ipin.sym} -400 -310 0 0 {name=p14 lab=lsw16_b}
 C {devices/ipin.sym} -400 -280 0 0 {name=p15 lab=lsw32_b}
 C {devices/ipin.sym} -400 -250 0 0 {name=p16 lab=lsw20_b}
-C {devices/ipin.sym} -400 -220 0 0 {name=p17 lab=fon}
 T {Input and feedback resistors} -40 -720 0 0 0.5 0.5 {}
 L 4 -40 -690 3400 -690 {}
 T {Every resistor is a chain of one drawn unit, 50 kOhm, w = 1 um. The drawn snake of 4 x 38.27 um extracts as L = 152.72 um, within 0.02% of L here.
@@ -131,16 +130,6 @@ C {devices/lab_pin.sym} 420 190 0 0 {name=l69 lab=fmid}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l70 lab=fon_b}
 C {devices/lab_pin.sym} 420 220 0 0 {name=l71 lab=fmid}
 T {same as Mf1, sum side} 440 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 220 0 0 {name=Mfd L=0.5 W=240 nf=24 mult=1 ad=34.8 pd=247.0 as=37.7 ps=267.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 250 0 0 {name=l361 lab=sum}
-C {devices/lab_pin.sym} 820 190 0 0 {name=l362 lab=sum}
-C {devices/lab_pin.sym} 780 220 0 0 {name=l363 lab=fon}
-C {devices/lab_pin.sym} 820 220 0 0 {name=l364 lab=fmid}
-T {dummy on sum, driven from fon, the gate area of Mf1 and Mf2} 840 260 0 0 0.2 0.2 {}
-T {The dummy returns to sum the gate charge that the pair takes from it as fon_b falls. The pair's whole
-charge comes from sum, because fsw and fmid have no other low-impedance path while the switch closes, so
-the dummy matches the gate area of both devices. A half-size dummy (60/0.5) left 4.9 mV of the 6.9 mV kick
-at tt. Its well shares the pair's well on fmid, so its body sits as Mf2's does.} 800 100 0 0 0.2 0.2 {}
 T {Lag capacitors} -40 340 0 0 0.5 0.5 {}
 L 4 -40 370 3400 370 {}
 T {One 27.25 um MIM unit throughout (1.50 pF at tt, 0.60 us with R3f). The half unit Ch stays in every mode, because with C-fast on

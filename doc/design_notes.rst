@@ -1312,7 +1312,8 @@ at 1.4 V but 35 kOhm at 0.95 V and about 1 MOhm at 0.8 V at slow_cold
 open for pipette currents that take iout about 1 V above vref at code 24,
 which no row of the step bench reaches, so its rows could not show it
 (finding 7 of the first review). The switch stands at the summing node again,
-where the row gave 6.1 to 7.1 mV. Attempt 2, below, mends it there.
+where the row gave 6.1 to 7.1 mV. Attempt 2, below, met the row there and was
+taken back too.
 
 13.1 Attempt 2, a charge-cancelling dummy at the summing node
 -------------------------------------------------------------
@@ -1383,3 +1384,16 @@ The dummy and its gate line add one track to a3_network, whose area rises
 from 113,858 to 114,180 um2, and the inverter and its track take ctrl from
 4,653 to 4,849 um2. a3_network_lag reads 0.133 steps and ctrl_truth_errors
 reads 0, with fon checked against the complement of fon_b in every vector.
+
+Attempt 2 was taken back after the clean-clone CI run of the channel with
+it. function_clamp gave 5.3 to 19.9 mV against 2 mV at every corner (19.9 mV
+at slow, in the negative full-scale window on the 500 kOhm range with comp
+code 63), and offset_modes 3.70 mV against 3 mV. With the compensation off
+and frac at 2.6 V, the open pair's fsw junction forward-biases into the
+floating well fmid, and fmid then forward-biases the junctions on sum, which
+the dummy's drain and source now share. Magic gives the dummy's merged
+drain and source 2822 um2 of junction on sum (the schematic has 35 um2), so
+that path carries about forty times the current it did before. The dummy
+must stand in a well of its own tied to vdd, which keeps its junctions
+reverse-biased, and a3_network has no vdd pin yet. comp_on_kick stays in
+``signoff/pending`` with these two recorded attempts.

@@ -680,11 +680,11 @@ will cover them.
        A3's summing node, and the positive loop turns it into a wrong-way
        kick of the membrane, 3.0 mV at tt with lag code 24.
      - Moderate, every mode change of the compensation disturbs the cell
-     - A 240/0.5 um dummy PMOS with source and drain on A3's summing node,
-       driven by a new ctrl output fon, the complement of fon_b, returns the
-       pair's gate charge. Moving the switch to frac met the row too but
-       opened the compensation for iout about 1 V above vref, so it was
-       taken back (design_notes.rst, section 13).
-     - ``comp_step``: project row comp_on_kick at every corner, at most
-       0.30 mV (fast) against 6.1 to 7.1 mV before, and ``ctrl``'s truth
-       table, which checks fon against fon_b.
+     - Not mended yet. Moving the switch to frac met the row but opened the
+       compensation for iout about 1 V above vref, because the PMOS pair
+       then sits at frac's swing. A full-size dummy on the summing node in
+       the pair's well met the row but forward-biased the well's junctions
+       at full scale (design_notes.rst, section 13). The dummy in a well of
+       its own on vdd is the next attempt.
+     - ``comp_step``: project row comp_on_kick at every corner, 6.1 to
+       7.1 mV with the trimmed lag, in ``signoff/pending``.

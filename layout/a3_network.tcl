@@ -70,7 +70,7 @@ begin_cell a3_network
 tracks {
     fb sum vref clq lswq_b clh lswh_b cl1 lsw1_b cl2 lsw2_b cl4 lsw4_b cl8
     lsw8_b cl16 lsw16_b cl32 lsw32_b cl20 lsw20_b ras rfs rbs mids vclamp
-    frac fsw fon_b fon vss
+    frac fsw fon_b vss
 }
 
 # ras, rfs, rbs and mids are rows shared by nets that never overlap in x
@@ -147,10 +147,6 @@ foreach {gate mid w stripes} $pairs {
     set well_start $x
     set x [expr {$x + 1.6}]
     set x [mos XM_$mid p $w 0.5 [expr {[llength $stripes] - 1}] $x $stripes $gate]
-    if {$gate eq "fon_b"} {
-        # charge dummy on sum, in the fraction pair's well
-        set x [mos XM_dummy p $w 0.5 24 [expr {$x + 0.4}] [lrepeat 25 sum] fon]
-    }
     well $mid $well_start [expr {$x - $gap}] [expr {$p_base + $w + 0.32}]
     set x [expr {$x - $gap + 4.0}]
 }
@@ -433,7 +429,7 @@ set n_tap_y [expr {$n_bottom - 0.8}]
 # ports at the cell's edges: inputs and analog pins left, gates right
 set right_end [expr {max($array_right, $quarter_x + $edge_x)}]
 foreach net {vss vclamp frac vref sum fb} {span $net $array_left}
-foreach net {fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b fon} {
+foreach net {fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b} {
     span $net $right_end
 }
 span vss $shunt_x
@@ -443,7 +439,7 @@ ring $shunt_x $shunt_end $n_tap_y
 ports {
     vss min vclamp min frac min vref min sum min fb min fon_b max lswq_b max
     lswh_b max lsw1_b max lsw2_b max lsw4_b max lsw8_b max lsw16_b max
-    lsw32_b max lsw20_b max fon max
+    lsw32_b max lsw20_b max
 }
 write_cell a3_network
 

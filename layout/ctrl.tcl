@@ -92,7 +92,7 @@ begin_cell ctrl
 # -----------------------------------------------------------------------------
 
 tracks {
-    vdd fon_b fon lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
+    vdd fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
     cfast_off cfast_on cfast_none_low cfast_none_high any none_low none_high
     range c0 c1 c2 c3 c4 c5 l0 l1 l2 l3 l4 l5 f0 f1 f2 f3 f4 f5 f6 vss
 }
@@ -110,8 +110,6 @@ set gates {
                     2 {any "" vss}                                  {none_low none_high}
     fon             4 {fon_b vdd fon_b}
                     4 {fon_b "" vss}                                {range any}
-    fon_dummy       4 {fon vdd}
-                    2 {fon vss}                                     {fon_b}
     cfast_low       4 {vdd "" "" "" cfast_none_low}
                     1 {cfast_none_low vss cfast_none_low vss cfast_none_low}
                                                                     {f0 f1 f2 f3}
@@ -179,7 +177,7 @@ ports {
     l0 min l1 min l2 min l3 min l4 min l5 min
     f0 min f1 min f2 min f3 min f4 min f5 min f6 min
     fon_b max lswq_b max lswh_b max lsw1_b max lsw2_b max lsw4_b max
-    lsw8_b max lsw16_b max lsw32_b max lsw20_b max fon max
+    lsw8_b max lsw16_b max lsw32_b max lsw20_b max
 }
 write_cell ctrl
 

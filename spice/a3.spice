@@ -4,7 +4,7 @@
 
 * out is vc; fb returns the feedback network and is joined to out above
 
-.subckt a3 vdd vss ib vclamp frac vref out fb fon_b fon
+.subckt a3 vdd vss ib vclamp frac vref out fb fon_b
 + lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
 
 * amplifier
@@ -12,7 +12,7 @@ xamp    vdd vss ib vref sum out  opamp
 
 * input resistors and lag bank, a drawn leaf
 xnet    vss vclamp frac vref sum fb fon_b
-+       lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b fon  a3_network
++       lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b  a3_network
 
 * wiring estimate
 * Only the wires between the amplifier's leaf and the network's leaf are

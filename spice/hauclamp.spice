@@ -11,7 +11,7 @@ xbias   vdd vss ibias ib1 ib2 ib3 ib4 ib5 ib6                    bias
 xctrl   vdd vss range comp0 comp1 comp2 comp3 comp4 comp5
 +       lag0 lag1 lag2 lag3 lag4 lag5
 +       cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6 fon_b
-+       lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b fon ctrl
++       lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b ctrl
 
 * headstage and difference amplifier
 xa1     vdd vss ib1 vc pip o1 o1 range                           a1
@@ -24,7 +24,7 @@ xa5     vdd vss ib5 vc vref leak leak
 * compensation path
 xa4     vdd vss ib4 iout vref frac frac
 +       comp0 comp1 comp2 comp3 comp4 comp5                       a4
-xa3     vdd vss ib3 vclamp frac vref vc vc fon_b fon
+xa3     vdd vss ib3 vclamp frac vref vc vc fon_b
 +       lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b a3
 
 * electrode neutralization, Cinj from vn into pip

@@ -115,7 +115,7 @@ the project's own.
 | register rows             | see section 3    | met      | run once              | met, 15 rows       |
 | nl_5m_mismatch            | at most 0.1%     | 0.0013%  | 0.0079% (slow_cold)   | met, 30 samples    |
 | nl_500k_mismatch          | at most 0.1%     | 0.0012%  | 0.0082% (slow_cold)   | met, 30 samples    |
-| comp_on_kick              | at most 1 mV     | 0.001 mV | 0.30 mV (fast)        | met                |
+| comp_on_kick              | at most 1 mV     | 6.88 mV  | 7.11 mV (fast)        | missed, pending    |
 | comp_drift_tau            | at most 70 us    | 44.2 us  | 47.1 us (slow)        | met                |
 | comp_drift_overshoot      | at most 10%      | 0.96%    | 6.6% (slow)           | met                |
 | comp_wide_ringing         | at most 2        | 2        | 2 (every corner)      | met                |
