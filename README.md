@@ -309,8 +309,7 @@ plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
 everything, builds the netlists from the schematics and the leaves' layouts, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
-this machine (8 cores) a clean clone took 27.1 minutes with an empty HOME,
-while another run used up to three of the cores.
+this machine (8 cores) a clean clone took 22.9 minutes with an empty HOME.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
 the leak subtraction and C-fast were added and have not been run again since.
 
