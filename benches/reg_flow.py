@@ -59,9 +59,9 @@ def drc_count(report, route_log):
 
 
 def timing_figures(text, pair):
-    """The figures of one timing session, which must have ended cleanly."""
+    """The figures of one OpenROAD timing run, which must have ended cleanly."""
     if re.search(r"^(\[ERROR|Error:)", text, re.MULTILINE):
-        raise ReportError("the timing session reported an error")
+        raise ReportError("the timing run reported an error")
     names = ["core_area_um2", "antenna_violations", "setup_slack_ns", "hold_slack_ns"]
     if pair:
         names += ["hop_setup_slack_ns", "hop_hold_slack_ns"]
@@ -94,9 +94,9 @@ def timing_figures(text, pair):
 
 
 def power_figures(text, state):
-    """Internal, switching, leakage and total power of one session (W)."""
+    """Internal, switching, leakage and total power of one OpenROAD run (W)."""
     if re.search(r"^(\[ERROR|Error:)", text, re.MULTILINE):
-        raise ReportError("the power session reported an error")
+        raise ReportError("the power run reported an error")
     rows = [line.strip() for line in text.splitlines() if line.strip().startswith("Total")]
     if len(rows) != 1:
         raise ReportError(f"{len(rows)} Total rows in the power report, not 1")

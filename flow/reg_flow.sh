@@ -171,7 +171,7 @@ done
 echo "reg_flow: flow took $((SECONDS - start)) s" >&2
 
 # -----------------------------------------------------------------------------
-# Routed timing, one corner a session
+# Routed timing, one corner an OpenROAD run
 # -----------------------------------------------------------------------------
 
 for design in $DESIGNS; do

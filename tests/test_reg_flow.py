@@ -136,7 +136,7 @@ def test_pair_without_hop(tmp_path):
         reg_flow.figures(folder)
 
 
-def test_session_error():
+def test_run_error():
     text = open(os.path.join(CASES, "reg_flow_reg_slow.rpt")).read()
     with pytest.raises(reg_flow.ReportError, match="error"):
         reg_flow.timing_figures(text + "[ERROR STA-0001] read_spef failed\n", False)
