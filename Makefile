@@ -22,8 +22,8 @@ CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop power functi
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan comp_region fullscale_sweep \
-        cfast_choice crossings plots datasheet test clean
+.PHONY: all setup netlists layout layout_image channel sim signoff lag_scan a3_margins comp_region \
+        fullscale_sweep cfast_choice crossings plots datasheet test clean
 
 all: netlists
 
@@ -107,6 +107,17 @@ signoff: setup netlists layout
 lag_scan: setup netlists
 	-signoff sim -j $(SCAN_CORES) benches/records.toml lag_scan --corner $(SCAN_CORNERS) --out build/lag_scan
 	$(PYTHON) doc/write_lag_scan.py build/lag_scan $(SCAN_CORNERS) doc/lag_scan.rst
+
+# A3's loop at every lag code of every mode, with the compensation on as
+# well, at each corner and at fast with high passives, outside CI (about 25
+# minutes a corner). The record is written whatever the runs' exit status, so
+# that misses stay in it.
+A3_CORNERS ?= tt,slow,slow_cold,fast,fast_passives_high
+A3_CORES   ?= 5
+
+a3_margins: setup netlists layout
+	-signoff sim -j $(A3_CORES) benches/records.toml a3_loop_full --corner $(A3_CORNERS) --out build/a3_margins
+	$(PYTHON) doc/write_a3_margins.py build/a3_margins $(A3_CORNERS) doc/a3_margins.rst
 
 # The compensable region from the model at each corner, with three points on
 # the transistors, outside CI. The document and its figure (matplotlib) are

@@ -1,85 +1,21 @@
+* a3_loop: A3 loop gain in the channel at every lag code and mode
 * =============================================================================
-* a3_loop.sp: A3 loop gain at every lag code, C-fast off and on
+* a3_loop.sp: A3 loop gain in the channel, every lag code and mode
 * =============================================================================
 
-.include ../spice/a3.spice
+.include a3_loop.inc
 
-.csparam supply_v = {vdd}
-.param lag_code = 0  cfast_on = 0  logic_high = 3.3
-
-vdd      vdd      0      {vdd}
-vrefsrc  vref_src 0      {vref}
-rvref    vref_src vref   10
-ibias    vdd      ibias  10u
-xbias    vdd 0 ibias vdd vdd ib3 vdd vdd vdd bias
-
-* command and fraction sources, as the pin driver and A4
-vclsrc   vcl_src  0      {vref}
-rclamp   vcl_src  vclamp 50
-vfrsrc   fr_src   0      {vref}
-rfrac    fr_src   frac   100
-
-* switch control, compensation off, C-fast on through its lowest pin
-xctrl    vdd 0 range_in c0 c0 c0 c0 c0 c0 lag0 lag1 lag2 lag3 lag4 lag5
-+        cfast0 c0 c0 c0 c0 c0 c0 fon_b
-+        lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b ctrl
-vrange   range_in 0 {logic_high}
-vc0      c0       0 0
-vcfast0  cfast0   0 {logic_high * cfast_on}
-vlag0    lag0     0 {logic_high * (floor(lag_code / 1) - 2 * floor(lag_code / 2))}
-vlag1    lag1     0 {logic_high * (floor(lag_code / 2) - 2 * floor(lag_code / 4))}
-vlag2    lag2     0 {logic_high * (floor(lag_code / 4) - 2 * floor(lag_code / 8))}
-vlag3    lag3     0 {logic_high * (floor(lag_code / 8) - 2 * floor(lag_code / 16))}
-vlag4    lag4     0 {logic_high * (floor(lag_code / 16) - 2 * floor(lag_code / 32))}
-vlag5    lag5     0 {logic_high * (floor(lag_code / 32) - 2 * floor(lag_code / 64))}
-
-* A3 with the probe between its output and the feedback network
-xa3      vdd 0 ib3 vclamp frac vref out fb fon_b
-+        lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b a3
-vprobe   fb       out    dc 0 ac 1
-iprobe   0        out    dc 0 ac 0
-
-* Load: A1's input gate, A2's input, 100 kOhm into a node held by 100 kOhm
-* to iout and the 150 kOhm tap to vss, and A5's ladder, 200 kOhm to its
-* summing node. The resistors return to a source of their own, because
-* through the 10 Ohm of the vref pin they would close a second loop into the
-* amplifier's reference input.
-cload    out      0        2p
-vldsrc   load_ref 0        {vref}
-rload    out      load_mid 100k
-rloadf   load_mid load_ref 100k
-rloadt   load_mid 0        150k
-rladder  out      load_ref 200k
-
-* C-fast array, up to 10 pF from vc to pip, taken whole to ground. pip follows
-* vc up to about 300 kHz, so near A3's crossover the real load is smaller.
-ccfast   out      0        10p
-
+* Every lag code with the compensation off, and with it on the codes of
+* single bits and both ends, in each C-fast mode. The compensation runs at
+* code 1: A3's margin at its crossover is the same at every code whose own
+* loop through the cell is stable, while at code 24 that loop crosses over
+* below the trimmed lag, where the step benches judge it. C-fast at code 49
+* neutralizes the specification's electrode at tt and selects the short lag.
+* make a3_loop_full runs every code with the compensation on too.
 .control
-set loop_start = 0.1
-set loop_output = out
-let mode = 0
-while mode < 2
-  alterparam cfast_on = $&mode
-  let code = 0
-  while code < 64
-    alterparam lag_code = $&code
-    reset
-    op
-    let offset = v(out) - v(vref)
-    if abs(offset) > 0.01
-      echo "a3_loop: output not at vref at lag code $&code, C-fast $&mode, offset $&offset V"
-      quit 1
-    end
-    if mode eq 0
-      set loop_record = loop_lag$&code
-    else
-      set loop_record = loop_lag_cfast$&code
-    end
-    source $ROOT/benches/loop_probe.inc
-    let code = code + 1
-  end
-  let mode = mode + 1
-end
+set project = $ROOT
+set all_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
+set comp_on_codes = ( 0 1 2 4 8 16 32 63 )
+source $project/benches/a3_loop_sweep.inc
 .endc
 .end

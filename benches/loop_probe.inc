@@ -21,7 +21,7 @@ alter iprobe acmag = 1
 ac dec 20 $loop_start 1g
 let ib = -i(vprobe)
 let ia = 1 - ib
-let ti = -ia / ib
+let ti = ia / ib
 let tv = {$voltage_plot}.tv
 let t = (tv * ti - 1) / (tv + ti + 2)
 

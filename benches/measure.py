@@ -91,6 +91,22 @@ def phase_margin(frequency, gain):
     return 180.0 + phase[k - 1] + share * (phase[k] - phase[k - 1]), crossing
 
 
+def gain_margin(frequency, gain):
+    """Gain margin in dB at the first -180 degree crossing of the phase,
+    unwrapped from DC, and that frequency. It is negative when the loop
+    gain is above one there. A loop whose phase never reaches -180 degrees
+    within the record has none, which is an error here."""
+    phase_margin(frequency, gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    beyond = np.nonzero(phase <= -180.0)[0]
+    if beyond.size == 0 or beyond[0] == 0:
+        raise MeasureError("the phase never crosses -180 degrees within the record")
+    k = beyond[0]
+    at, share = log_crossing(frequency[k - 1], frequency[k], phase[k - 1], phase[k], -180.0)
+    level = np.log10(np.abs(gain[k - 1])) + share * (np.log10(np.abs(gain[k])) - np.log10(np.abs(gain[k - 1])))
+    return -20.0 * level, at
+
+
 # -----------------------------------------------------------------------------
 # Closed-loop response
 # -----------------------------------------------------------------------------

@@ -7,6 +7,28 @@
 + leak0 leak1 leak2 leak3 leak4 leak5
 + cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6
 
+* A3's output joined to vc
+xcore   vdd vss vref ibias vclamp pip iout range
++       comp0 comp1 comp2 comp3 comp4 comp5 lag0 lag1 lag2 lag3 lag4 lag5
++       leak0 leak1 leak2 leak3 leak4 leak5
++       cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6
++       vc vc o1 vn                                                hauclamp_core
+
+.ends hauclamp
+
+* -----------------------------------------------------------------------------
+* Channel with A3's output as a pin of its own
+* -----------------------------------------------------------------------------
+
+* a3_out and vc are separate here so that A3's loop can be opened in the
+* channel as built. o1, vc and vn are pins so that the benches reach them
+* as xdut.o1, xdut.vc and xdut.vn.
+.subckt hauclamp_core vdd vss vref ibias vclamp pip iout range
++ comp0 comp1 comp2 comp3 comp4 comp5 lag0 lag1 lag2 lag3 lag4 lag5
++ leak0 leak1 leak2 leak3 leak4 leak5
++ cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6
++ a3_out vc o1 vn
+
 xbias   vdd vss ibias ib1 ib2 ib3 ib4 ib5 ib6                    bias
 xctrl   vdd vss range comp0 comp1 comp2 comp3 comp4 comp5
 +       lag0 lag1 lag2 lag3 lag4 lag5
@@ -24,7 +46,7 @@ xa5     vdd vss ib5 vc vref leak leak
 * compensation path
 xa4     vdd vss ib4 iout vref frac frac
 +       comp0 comp1 comp2 comp3 comp4 comp5                       a4
-xa3     vdd vss ib3 vclamp frac vref vc vc fon_b
+xa3     vdd vss ib3 vclamp frac vref a3_out vc fon_b
 +       lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b a3
 
 * electrode neutralization, Cinj from vn into pip
@@ -40,4 +62,4 @@ cw_frac frac vss  30f
 cw_leak leak vss  30f
 cw_vn   vn   vss  30f
 
-.ends hauclamp
+.ends hauclamp_core

@@ -64,6 +64,46 @@ def test_margin_refuses_loop_without_gain():
         measure.phase_margin(FREQUENCY, two_pole_loop(0.5, 100.0, 1e6))
 
 
+def three_pole_loop(dc_gain, poles):
+    s = 1j * FREQUENCY
+    return dc_gain / np.prod([1 + s / pole for pole in poles], axis=0)
+
+
+def expected_gain_margin(dc_gain, poles):
+    f = np.logspace(2, 9, 200001)
+    phase = -np.degrees(sum(np.arctan(f / pole) for pole in poles))
+    at = f[np.argmin(np.abs(phase + 180.0))]
+    magnitude = dc_gain / np.sqrt(np.prod([1 + (at / pole) ** 2 for pole in poles], axis=0))
+    return -20.0 * np.log10(magnitude), at
+
+
+# Three poles at 100 Hz and two equal ones: the phase reaches -180 degrees
+# where the two equal poles give 45 degrees each, at the second pole.
+@pytest.mark.parametrize("dc_gain", [1e4, 3e4])
+def test_gain_margin_of_three_pole_loop(dc_gain):
+    poles = (100.0, 1e6, 1e6)
+    margin, at = measure.gain_margin(FREQUENCY, three_pole_loop(dc_gain, poles))
+    true_margin, true_at = expected_gain_margin(dc_gain, poles)
+    assert margin == pytest.approx(true_margin, abs=0.2)
+    assert at == pytest.approx(true_at, rel=0.02)
+
+
+def test_gain_margin_tells_the_gain_doubled():
+    low, _ = measure.gain_margin(FREQUENCY, three_pole_loop(1e4, (100.0, 1e6, 1e6)))
+    high, _ = measure.gain_margin(FREQUENCY, three_pole_loop(2e4, (100.0, 1e6, 1e6)))
+    assert low - high == pytest.approx(20.0 * np.log10(2.0), abs=0.1)
+
+
+def test_gain_margin_is_negative_for_an_unstable_loop():
+    margin, _ = measure.gain_margin(FREQUENCY, three_pole_loop(1e6, (100.0, 1e6, 1e6)))
+    assert margin < 0.0
+
+
+def test_gain_margin_refuses_a_loop_that_never_reaches_180():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(FREQUENCY, two_pole_loop(1e4, 100.0, 1e6))
+
+
 @pytest.mark.parametrize("names", [("loop_a.dat", "loop_b.dat"), ("loop_b.dat", "loop_a.dat")])
 def test_worst_margin_in_either_order(tmp_path, names):
     write_response(tmp_path / names[0], FREQUENCY, two_pole_loop(1e4, 100.0, 1e6))
