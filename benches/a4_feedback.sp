@@ -18,7 +18,7 @@ xnet      0 fb sum  a4_feedback
 vfb_nom   fb_nom    vref      dc 0 ac 1
 vsum_nom  sum_nom   vref      0
 xrfb_nom  fb_nom    sum_nom   0         sky130_fd_pr__res_high_po w=0.69 l=423.97
-xcfb_nom  sum_nom   fb_nom    sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1 m=1
+xcfb_nom  sum_nom   fb_nom    sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 
 .control
 ac dec 200 100k 20meg

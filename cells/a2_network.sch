@@ -175,3 +175,15 @@ C {sky130_fd_pr/res_high_po.sym} 1460 740 0 0 {name=Tb3 W=1 L=152.7 model=res_hi
 C {devices/lab_pin.sym} 1460 710 0 0 {name=l100 lab=tb2}
 C {devices/lab_pin.sym} 1460 770 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 1440 740 0 0 {name=l102 lab=vss}
+T {Lead capacitors} -40 880 0 0 0.5 0.5 {}
+L 4 -40 910 2200 910 {}
+T {C2 across R2 and C4 across R4 put a zero near 2.3 MHz against the pole that the op-amp's 6 pF of input
+capacitance makes with the network near 0.7 MHz. Equal on both sides, so that the difference stays flat.} 0 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1080 0 0 {name=C2 model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1050 0 0 {name=l103 lab=inp}
+C {devices/lab_pin.sym} 0 1110 0 0 {name=l104 lab=vref}
+T {0.7 pF, top plate on inp} 40 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1080 0 0 {name=C4 model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1050 0 0 {name=l105 lab=inn}
+C {devices/lab_pin.sym} 280 1110 0 0 {name=l106 lab=fb}
+T {pair of C2, top plate on inn} 320 1120 0 0 0.2 0.2 {}

@@ -215,11 +215,11 @@ C {devices/lab_pin.sym} 620 830 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l131 lab=bias_n}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l132 lab=vss}
 T {20 uA sink, low Vdsat for swing} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=RC1 W=0.35 L=19.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=RC1 W=0.35 L=9.57 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=l133 lab=comp}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l134 lab=drive}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l135 lab=vss}
-T {zero nulling resistor} 940 840 0 0 0.2 0.2 {}
+T {nulling, zero near 1.3 MHz: lead for A2 and A4, no shelf for a follower, L as extracted} 940 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l136 lab=comp}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l137 lab=out}

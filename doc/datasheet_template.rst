@@ -19,7 +19,10 @@ the clamp potential and gives the current output iout = vref + Rf * Ip. A
 6-bit multiplying DAC with an inverting amplifier (A4) returns a fraction of
 iout, and a summer (A3) adds it to the command through a trimmed single-pole
 lag, which compensates the series resistance by
-Rcomp = 1.6 * (code / 64) * Rf. Code 24 is 75% of a 4 MOhm series resistance.
+Rcomp = 1.6 * (code / 64) * Rf. Code 24 is 75% of a 4 MOhm series resistance
+at the nominal 5 MOhm. Rf moves with sheet resistance and temperature, so the
+code for a fraction is set from Rf as measured on the channel at its
+temperature of use, and the lag is trimmed at that code.
 A second DAC of the same circuit (A5), driven from the clamp potential vc,
 subtracts a set leak conductance from iout before the fraction is taken, so
 iout = vref + Rf * Ip - 0.2 * (leak code / 64) * (vc - vref). A driver (A6)
@@ -30,10 +33,10 @@ The channel uses only 5 V MOS devices, res_high_po and res_xhigh_po
 resistors and MIM capacitors. It runs from one supply of 3.0 to 3.6 V over 0
 to 70 C, with every analog signal referred to vref, which is also the bath.
 
-Every figure below names its source. "A1 extracted" means that A1 with its
-feedback network was simulated from its drawn layout (capacitance only) and
-the other blocks from their schematics, with estimated wire loads. "Model"
-means the behavioural model of section 9, fitted at the same corner.
+Every figure below names its source. "Every leaf extracted" means that each
+leaf was simulated from its drawn layout (capacitance only), with estimated
+loads on the wires between leaves. "Model" means the behavioural model of
+section 9, fitted at the same corner.
 
 2. Pins
 =======
@@ -46,7 +49,8 @@ static 3.3 V CMOS levels.
 +================+===========+======================================================+
 | vdd, vss       | supply    | 3.0 to 3.6 V, 0 V                                    |
 +----------------+-----------+------------------------------------------------------+
-| vref           | input     | reference and bath potential, 1.4 V, 3.9 uA load     |
+| vref           | input     | reference and bath potential, 1.4 V, 3.9 uA load,    |
+|                |           | driven through 10 Ohm in every bench                 |
 +----------------+-----------+------------------------------------------------------+
 | ibias          | input     | 10 uA bias current into the pin                      |
 +----------------+-----------+------------------------------------------------------+
@@ -54,7 +58,7 @@ static 3.3 V CMOS levels.
 +----------------+-----------+------------------------------------------------------+
 | pip            | input     | pipette electrode                                    |
 +----------------+-----------+------------------------------------------------------+
-| iout           | output    | vref + Rf * Ip, full scale +-1.2 V                   |
+| iout           | output    | vref + Rf * Ip, full scale +-1.2 V, into 10 pF       |
 +----------------+-----------+------------------------------------------------------+
 | range          | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                 |
 +----------------+-----------+------------------------------------------------------+
@@ -84,7 +88,7 @@ transimpedance there), nl_5m_mismatch and nl_500k_mismatch at tt, slow and
 slow_cold, bw_500k_margin at slow, and the register's rows once, because its
 flow times vccd's corners itself. The cell is R_s 4 MOhm, C_m 40 pF, R_m
 100 MOhm, a 100 MOhm seal and a 5 pF electrode, and command steps have a
-5 us 10-90% edge.
+5 us 10-90% edge. iout drives 10 pF, and vref is driven through 10 Ohm.
 
 +-----------+---------+------------+--------------+----------------------+
 | corner    | process | supply, V  | temperature  | resistors, MIM       |
@@ -175,7 +179,7 @@ is beyond the command), and ``noise`` takes the input noise at leak code 63
 as well as at code 0. ``function`` sets the leak code during a -50 mV hold
 with the specification's cell and gives the step that iout keeps, referred to
 the input. The table gives these figures from the sign-off run, on the
-transistors with A1 extracted. The conductances are referred through the
+transistors with every leaf extracted. The conductances are referred through the
 simulated 5 MOhm range, which carries no temperature coefficient, so the
 codes differ between corners with the sheet resistance.
 
@@ -214,7 +218,7 @@ compensated hold and the overload, so its clamp row is taken with C-fast on.
 
 The table gives the searches and the steps at 80% of the specification's
 cell and for the 10 pF electrode at 75%, with the noise at C-fast code 49 and
-A6's closed loop, from the sign-off run on the transistors with A1 extracted.
+A6's closed loop, from the sign-off run on the transistors with every leaf extracted.
 
 {{cfast}}
 
@@ -229,8 +233,9 @@ fullscale_sweep``, on the transistors with A1 extracted, compensation off).
 That record was made before the leak subtraction and C-fast were added and
 has not been run again since. It
 is the largest excursion of iout from vref, up to the specification's 1.2 V,
-over which the DC transfer stays within 1.2 mV of its small-signal line and
-the pipette within 1 mV of its potential at zero current. Every command from
+over which, with vref driven through 10 Ohm, the DC transfer stays within
+1.2 mV of its small-signal line and the pipette within 1 mV of its potential
+at zero current. Every command from
 -150 to +150 mV in steps of 50 mV, at 3.0, 3.3 and 3.6 V, on both ranges and
 at each of the four corners, keeps the full 1.2 V in both polarities.
 
@@ -252,7 +257,9 @@ set for the 5 pF electrode and the short lag. The table gives, at each series
 resistance, the compensation for which some lag code holds tau at most 70 us
 and overshoot at most 10% for the 100 mV step, with the specification's 5 pF
 electrode, first with C-fast off and then with it set. Above 10 MOhm no point
-is held in either map.
+is held in either map. The record was made before the op-amp's nulling
+resistor was halved and A2 and A4 gained their lead capacitors, and has not
+been run again since.
 
 .. list-table::
    :header-rows: 1

@@ -1397,3 +1397,116 @@ that path carries about forty times the current it did before. The dummy
 must stand in a well of its own tied to vdd, which keeps its junctions
 reverse-biased, and a3_network has no vdd pin yet. comp_on_kick stays in
 ``signoff/pending`` with these two recorded attempts.
+
+14. Loop probe and A3's margin
+==============================
+
+14.1 Sign of the probe's current ratio
+--------------------------------------
+
+``benches/loop_probe.inc`` combined its two injections with Ti = -ia / ib,
+where ib is the share of the injected current that flows into the feedback
+side and ia the share into the amplifier side. Tian's
+T = (Tv Ti - 1) / (Tv + Ti + 2) needs Ti = ia / ib. T tends to Tv wherever
+the amplifier side's impedance is small against the feedback side's, which
+hid the error in A1's loop, whose probe sits at a low-impedance output. At a
+node where the two sides are of the same order it read about 90 degrees
+whatever the loop. ``tests/test_loop_probe.py`` now runs the probe on an
+ideal two-pole amplifier (gain 1e4, poles at 1 kHz and 30 MHz) as a follower
+through 1, 2 and 4 kOhm into 20 pF. With the probe at the load the shipped
+sign read 91 degrees where the true margin is 24.5, and with the probe at the
+amplifier's output both signs read the true margin.
+
+The old ``a3_loop`` held A3 alone with 10 pF to ground for the C-fast array.
+It now opens A3's loop at its output in the channel (hauclamp_core brings
+A3's output out as a pin), with A1, the specification's cell, A2, A5, A6 and
+the array from vc to pip as load and frac from A4. The table gives every
+margin that the probe makes, read with the shipped probe and with the
+corrected one on the same circuit (``signoff sim`` of each bench at each
+corner, every leaf extracted, tt, slow, slow_cold and fast).
+
+=================  ==========================  ==========================
+row                shipped probe, deg          corrected probe, deg
+=================  ==========================  ==========================
+pm_a3              83.4, 85.7, 74.0, 85.0      24.4, 15.4, 10.9, 35.6
+opamp_pm_follower  91.2, 94.1, 86.6, 96.6      21.2, 20.3, 17.2, 27.8
+pm_a2              70.3, 74.0, 72.7, 66.7      67.8, 71.5, 70.5, 64.1
+pm_a4              65.1, 68.3, 72.7, 59.1      62.9, 66.1, 70.5, 57.0
+pm_a5              65.4, 68.6, 73.0, 59.4      63.2, 66.4, 70.8, 57.3
+pm_a6              66.7, 70.0, 70.4, 62.9      65.6, 68.7, 69.1, 61.8
+driver_pm          53.8, 56.0, 56.4, 51.1      53.1, 55.3, 55.7, 50.5
+a1_pm_5m           67.4, 68.9, 70.2, 65.0      67.3, 68.8, 70.1, 64.9
+a1_pm_500k         72.8, 74.1, 73.8, 71.2      71.5, 72.7, 72.5, 70.0
+=================  ==========================  ==========================
+
+The shipped figures of pm_a3 are the old bench's, as the datasheet gave
+them. A1's margins in the channel (pm_5m, pm_500k) read within 0.1 degree of
+A1's alone. pm_a3 with the corrected probe is the worst over the new bench's
+modes, at lag code 63 with C-fast at code 49 at tt, slow and slow_cold and
+with C-fast off at fast.
+
+14.2 The op-amp as a follower
+-----------------------------
+
+Above the lag's corner the lag capacitors tie A3's summing node to vc, so
+A3's op-amp works as a unity-gain follower. The op-amp's nulling resistor RC1
+was 20 kOhm, about six times 1/gm of the output device MO1, which put the
+Miller zero near 0.64 MHz, far below the crossover. The loop gain then
+flattened at about 8 dB from 1 to 3 MHz and fell through unity only where
+the output pole and the folded cascode's nodes had taken 160 degrees.
+Followed that way, the op-amp crossed over at 6 to 7 MHz with 17 to 28
+degrees. A2, A4 and A5 crossed over near 0.5 MHz at a feedback factor near
+0.4, where that zero cancelled the pole of the op-amp's 6 pF of input
+capacitance with their networks (0.7 MHz for A2, 0.25 MHz for A4 and A5).
+
+RC1 is now 10.5 kOhm, which moves the zero to about 1.3 MHz. The follower
+then crosses over at 2.3 to 3.3 MHz with 72 to 80 degrees. Alone, that
+change took A4 and A5 to 34.5 and 34.7 degrees at fast and A2 to 47.8
+degrees (38.9 to 54.5 at the other corners), so the phase lead moved into the
+networks. A2 has 0.7 pF across R2 and across its pair R4 (a zero near
+2.3 MHz, equal on both sides), and Cfb of A4 and A5 rose from 0.5 to 1.0 pF
+(a zero near 0.8 MHz). A larger Cfb held more margin, but the slower
+fraction path moved the lag search for the 10 pF electrode to a code that
+rings. The table gives the search's code and the reversals of
+comp_wide_ringing (``comp_step``, with the other changes in place) and
+pm_a4 at fast.
+
+==========  ========  ==================  ==================  ============
+Cfb, pF     A2 lead   slow                slow_cold           pm_a4, fast
+==========  ========  ==================  ==================  ============
+0.5         1.0 pF    code 21, 2          not run             34.5
+1.55        none      code 21, 2          not run             59.1
+1.55        1.0 pF    code 20, 3          code 22, 3          59.1
+1.2         1.0 pF    code 21, 2          code 22, 3          51.7
+1.0         0.7 pF    code 21, 2          code 23, 2          47.4
+==========  ========  ==================  ==================  ============
+
+With RC1 at its old 20 kOhm and the leads of the third line, the search at
+slow also took code 20 and rang three times, so the leads, and not A3, move
+that row.
+
+The faster zero costs the compensated step with C-fast some speed, because
+A3 no longer peaks near 5 MHz. comp_80_tau at slow rose from 41.0 to 44.1 us
+with every change in place, and to 42.0 us with the leads alone.
+
+14.3 A3's bench in the channel
+------------------------------
+
+With the compensation on, the loop at A3's output also holds the
+compensation's own loop through the cell. At code 24 that loop crosses over
+below the trimmed lag: at tt, lag code 0 reads -321 degrees with C-fast off
+and 18 degrees at 0.34 MHz with C-fast at code 49, and lag code 2 crosses
+over at 10 kHz. These are the lag search's edge, which the step benches
+judge. In the circuit before the change, codes 1, 4 and 24 gave A3 the same
+margin at its own crossover near 4.5 MHz within 0.1 degree wherever the
+compensation's loop was stable, so
+``a3_loop`` runs the compensation at code 1, whose loop is stable at every
+lag code.
+
+Each lag code needs two operating points of the whole channel, about 1.7 s
+each with KLU, because ngspice reaches them only by gmin stepping (1940
+Newton iterations). Nodesets on every node cut that to 0.5 s, but only for
+the code that they were taken at, and a different code fell back to gmin
+stepping. The bench therefore runs every lag code with the compensation off
+and the single-bit codes and both ends with it on, 144 codes a corner, in
+about 12 minutes, and ``make a3_margins`` runs all 256 (``doc/a3_margins.rst``).

@@ -688,3 +688,24 @@ will cover them.
        its own on vdd is the next attempt.
      - ``comp_step``: project row comp_on_kick at every corner, 6.1 to
        7.1 mV with the trimmed lag, in ``signoff/pending``.
+
+10. Findings on the built channel
+=================================
+
+The table lists a finding made on the built channel after its sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The loop probe's current ratio had the wrong sign. A3 and the op-amp
+       follower read 74 to 97 degrees, truly 11 to 36.
+     - High
+     - RC1 halved, lead capacitors on A2 and A4.
+     - ``a3_loop`` in the channel, ``tests/test_loop_probe.py``

@@ -23,14 +23,10 @@ BANNER = """.. =================================================================
 
 """
 
-CHANNEL = "A1 extracted, other blocks schematic"
+CHANNEL = "every leaf extracted"
 SOURCES = {
-    "a2_loop": "schematic",
-    "a3_loop": "schematic",
-    "a4_loop": "schematic",
-    "a5_loop": "schematic",
     "pip_load": "extracted layout",
-    "model": "model, fitted to A1 extracted and the blocks' schematics",
+    "model": "model, fitted to the extracted leaves",
 }
 
 # blocks of the channel besides A1, with their instances

@@ -73,11 +73,22 @@ set x [unit_row sky130_fd_pr__res_high_po_1p41 1 76.01 2 $x_start p $units]
 set x_end [expr {$x - $gap}]
 
 # -----------------------------------------------------------------------------
+# Lead capacitors
+# -----------------------------------------------------------------------------
+
+# C2 and C4 side by side below the channel and its tap strip, top plates on
+# the inputs
+set lead 18.5
+set tap_y [expr {$n_base - 0.8}]
+set lead_y [expr {$tap_y - $lead - 1.4}]
+mim XC_2 $lead $x_start $lead_y inp vref
+mim XC_4 $lead [expr {$x_start + $lead + 3.06}] $lead_y inn fb
+
+# -----------------------------------------------------------------------------
 # Channel, ring and ports
 # -----------------------------------------------------------------------------
 
-# the ring passes below the channel and its tap strip
-set tap_y [expr {$n_base - 0.8}]
+# the ring passes below the channel, its tap strip and the capacitors
 n_extent $x_start [expr {$tap_y - 0.4}] $x_end $n_base
 
 draw_tracks

@@ -21,11 +21,12 @@ tracks {sum fb vss}
 # Rfb is the ladder's own unit, the snake of 8 x 53.03 um that extracts as
 # l = 423.97 um, so that the gain tracks the ladder's units.
 # Cfb hangs below the channel and its tap strip, under Rfb.
+set cfb 22.0
 set x_start 4.0
 set x [resistor XR_fb sky130_fd_pr__res_high_po_0p69 0.69 53.03 8 [expr {$x_start + 4.3}] p {sum fb}]
-set x_end [expr {$x_start + 15.5 + 1.86}]
+set x_end [expr {max($x - $gap, $x_start + $cfb + 1.86)}]
 set tap_y [expr {$n_base - 0.8}]
-mim XC_fb 15.5 $x_start [expr {$tap_y - 16.9}] sum fb
+mim XC_fb $cfb $x_start [expr {$tap_y - $cfb - 1.4}] sum fb
 
 # -----------------------------------------------------------------------------
 # Channel, ring and ports

@@ -232,7 +232,7 @@ set x [resistor XRB2 sky130_fd_pr__res_high_po_0p35 0.35 19.065 8 $x n {bias_nc 
 set x [resistor XRB3 sky130_fd_pr__res_high_po_0p35 0.35 20.94 4 $x n {vdd bias_top}]
 set x [resistor XRB4 sky130_fd_pr__res_high_po_0p35 0.35 15.94 4 $x n {bias_p bias_pc}]
 set x [resistor XRB5 sky130_fd_pr__res_high_po_0p35 0.35 21.925 2 $x n {vdd switch_top}]
-set x [resistor XRC1 sky130_fd_pr__res_high_po_0p35 0.35 11.58 2 $x n {comp drive}]
+set x [resistor XRC1 sky130_fd_pr__res_high_po_0p35 0.35 6.8 2 $x n {comp drive}]
 
 # MO2's four units about MB3, MB5 and MB7
 set x [expr {$x + 1.8}]

@@ -44,7 +44,9 @@ The current output is iout = vref + Rf * Ip, where Ip flows from the channel
 into the pipette. A4 gives frac = vref - (code / 64)(iout - vref), and A3 sums
 the command and the fraction with gains of -1 and -1.6, so the compensation is
 Rcomp = 1.6 * (code / 64) * Rf on the 5 MOhm range. Code 24 is 75% of a 4 MOhm
-series resistance. A5 gives leak = vref - (b / 64)(vc - vref) for leak code b,
+series resistance at the nominal 5 MOhm. Rf moves with sheet resistance and
+temperature, so the code for a fraction is set from Rf as measured on the
+channel at its temperature of use, and the lag is trimmed at that code. A5 gives leak = vref - (b / 64)(vc - vref) for leak code b,
 and A2 adds a fifth of it, so iout = vref + Rf * Ip - 0.2 (b / 64)(vc - vref).
 That subtracts 0.625 nS per code on the 5 MOhm range (39.4 nS at code 63) and
 ten times that on the 500 kOhm range. The leak is set before break-in with the
@@ -142,6 +144,19 @@ code 49 as well (offset_modes). That row names no mode in the specification and 
 its 3 mV. The 2.0 mV that would leave a third in hand is not reached, and
 `signoff/pending` says why.
 
+Every loop's phase margin comes from Tian's double injection
+(`benches/loop_probe.inc`, a voltage and a current injected in turn at one
+break), which `tests/test_loop_probe.py` checks against an ideal two-pole
+follower whose driving and feedback sides have comparable impedances. A3's
+loop is opened at its output inside the channel as built, with A1, the
+specification's cell, A2, A5, A6 and the C-fast array from vc to the pipette
+as its load and frac from A4 (`benches/a3_loop.sp`). pm_a3 covers every lag
+code with the compensation off and the single-bit codes and both ends with it
+on, each with C-fast off and at code 49. The compensation runs there at code 1,
+because at code 24 its own loop through the cell crosses over below the
+trimmed lag, which the step benches judge, while A3's margin at its own
+crossover does not depend on the code.
+
 The leak rows come from `benches/leak.py`, which sets the leak code as a user
 does before break-in, with the electrode and the 100 MOhm seal alone at the
 pipette (code 16 at tt, 14 to 18 at the other corners with the sheet
@@ -208,11 +223,11 @@ switch open whatever the comp code.
 | pin              | direction | function                                                                               |
 |------------------|-----------|----------------------------------------------------------------------------------------|
 | vdd, vss         | supply    | 3.0 to 3.6 V, 0 V                                                                      |
-| vref             | input     | reference and bath potential, 1.4 V, 3.9 uA load                                       |
+| vref             | input     | reference and bath potential, 1.4 V, 3.9 uA load, driven through 10 Ohm in every bench |
 | ibias            | input     | 10 uA bias current into the pin                                                        |
 | vclamp           | input     | command, the pipette follows vref - (vclamp - vref)                                    |
 | pip              | input     | pipette electrode                                                                      |
-| iout             | output    | vref + Rf * Ip, full scale +-1.2 V                                                     |
+| iout             | output    | vref + Rf * Ip, full scale +-1.2 V, into 10 pF                                         |
 | range            | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                                                   |
 | comp0 to comp5   | input     | compensation fraction, code / 64, on the 5 MOhm range only                             |
 | lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 + 0.15 * code us with C-fast on            |
@@ -301,7 +316,10 @@ the driver's gain and the short lag step in the model at each corner, outside
 CI, and writes `doc/cfast_choice.rst`. `make fullscale_sweep` runs the DC transfer at every
 command from -150 to +150 mV, at 3.0, 3.3 and 3.6 V, on both ranges and at
 the four corners, outside CI (95 minutes on three cores), and writes
-`doc/fullscale_sweep.rst`. `make crossings` runs every bench once at the crossings
+`doc/fullscale_sweep.rst`. `make a3_margins` runs A3's loop in the channel at
+every lag code with the compensation on as well as off, in both C-fast
+modes, at the four corners and at fast with high passives, outside CI, and
+writes `doc/a3_margins.rst`. `make crossings` runs every bench once at the crossings
 of the specification's ranges, outside CI, and prints the table recorded in
 `doc/design_notes.rst`. `make sim BENCH=leak` runs the leak search and the
 leak DAC's steps. `make datasheet` writes `doc/datasheet.rst` and its
@@ -312,6 +330,9 @@ everything, builds the netlists from the schematics and the leaves' layouts, run
 this machine (8 cores) a clean clone took 22.9 minutes with an empty HOME.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
 the leak subtraction and C-fast were added and have not been run again since.
+Those of `make comp_region` and `make cfast_choice` were made before the
+op-amp's nulling resistor was halved and A2 and A4 gained their lead
+capacitors, and have not been run again since either.
 
 5. Files
 --------
