@@ -16,7 +16,7 @@ SCAN_CORNERS ?= tt,slow,slow_cold,fast
 SCAN_CORES   ?= 3
 REGION_CPUS  ?= 0,1,2
 
-CROSSINGS        := fast_hot_low,slow_passives_low,fast_passives_high
+CROSSINGS        := fast_hot_vdd_high,fast_hot_low,slow_passives_low,fast_passives_high
 CROSSING_BENCHES := a1_loop a2_loop a3_loop a4_loop a5_loop a6_loop power function noise bandwidth \
                     linearity comp_step comp_cfast comp_cfast_wide leak pip_load
 

@@ -1,28 +1,40 @@
-* A5 loop gain at every code
+* a5_loop: A5 loop gain in the channel at every code
 * =============================================================================
-* a5_loop.sp: A5 output amplifier loop gain, every code
+* a5_loop.sp: A5 loop gain in the channel, every leak code
 * =============================================================================
 
-.include ../spice/a4.spice
+.include channel_loop.inc
 
-* vc, A3's output at rest, about 100 Ohm
-va3      a3out   0        {vref}
-xrvc     a3out   vin      0        sky130_fd_pr__res_high_po w=5.73 l=0.5
+* The probe runs between A5's output and leak, ahead of A5's feedback
+* network and of A2's input on leak. With the compensation on, A5's loop
+* holds a path through A2, A4 and A3 back to vc, A5's input.
+xdut     vdd 0 vref ibias vclamp pip iout range
++        comp0 comp1 comp2 comp3 comp4 comp5 lag0 lag1 lag2 lag3 lag4 lag5
++        leak0 leak1 leak2 leak3 leak4 leak5
++        cfast0 cfast1 cfast2 cfast3 cfast4 cfast5 cfast6
++        vc vc frac frac a5_out fb o1 vn  hauclamp_core
 
-* A2's Rw into its non-inverting input, which A1's output, vref and the tap
-* hold near 35 kOhm. The node returns to sources of its own, as in a4_loop.
-va2      a2ref   0        {vref}
-xrw1     out     rw1      0        sky130_fd_pr__res_high_po w=1 l=306.7
-xrw2     rw1     rw2      0        sky130_fd_pr__res_high_po w=1 l=306.7
-xrw3     rw2     rw3      0        sky130_fd_pr__res_high_po w=1 l=306.7
-xrw4     rw3     rw4      0        sky130_fd_pr__res_high_po w=1 l=306.7
-xrw5     rw4     a2inp    0        sky130_fd_pr__res_high_po w=1 l=306.7
-ra2o1    a2inp   a2ref    100k
-ra2ref   a2inp   a2ref    100k
-ra2tap   a2inp   0        150k
+vprobe   fb       a5_out   dc 0 ac 1
+iprobe   0        a5_out   dc 0 ac 0
 
-* 2 pF as in a4_loop, more than the leak wire and Rw's own capacitance
-cload    out     0        2p
-
-.include mdac_loop.inc
+* Every leak code with the compensation off at lag 0, and the codes of both
+* ends and the middle with the compensation at code 24 and lag 16, on the
+* specification's cell.
+.control
+set project = $ROOT
+set loop_output = a5_out
+set dac = leak
+set prefix = loop
+set rs_per_code = 0
+set cfast = 0
+set lag = 0
+set comp = 0
+set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
+source $project/benches/dac_loop_sweep.inc
+set prefix = loop_comp24
+set lag = 16
+set comp = 24
+set codes = ( 0 32 63 )
+source $project/benches/dac_loop_sweep.inc
+.endc
 .end

@@ -45,7 +45,7 @@ LAG_PROBE_HZ = 10e3
 ELECTRODE = 5e-12
 WIDE_ELECTRODE = 10e-12
 PIP_ALLOWANCE = 0.5e-12
-MARGIN = 1.05
+MARGIN = 1.10
 DRIFT = 0.25e-12
 OVERSHOOT_LIMIT_PCT = 10.0
 
@@ -390,8 +390,8 @@ def search_trial(spice, code, lag, electrode, cfast=0, leak=0, admittance=MARGIN
     """Reversals of the pipette after a 20 mV step, with the cell's admittance
     raised by the margin.
 
-    Scaling every element of the cell by 1.05 raises Rcomp / Rs and Rcomp * Ce
-    by the same share, so the margin follows the cell. It leaves out 5% of
+    Scaling every element of the cell by 1.10 raises Rcomp / Rs and Rcomp * Ce
+    by the same share, so the margin follows the cell. It leaves out 10% of
     pip's own capacitance (A1's input and its wiring), about 0.02 pF.
     """
     time, pip, _, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{cfast}_{lag}", code, SEARCH_STOP, {

@@ -25,5 +25,5 @@ cin_a1   vc        vref     0.3p
 
 * the same op-amp as a follower at vref, for its input noise
 vspare   spare_in  0        dc {vref} ac 1
-xspare   vdd 0 ib2 spare_in spare spare                          opamp
+xspare   vdd 0 ib2 spare_in spare spare cc cc                    opamp
 rspare   spare     vref     400k

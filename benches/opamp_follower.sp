@@ -12,7 +12,8 @@ vin      inp       0         {vref}
 * the bias cell's 5 uA unit, sunk from the op-amp's reference diode
 ibias    ib        0         5u
 
-xop      vdd_op 0 ib inp fb out  opamp
+* rz joined to comp, as A2 and A3 use it
+xop      vdd_op 0 ib inp fb out cc cc  opamp
 
 * -----------------------------------------------------------------------------
 * Load: A2's difference network with both its inputs on the output

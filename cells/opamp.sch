@@ -13,6 +13,8 @@ C {devices/iopin.sym} -400 -410 0 0 {name=p3 lab=ib}
 C {devices/ipin.sym} -400 -380 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -400 -350 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} -400 -320 0 0 {name=p6 lab=out}
+C {devices/iopin.sym} -400 -290 0 0 {name=p7 lab=rz}
+C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=comp}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MB1 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
@@ -215,11 +217,17 @@ C {devices/lab_pin.sym} 620 830 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l131 lab=bias_n}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l132 lab=vss}
 T {20 uA sink, low Vdsat for swing} 640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=RC1 W=0.35 L=9.57 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 770 0 0 {name=l133 lab=comp}
+C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=RC1a W=0.35 L=9.57 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l133 lab=rz}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l134 lab=drive}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l135 lab=vss}
-T {nulling, zero near 1.3 MHz: lead for A2 and A4, no shelf for a follower, L as extracted} 940 840 0 0 0.2 0.2 {}
+T {nulling, 10.5 kOhm with rz joined to comp outside: zero near 1.3 MHz, no shelf for A3's follower, L as extracted} 940 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 960 0 0 {name=RC1b W=0.35 L=9.57 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l138 lab=comp}
+C {devices/lab_pin.sym} 900 990 0 0 {name=l139 lab=rz}
+C {devices/lab_pin.sym} 880 960 0 0 {name=l140 lab=vss}
+T {in series with RC1a when rz is left open: 20 kOhm puts the zero near 0.64 MHz, the lead that A4's and A5's loops need
+against their sum node's capacitance at 0.5 to 0.6 MHz} 940 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l136 lab=comp}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l137 lab=out}

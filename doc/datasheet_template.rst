@@ -64,8 +64,8 @@ static 3.3 V CMOS levels.
 +----------------+-----------+------------------------------------------------------+
 | comp0 to comp5 | input     | compensation fraction, code / 64, off at code 0      |
 +----------------+-----------+------------------------------------------------------+
-| lag0 to lag5   | input     | lag trim, 12.3 + 0.6 * code us nominal, and          |
-|                |           | 0.3 + 0.15 * code us with any C-fast bit set         |
+| lag0 to lag5   | input     | lag trim, 12.6 + 0.6 * code us nominal, and          |
+|                |           | 0.6 + 0.15 * code us with any C-fast bit set         |
 +----------------+-----------+------------------------------------------------------+
 | leak0 to leak5 | input     | leak subtraction, 0.625 nS * code on 5 MOhm nominal, |
 |                |           | 0.54 to 0.73 nS * code with Rf over the corners      |
@@ -200,7 +200,7 @@ is about 0.12 pF a code, up to 14.7 pF at tt and 12.8 pF at fast. At code 0 ever
 current nor A6's noise. A1's loop carries the whole array at every code, and
 the noise, bandwidth and A1 loop rows are taken with it in place. Any C-fast
 bit switches the 20 fixed lag units out and moves the lag bits down two
-places, from a quarter unit up, so the lag is 0.3 + 0.15 * code us nominal.
+places, from a quarter unit up, so the lag is 0.6 + 0.15 * code us nominal.
 
 The codes are set in a fixed order, as the step bench ``comp_step`` does:
 the leak before break-in, then C-fast before break-in with the seal
@@ -258,8 +258,9 @@ resistance, the compensation for which some lag code holds tau at most 70 us
 and overshoot at most 10% for the 100 mV step, with the specification's 5 pF
 electrode, first with C-fast off and then with it set. Above 10 MOhm no point
 is held in either map. The record was made before the op-amp's nulling
-resistor was halved and A2 and A4 gained their lead capacitors, and has not
-been run again since.
+resistor was split into the two halves that A2 and A3 join and A4 and A5
+keep in series, A2 gained its lead capacitors and A3's fixed lag capacitor
+was doubled, and has not been run again since.
 
 .. list-table::
    :header-rows: 1

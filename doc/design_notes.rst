@@ -1510,3 +1510,116 @@ the code that they were taken at, and a different code fell back to gmin
 stepping. The bench therefore runs every lag code with the compensation off
 and the single-bit codes and both ends with it on, 144 codes a corner, in
 about 12 minutes, and ``make a3_margins`` runs all 256 (``doc/a3_margins.rst``).
+
+15. The nulling resistor in two halves, and A3's fixed lag doubled
+===================================================================
+
+15.1 What the loops in the channel showed
+-----------------------------------------
+
+With RC1 at 10.5 kOhm (section 14.2), ``a3_loop`` ran C-fast only at code
+49, and A4's and A5's benches held their amplifier with lumped loads to
+fixed sources. Run with C-fast at code 1 (the short lag with the least
+neutralization, which the C-fast code passes through as it is raised from
+0), A3 read 39.7 degrees at fast at lag 0 with the compensation off, with
+its crossover at 0.40 MHz, 46.4 with it on, 50.7 at lag 1 and 54.5 with
+C-fast at code 49 (``signoff sim`` of ``a3_loop`` at fast, every leaf
+extracted). A4's loop, opened at its output in the channel with every code
+at lag 0 on the specification's cell, read 48.8 degrees at fast at code 0
+and 42.9 at code 16 (crossover 0.59 MHz). A5 read 49.1 at fast at leak
+code 0.
+
+The summing node of A3 carries the op-amp's input capacitance, about 6 pF.
+With C-fast on and lag code 0, only the half unit Ch (0.74 pF) stood across
+R3f, so A3's feedback factor had its pole near 0.2 MHz and Ch's zero near
+0.54 MHz, and A3 crossed over between them. A4 and A5 cross over near 0.5 to
+0.6 MHz against a pole of their own summing node near 0.25 MHz. At 20 kOhm
+RC1's zero near 0.64 MHz had given both the lead that they lacked.
+
+15.2 Attempts
+-------------
+
+Each attempt changed one device in the extracted netlists of the current
+revision and ran the loops in the channel at fast (ngspice on
+``benches/channel_loop.inc``'s circuit with the probe of each bench).
+
+1. Cfb of A4 and A5 at 2.0 and 3.0 pF (31 and 38 um), RC1 at 10.5 kOhm:
+   A4 read 63.9 to 71.2 and 78.2 to 82.4 degrees at fast over code 0, code
+   16 at lag 0, code 24 at lag 16 and 63, and code 24 with C-fast at code 49
+   and lag 16. Not taken: a larger Cfb slows frac, which moved the 10 pF
+   electrode's lag search to codes that ring (section 14.2's table).
+2. RC1 at 20 kOhm in A4 and A5 only, over the same codes: 68.8 to 76.4
+   degrees at fast, and 54.4 to 65.0 at ss, 3.0 V, 70 C with low passives.
+   Taken,
+   as one op-amp leaf whose nulling resistor is drawn in two halves (RC1a
+   and RC1b, 9.57 um each) with their middle node rz brought out beside the
+   Miller node comp. A2 and A3 join rz to comp, which keeps 10.5 kOhm and the
+   follower's 72 to 80 degrees; A4 and A5 leave rz open for 20 kOhm.
+3. A3's Ch doubled, a second half unit beside the quarter unit under the
+   switches, for 1.49 pF from the summing node to vc in every mode: A3 at
+   C-fast code 1 and lag 0 read 59.2 degrees at fast (39.7 before), 53.1 at
+   ff, 3.6 V, 70 C, 52.5 at ff, 3.0 V, 70 C and 50.0 at ss, 3.0 V, 70 C,
+   each with low passives, and 84.6
+   at ff, 3.6 V, 0 C with high passives, where lag 63 with C-fast off read
+   59.9. Taken. It adds 0.3 us to every lag code, so the lag is now
+   12.6 + 0.6 * code us with C-fast off and 0.6 + 0.15 * code us with it on.
+
+The fitted model holds each amplifier as one pole at its unity frequency, so
+it has neither the nulling zero nor the summing node's pole, and the choice
+was made on the transistors alone.
+
+15.3 A4's loop holds the compensation's own loop
+------------------------------------------------
+
+Opened at A4's output in the channel, the loop gain also holds the
+compensation's path through A3, A1, the cell and A2. On the specification's
+cell at lag 0 with C-fast off, every code from 21 at fast and from 23 at tt
+turned the phase a whole turn below A4's crossover (-309 to -336 degrees at
+A4's crossover), and at code 24 and lag 4 the loop gain dips through one at
+21 kHz at fast with -18.5 degrees. These are lags below the one that the
+step bench trims for the code, where the channel rings whatever A4's own
+margin (``doc/lag_scan.rst`` at fast has codes 0 to 11 ringing at 75%).
+``a4_loop`` therefore runs each code where that loop is stable, at lag 63 on
+a cell whose series resistance puts the code at 75% at the nominal Rf, and
+code 24 on the specification's cell at lag 16 and with C-fast at code 49 and
+short lag 16, and prints code 24 at lag 0 and 4 as pm_untrimmed, which
+judges no row. At code 63 on the specification's cell (twice its series
+resistance compensated) the phase turns a whole turn at every lag.
+
+15.4 The 10 pF electrode's lag search
+-------------------------------------
+
+With A4 and A5 at 20 kOhm, the whole sign-off at this revision met every
+row that it met before but comp_wide_ringing at slow: the lag search for the
+10 pF electrode took code 20, whose search trial (a 20 mV step with the
+cell's admittance raised by 5%) reversed twice, while the 100 mV steps at
+that code reversed three times with 18.2% overshoot. Section 14.2 found the
+same code at slow with RC1 at 20 kOhm. The search's margin is now 10% of the
+cell's admittance: at slow it takes code 21 for the 10 pF electrode (two
+reversals) and code 2 for the 5 pF electrode, and at slow_cold two
+reversals too. The longer lags raise comp_overshoot at slow from 8.2% to
+9.7% and at slow_cold from 7.5% to 9.0%, against 10%, and comp_tau at slow
+from 48.9 to 51.5 us (``signoff sim`` of ``comp_step`` at slow and
+slow_cold).
+
+15.5 A3's margin against the C-fast code
+----------------------------------------
+
+With C-fast on, A3's margin rises with the C-fast code, because the array's
+current into the pipette takes the electrode's load off vc. At fast, lag 0
+and the compensation off, the extracted channel of this revision reads 59.9,
+60.2, 60.8, 61.9, 64.2, 68.7, 77.1 and 92.6 degrees at C-fast codes 1, 2, 4,
+8, 16, 32, 64 and 127 (ngspice on ``a3_loop``'s circuit, one code at a time).
+``a3_loop`` therefore runs C-fast at code 1, the lowest, as well as at 49.
+
+15.6 The benches' time
+----------------------
+
+``a3_loop`` runs 104 codes a corner: every lag code with C-fast off and the
+compensation off, and the single-bit codes and both ends in the five other
+modes. Over all 64 codes the least margin of each mode lay at lag 0 or 63 at
+every corner in the sign-off run that ran every code with the compensation
+off in all three C-fast settings. ``a4_loop`` runs 68 operating points and
+``a5_loop`` 67, each with a reset, because each code of A4 has a cell of its
+own. In that sign-off run, with eight benches beside each other, they took
+about 17, 7 and 6 minutes a corner.

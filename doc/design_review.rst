@@ -692,7 +692,7 @@ will cover them.
 10. Findings on the built channel
 =================================
 
-The table lists a finding made on the built channel after its sign-off.
+The table lists the findings made on the built channel after its sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -709,3 +709,9 @@ The table lists a finding made on the built channel after its sign-off.
      - High
      - RC1 halved, lead capacitors on A2 and A4.
      - ``a3_loop`` in the channel, ``tests/test_loop_probe.py``
+   * - 42
+     - Halving RC1 left A3 at C-fast code 1 and A4 with the compensation on
+       below 45 degrees at fast.
+     - High
+     - RC1 in two halves, A4 and A5 keeping both; A3's fixed lag doubled.
+     - ``a3_loop`` at C-fast code 1, ``a4_loop`` and ``a5_loop`` in the channel

@@ -14,7 +14,7 @@ from rst_text import netlist_sources, table  # noqa: E402
 
 RECORD = re.compile(r"^loop_lag(\d+)_comp(\d+)_cfast(\d+)\.dat$")
 LAG_CODES = 64
-MODES = [(0, 0), (0, 49), (1, 0), (1, 49)]
+MODES = [(0, 0), (0, 1), (0, 49), (1, 0), (1, 1), (1, 49)]
 LIMIT_DEG = 45.0
 
 
@@ -85,7 +85,8 @@ def main(arguments):
                             "of ``benches/loop_probe.inc``, ahead of its feedback network and of every "
                             "load on vc, with the specification's cell at the pipette, on the 5 MOhm "
                             "range. Each row is one mode over the 64 lag codes: the compensation off "
-                            "(code 0) or on (code 1), and C-fast off (code 0) or at code 49. The lowest "
+                            "(code 0) or on (code 1), and C-fast off (code 0), at code 1 (the short "
+                            "lag with the least neutralization) or at code 49. The lowest "
                             "phase margin is given with its lag code and crossover, the highest with "
                             "its code, and the lowest gain margin with its code.", 79),
              ""]

@@ -500,7 +500,8 @@ def write(folder, corners, output, picture, wall_seconds):
         "at every point of the map, because the electrode is. Any C-fast bit switches the lag bank's fixed "
         "units out, so every lag code of that map is a short lag. A6's output (vn) must then stay inside "
         "the rail margin as A1's does, because a clipped driver returns the electrode's charge to the "
-        "command path. Neither map adds the margins of the lag search (the cell's admittance raised by 5% "
+        "command path. Neither map adds the margins of the lag search (the cell's admittance raised by "
+        f"{100 * (comp_step.MARGIN - 1):.0f}% "
         "with C-fast off, and 0.25 pF more at pip and a C-fast code 1 pF over with it set), so the search "
         "can choose a longer lag than the best code of the map.")
 

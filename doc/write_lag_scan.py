@@ -8,7 +8,9 @@ import os
 import sys
 import textwrap
 
-from rst_text import netlist_sources
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import comp_step  # noqa: E402
+from rst_text import netlist_sources  # noqa: E402
 
 COLUMNS = [("lag_code", "Code"), ("lag_us", "Lag (us)"), ("search_reversals", "Search"),
            ("tau_us", "tau (us)"), ("overshoot_pct", "Overshoot (%)"), ("reversals", "Reversals"),
@@ -82,7 +84,7 @@ def main(arguments):
              *textwrap.wrap(netlist_sources(folder), 79),
              "",
              "Each code runs the search trial of ``comp_step`` (a 20 mV step with the cell's",
-             "admittance raised by 5%, pipette reversals of more than 1 mV within 200 us)",
+             f"admittance raised by {100 * (comp_step.MARGIN - 1):.0f}%, pipette reversals of more than 1 mV within 200 us)",
              "and then the steps of comp_tau on the nominal cell (-80 to +20 mV and back).",
              "Search gives that trial's reversal count, and a code settles at 2 or fewer.",
              "The lag is A3's, measured at 10 kHz with the compensation off. tau and",

@@ -352,37 +352,49 @@ span fb [expr {$fb_x - 0.35}]
 span fb [expr {$fb_x + 0.35}]
 
 # -----------------------------------------------------------------------------
-# Quarter unit beside the switches
+# Lone units beside the switches
 # -----------------------------------------------------------------------------
 
+# A unit of height l centred at x y, its top plate on plate's track and its
+# bottom plate on fb's. Both wires move along the plate until they clear the
+# buses' landings.
+proc lone_unit {name l x y plate} {
+    global unit_size edge_x track_y
+    generate sky130_fd_pr__cap_mim_m3_1 $name [list w $unit_size l $l] $x $y
+    set top_x [expr {$x - 0.73}]
+    while {[clash m4 [expr {$top_x - 0.3}] [expr {$track_y($plate) - 0.3}] [expr {$top_x + 0.3}] $y $plate] ne ""
+           || [clash m3 [expr {$top_x - 0.3}] [expr {$track_y($plate) - 0.3}] [expr {$top_x + 0.3}] [expr {$track_y($plate) + 0.3}] $plate] ne ""} {
+        set top_x [expr {$top_x + 0.25}]
+        if {$top_x > $x + 12.0} {error "no place for the top plate wire of $name"}
+    }
+    set bottom_x [expr {$x - 14.125}]
+    while {[clash m3 [expr {$bottom_x - 0.3}] [expr {$track_y(fb) - 0.3}] [expr {$bottom_x + 0.3}] $y fb] ne ""} {
+        set bottom_x [expr {$bottom_x + 0.25}]
+        if {$bottom_x > $x + 14.0} {error "no place for the bottom plate wire of $name"}
+    }
+    claim m4 [expr {$top_x - 0.3}] [expr {$track_y($plate) - 0.3}] [expr {$top_x + 0.3}] $y $plate
+    vwire m4 $top_x $y $track_y($plate) 0.5
+    via via3 $top_x $track_y($plate)
+    claim m3 [expr {$top_x - 0.3}] [expr {$track_y($plate) - 0.3}] [expr {$top_x + 0.3}] [expr {$track_y($plate) + 0.3}] $plate
+    rect m3 [expr {$top_x - 0.3}] [expr {$track_y($plate) - 0.3}] [expr {$top_x + 0.3}] [expr {$track_y($plate) + 0.3}]
+    via via2 $top_x $track_y($plate)
+    span $plate $top_x
+    claim m3 [expr {$bottom_x - 0.3}] [expr {$track_y(fb) - 0.3}] [expr {$bottom_x + 0.3}] $y fb
+    vwire m3 $bottom_x $y $track_y(fb) 0.5
+    via via2 $bottom_x $track_y(fb)
+    span fb $bottom_x
+    set reach [expr {$l / 2.0 + 0.2}]
+    extent [expr {$x - $edge_x}] [expr {$y - $reach}] [expr {$x + $edge_x}] [expr {$y + $reach}]
+}
+
+# The quarter unit, and the second half of Ch with its bottom edge level
+# with the quarter unit's
 set quarter_x [expr {$switch_end + 3.0 + $edge_x}]
 set quarter_y [expr {$p_base + 4.0}]
-generate sky130_fd_pr__cap_mim_m3_1 XC_quarter [list w $unit_size l $quarter_l] $quarter_x $quarter_y
-
-# Both wires move along the plate until they clear the buses' landings.
-set top_x [expr {$quarter_x - 0.73}]
-while {[clash m4 [expr {$top_x - 0.3}] [expr {$track_y(clq) - 0.3}] [expr {$top_x + 0.3}] $quarter_y clq] ne ""
-       || [clash m3 [expr {$top_x - 0.3}] [expr {$track_y(clq) - 0.3}] [expr {$top_x + 0.3}] [expr {$track_y(clq) + 0.3}] clq] ne ""} {
-    set top_x [expr {$top_x + 0.25}]
-    if {$top_x > $quarter_x + 12.0} {error "no place for the quarter unit's top plate wire"}
-}
-set bottom_x [expr {$quarter_x - 14.125}]
-while {[clash m3 [expr {$bottom_x - 0.3}] [expr {$track_y(fb) - 0.3}] [expr {$bottom_x + 0.3}] $quarter_y fb] ne ""} {
-    set bottom_x [expr {$bottom_x + 0.25}]
-    if {$bottom_x > $quarter_x + 14.0} {error "no place for the quarter unit's bottom plate wire"}
-}
-claim m4 [expr {$top_x - 0.3}] [expr {$track_y(clq) - 0.3}] [expr {$top_x + 0.3}] $quarter_y clq
-vwire m4 $top_x $quarter_y $track_y(clq) 0.5
-via via3 $top_x $track_y(clq)
-claim m3 [expr {$top_x - 0.3}] [expr {$track_y(clq) - 0.3}] [expr {$top_x + 0.3}] [expr {$track_y(clq) + 0.3}] clq
-rect m3 [expr {$top_x - 0.3}] [expr {$track_y(clq) - 0.3}] [expr {$top_x + 0.3}] [expr {$track_y(clq) + 0.3}]
-via via2 $top_x $track_y(clq)
-span clq $top_x
-claim m3 [expr {$bottom_x - 0.3}] [expr {$track_y(fb) - 0.3}] [expr {$bottom_x + 0.3}] $quarter_y fb
-vwire m3 $bottom_x $quarter_y $track_y(fb) 0.5
-via via2 $bottom_x $track_y(fb)
-span fb $bottom_x
-extent [expr {$quarter_x - $edge_x}] [expr {$quarter_y - 3.55}] [expr {$quarter_x + $edge_x}] [expr {$quarter_y + 3.55}]
+lone_unit XC_quarter $quarter_l $quarter_x $quarter_y clq
+set lead_x [expr {$quarter_x + 2 * $edge_x + 3.0}]
+set lead_y [expr {$quarter_y + ($half_l - $quarter_l) / 2.0}]
+lone_unit XC_lead $half_l $lead_x $lead_y sum
 
 # -----------------------------------------------------------------------------
 # Shunts below the channel
@@ -427,7 +439,7 @@ set n_tap_y [expr {$n_bottom - 0.8}]
 # -----------------------------------------------------------------------------
 
 # ports at the cell's edges: inputs and analog pins left, gates right
-set right_end [expr {max($array_right, $quarter_x + $edge_x)}]
+set right_end [expr {max($array_right, $lead_x + $edge_x)}]
 foreach net {vss vclamp frac vref sum fb} {span $net $array_left}
 foreach net {fon_b lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b} {
     span $net $right_end

@@ -98,7 +98,7 @@ begin_cell opamp
 tracks {
     vdd ib tail_p bottom_left bottom_right inp inn steer switch_gate
     switch_top bias_top bias_p source_left source_right top_left top_right
-    fold_right fold_left mirror drive out comp bias_pc bias_nc bias_n tail_n
+    fold_right fold_left mirror drive rz out comp bias_pc bias_nc bias_n tail_n
     vss
 }
 
@@ -232,7 +232,9 @@ set x [resistor XRB2 sky130_fd_pr__res_high_po_0p35 0.35 19.065 8 $x n {bias_nc 
 set x [resistor XRB3 sky130_fd_pr__res_high_po_0p35 0.35 20.94 4 $x n {vdd bias_top}]
 set x [resistor XRB4 sky130_fd_pr__res_high_po_0p35 0.35 15.94 4 $x n {bias_p bias_pc}]
 set x [resistor XRB5 sky130_fd_pr__res_high_po_0p35 0.35 21.925 2 $x n {vdd switch_top}]
-set x [resistor XRC1 sky130_fd_pr__res_high_po_0p35 0.35 6.8 2 $x n {comp drive}]
+# RC1a and RC1b, the nulling resistor in two halves with rz between them
+set x [resistor XRC1a sky130_fd_pr__res_high_po_0p35 0.35 6.8 2 $x n {rz drive}]
+set x [resistor XRC1b sky130_fd_pr__res_high_po_0p35 0.35 6.8 2 $x n {comp rz}]
 
 # MO2's four units about MB3, MB5 and MB7
 set x [expr {$x + 1.8}]
@@ -290,7 +292,7 @@ mim_row XCC1 30 9 $start [expr {$n_base - 0.3}] comp out $link(comp) $link(out)
 
 draw_tracks
 ring $tap_x1 [expr {$n_end - 1.0}] $n_tap_y
-ports {vdd min vss min ib min inp min inn min out min}
+ports {vdd min vss min ib min inp min inn min out min rz max comp max}
 write_cell opamp
 
 } message]} {

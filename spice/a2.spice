@@ -4,8 +4,8 @@
 
 .subckt a2 vdd vss ib o1 vc leak vref out fb
 
-* amplifier
-xamp  vdd vss ib inp inn out              opamp
+* amplifier, rz joined to comp: the 10.5 kOhm nulling resistor
+xamp  vdd vss ib inp inn out cc cc        opamp
 
 * matched resistors, a drawn leaf
 xnet  vss o1 vc leak vref inp inn fb      a2_network

@@ -7,8 +7,9 @@
 .subckt a3 vdd vss ib vclamp frac vref out fb fon_b
 + lswq_b lswh_b lsw1_b lsw2_b lsw4_b lsw8_b lsw16_b lsw32_b lsw20_b
 
-* amplifier
-xamp    vdd vss ib vref sum out  opamp
+* amplifier, rz joined to comp: the 10.5 kOhm nulling resistor, whose zero
+* leaves no shelf in the loop gain where A3 works as a follower
+xamp    vdd vss ib vref sum out cc cc  opamp
 
 * input resistors and lag bank, a drawn leaf
 xnet    vss vclamp frac vref sum fb fon_b

@@ -53,6 +53,14 @@ ten times that on the 500 kOhm range. The leak is set before break-in with the
 seal alone at the pipette and stays for the whole cell, and it acts before A4
 takes the compensation's fraction.
 
+A2, A3, A4 and A5 use one op-amp leaf, whose nulling resistor is drawn in
+two halves with their middle node rz brought out beside the Miller node comp.
+A2 and A3 join rz to comp, for 10.5 kOhm: above its lag's corner A3 works as
+a unity-gain follower, where a lower zero would leave a shelf in the loop
+gain past the op-amp's second pole. A4 and A5 leave rz open, for 20 kOhm,
+whose zero near 0.64 MHz gives their loops the lead that they need at their
+0.5 to 0.6 MHz crossover against the summing node's 6 pF.
+
 A6 holds vn = vref + (12/5)(vc - vref). The C-fast code puts code / 128 of the
 10.0 pF injection array on vn and leaves the rest on vc, which the pipette
 follows, so the array injects (7/5)(code / 128) * Cinj of the electrode's
@@ -60,7 +68,7 @@ charging current: 0.109 pF a code at tt on the schematic and about 0.12 pF
 as extracted, up to 14.7 pF. At code 0 every unit
 sits on vc and the array carries neither current nor A6's noise, but A1's loop
 carries its whole capacitance at every code. Any C-fast bit also selects the
-short lag, 0.3 + 0.15 * code us nominal, because with the electrode neutralized
+short lag, 0.6 + 0.15 * code us nominal, because with the electrode neutralized
 the lag only has to damp the cell's own loop. The C-fast code is set before
 break-in, after the leak and with the compensation off, because a code change
 under the compensation moves charge into the cell.
@@ -147,15 +155,29 @@ its 3 mV. The 2.0 mV that would leave a third in hand is not reached, and
 Every loop's phase margin comes from Tian's double injection
 (`benches/loop_probe.inc`, a voltage and a current injected in turn at one
 break), which `tests/test_loop_probe.py` checks against an ideal two-pole
-follower whose driving and feedback sides have comparable impedances. A3's
-loop is opened at its output inside the channel as built, with A1, the
-specification's cell, A2, A5, A6 and the C-fast array from vc to the pipette
-as its load and frac from A4 (`benches/a3_loop.sp`). pm_a3 covers every lag
-code with the compensation off and the single-bit codes and both ends with it
-on, each with C-fast off and at code 49. The compensation runs there at code 1,
-because at code 24 its own loop through the cell crosses over below the
-trimmed lag, which the step benches judge, while A3's margin at its own
-crossover does not depend on the code.
+follower whose driving and feedback sides have comparable impedances. A3's,
+A4's and A5's loops are each opened at the amplifier's output inside the
+channel as built, ahead of its feedback network and of every load, with A1,
+the specification's cell, A2, A5, A6 and the C-fast array from vc to the
+pipette in place (`benches/channel_loop.inc`). pm_a3 (`benches/a3_loop.sp`)
+covers, with C-fast off, every lag code with the compensation off and the
+single-bit codes and both ends with it on, and those codes with the
+compensation off and on with C-fast at code 1 (the short lag with the least
+neutralization, which the C-fast code passes through as it is raised from 0)
+and at code 49. In every mode the least margin over all 64 codes lies at
+lag 0 or 63 (`make a3_margins`). The compensation runs there at code 1, because at
+code 24 its own loop through the cell crosses over below the trimmed lag,
+which the step benches judge, while A3's margin at its own crossover does
+not depend on the code. A4's loop holds the compensation's own path through
+the cell, so pm_a4 (`benches/a4_loop.sp`) runs each code where that path is
+stable: at lag 63 on a cell whose series resistance puts the code at 75%
+(code 0 on the specification's cell), and code 24 on the specification's
+cell at lag 16, and with C-fast at code 49 and short lag 16. At code 24 with
+lag 0 or 4, below the lag that the step bench trims at fast, the loop through
+the cell turns the loop gain's phase a whole turn below A4's crossover and
+the channel rings whatever A4's own margin; the bench prints those records
+as pm_untrimmed, which judges no row. pm_a5 covers every leak code with the
+compensation off and three with it at code 24 and lag 16.
 
 The leak rows come from `benches/leak.py`, which sets the leak code as a user
 does before break-in, with the electrode and the 100 MOhm seal alone at the
@@ -230,7 +252,7 @@ switch open whatever the comp code.
 | iout             | output    | vref + Rf * Ip, full scale +-1.2 V, into 10 pF                                         |
 | range            | input     | 1 selects 5 MOhm, 0 selects 500 kOhm                                                   |
 | comp0 to comp5   | input     | compensation fraction, code / 64, on the 5 MOhm range only                             |
-| lag0 to lag5     | input     | lag trim, 12.3 + 0.6 * code us nominal, 0.3 + 0.15 * code us with C-fast on            |
+| lag0 to lag5     | input     | lag trim, 12.6 + 0.6 * code us nominal, 0.6 + 0.15 * code us with C-fast on            |
 | leak0 to leak5   | input     | leak subtraction, 0.625 nS * code on 5 MOhm nominal (0.54 to 0.73 nS over the corners) |
 | cfast0 to cfast6 | input     | electrode neutralization, about 0.12 pF * code at tt, off at code 0                    |
 
@@ -317,9 +339,9 @@ CI, and writes `doc/cfast_choice.rst`. `make fullscale_sweep` runs the DC transf
 command from -150 to +150 mV, at 3.0, 3.3 and 3.6 V, on both ranges and at
 the four corners, outside CI (95 minutes on three cores), and writes
 `doc/fullscale_sweep.rst`. `make a3_margins` runs A3's loop in the channel at
-every lag code with the compensation on as well as off, in both C-fast
-modes, at the four corners and at fast with high passives, outside CI, and
-writes `doc/a3_margins.rst`. `make crossings` runs every bench once at the crossings
+every lag code with the compensation on as well as off, with C-fast off, at
+code 1 and at code 49, at the four corners and at fast with high passives,
+outside CI, and writes `doc/a3_margins.rst`. `make crossings` runs every bench once at the crossings
 of the specification's ranges, outside CI, and prints the table recorded in
 `doc/design_notes.rst`. `make sim BENCH=leak` runs the leak search and the
 leak DAC's steps. `make datasheet` writes `doc/datasheet.rst` and its
@@ -331,8 +353,9 @@ this machine (8 cores) a clean clone took 22.9 minutes with an empty HOME.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
 the leak subtraction and C-fast were added and have not been run again since.
 Those of `make comp_region` and `make cfast_choice` were made before the
-op-amp's nulling resistor was halved and A2 and A4 gained their lead
-capacitors, and have not been run again since either.
+op-amp's nulling resistor was split into the two halves that A2 and A3 join
+and A4 and A5 keep in series, A2 gained its lead capacitors and A3's fixed
+lag capacitor was doubled, and have not been run again since either.
 
 5. Files
 --------
