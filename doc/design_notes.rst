@@ -1623,3 +1623,43 @@ off in all three C-fast settings. ``a4_loop`` runs 68 operating points and
 ``a5_loop`` 67, each with a reset, because each code of A4 has a cell of its
 own. In that sign-off run, with eight benches beside each other, they took
 about 17, 7 and 6 minutes a corner.
+
+15.7 Margins at the corners and the crossings
+---------------------------------------------
+
+The table gives pm_a3, pm_a4 and pm_a5 in degrees at the four corners from
+the clean-clone ``.ci/run`` of this revision, and at the crossings from
+``signoff sim benches/records.toml`` of the same benches with no mismatch
+samples (every leaf extracted). fast_hot_vdd_high is ff at 3.6 V and 70 C,
+fast_hot_low ff at 3.0 V and 70 C and slow_passives_low ss at 3.0 V and
+70 C, each with res and cap low; fast_passives_high is ff at 3.6 V and 0 C
+with res and cap high. At the crossings ``a3_loop`` ran its earlier set of
+216 codes, every lag code with the compensation off in all three C-fast
+settings.
+
+==================  =======  =======  =======
+corner              pm_a3    pm_a4    pm_a5
+==================  =======  =======  =======
+tt                  69.3     80.2     84.4
+slow                74.4     85.6     88.2
+slow_cold           69.3     92.4     95.3
+fast                59.9     70.6     76.6
+fast_hot_vdd_high   53.7     62.7     69.6
+fast_hot_low        53.2     61.6     68.0
+slow_passives_low   50.7     58.2     64.3
+fast_passives_high  60.0     104.0    105.4
+==================  =======  =======  =======
+
+A3's least margin is at lag 0 with C-fast at code 1 at every crossing but
+fast_passives_high, where it is at lag 63 with C-fast off (crossover
+3.29 MHz), and there its least gain margin is 6.3 dB, at lag 63 with C-fast
+at code 49. pm_untrimmed (code 24 at lag 0) turns a whole turn at every
+corner and crossing. opamp_pm_follower reads 71.9 degrees at its worst
+corner, pm_a2 56.4 at fast.
+
+``make a3_margins`` at this revision ran every lag code in all six modes
+(the compensation off and on, C-fast off, at code 1 and at code 49) at tt,
+slow, slow_cold, fast and fast_passives_high, in 57 minutes on five cores
+beside a clean-clone CI run. No code in any mode is below 45 degrees; the
+least margin of every mode is at lag 0 or 63, and the least gain margin is
+6.3 dB, at fast_passives_high (``doc/a3_margins.rst``).

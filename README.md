@@ -16,9 +16,11 @@ What is not built or not met yet is listed in `signoff/pending`, which CI
 prints. The control register's logic stands alone: the level shifters, the
 power-up hold and the register on the running channel come next, and the
 channel is driven from its static code pins until then. comp_80_tau, the
-compensated step at 80% with C-fast, misses its 40 us at slow, slow_cold and
-fast by up to 1.0 us, and offset_modes meets its 3 mV but not the 2.0 mV
-that would leave a third in hand.
+compensated step at 80% with C-fast, misses its 40 us at every corner by up
+to 3.7 us (43.7 us at slow), comp_on_kick, the membrane's kick when the
+compensation is switched on, reads 5.8 to 6.6 mV against 1 mV, and
+offset_modes meets its 3 mV but not the 2.0 mV that would leave a third in
+hand.
 
 1. Block diagram
 ----------------
@@ -98,56 +100,56 @@ the project's own.
 |---------------------------|------------------|----------|-----------------------|--------------------|
 | noise_5m                  | at most 12 pA    | 6.53 pA  | 6.96 pA (slow)        | met                |
 | noise_5m_stretch          | at most 8 pA     | 6.53 pA  | 6.96 pA (slow)        | met (stretch)      |
-| bw_5m                     | at least 30 kHz  | 213 kHz  | 146 kHz (slow_cold)   | met                |
-| bw_500k                   | at least 200 kHz | 350 kHz  | 263 kHz (slow)        | met                |
-| pm_5m                     | at least 45 deg  | 67.4 deg | 65.1 deg (fast)       | met                |
-| pm_500k                   | at least 45 deg  | 72.8 deg | 71.3 deg (fast)       | met                |
-| comp_tau                  | at most 70 us    | 47.0 us  | 49.5 us (slow)        | met                |
-| comp_overshoot            | at most 10%      | 3.4%     | 7.8% (slow)           | met                |
-| nl_5m                     | at most 0.1%     | 0.0012%  | 0.0012% (tt)          | met                |
-| nl_500k                   | at most 0.1%     | 0.0008%  | 0.0008% (tt)          | met                |
-| offset_sigma              | at most 3 mV     | 1.48 mV  | tt only, 30 samples   | met                |
+| bw_5m                     | at least 30 kHz  | 225 kHz  | 152 kHz (slow_cold)   | met                |
+| bw_500k                   | at least 200 kHz | 390 kHz  | 291 kHz (slow)        | met                |
+| pm_5m                     | at least 45 deg  | 67.3 deg | 65.0 deg (fast)       | met                |
+| pm_500k                   | at least 45 deg  | 71.5 deg | 70.0 deg (fast)       | met                |
+| comp_tau                  | at most 70 us    | 50.9 us  | 51.5 us (slow)        | met                |
+| comp_overshoot            | at most 10%      | 6.5%     | 9.7% (slow)           | met                |
+| nl_5m                     | at most 0.1%     | 0.0011%  | 0.0020% (slow)        | met                |
+| nl_500k                   | at most 0.1%     | 0.0007%  | 0.0007% (slow)        | met                |
+| offset_sigma              | at most 3 mV     | 1.50 mV  | tt only, 30 samples   | met                |
 | power                     | at most 3 mW     | 2.08 mW  | tt only               | met                |
 | function_typical          | at most 2%       | 0.47%    | tt only               | met                |
 | function                  | at most 25%      | 0.47%    | 22.75% (slow_cold)    | met                |
-| function_clamp            | at most 2 mV     | 0.39 mV  | 0.46 mV (slow)        | met                |
-| pm_a2                     | at least 45 deg  | 70.3 deg | 66.7 deg (fast)       | met                |
-| pm_a3                     | at least 45 deg  | 83.4 deg | 74.0 deg (slow_cold)  | met, all 64 codes  |
-| pm_a4                     | at least 45 deg  | 65.1 deg | 59.1 deg (fast)       | met, all 64 codes  |
-| model_noise               | at most 10%      | 0.19%    | 0.26% (slow)          | met, model         |
-| cfast_residual            | at most 0.2 pF   | 0.034 pF | 0.034 pF (tt)         | met                |
-| comp_80_tau               | at most 40 us    | 37.8 us  | 41.0 us (slow)        | missed, pending    |
-| comp_80_overshoot         | at most 10%      | 2.6%     | 2.6% (tt)             | met                |
-| comp_wide_cfast_overshoot | at most 10%      | 0.0%     | 0.06% (slow)          | met                |
-| cfast_drift_overshoot     | at most 10%      | 0.21%    | 0.21% (tt)            | met                |
+| function_clamp            | at most 2 mV     | 0.40 mV  | 0.46 mV (slow)        | met                |
+| pm_a2                     | at least 45 deg  | 60.4 deg | 56.4 deg (fast)       | met                |
+| pm_a3                     | at least 45 deg  | 69.3 deg | 59.9 deg (fast)       | met, 104 codes     |
+| pm_a4                     | at least 45 deg  | 80.2 deg | 70.6 deg (fast)       | met, all 64 codes  |
+| model_noise               | at most 10%      | 0.18%    | 0.26% (slow)          | met, model         |
+| cfast_residual            | at most 0.2 pF   | 0.035 pF | 0.035 pF (tt)         | met                |
+| comp_80_tau               | at most 40 us    | 40.1 us  | 43.7 us (slow)        | missed, pending    |
+| comp_80_overshoot         | at most 10%      | 4.8%     | 4.8% (tt)             | met                |
+| comp_wide_cfast_overshoot | at most 10%      | 0.0%     | 0.89% (slow)          | met                |
+| cfast_drift_overshoot     | at most 10%      | 2.01%    | 2.01% (tt)            | met                |
 | cfast_over_ringing        | at most 2        | 2        | 2 (tt)                | met                |
 | noise_5m_cfast            | at most 12 pA    | 6.58 pA  | 7.19 pA (slow)        | met                |
 | register rows             | see section 3    | met      | run once              | met, 15 rows       |
-| nl_5m_mismatch            | at most 0.1%     | 0.0013%  | 0.0079% (slow_cold)   | met, 30 samples    |
-| nl_500k_mismatch          | at most 0.1%     | 0.0012%  | 0.0082% (slow_cold)   | met, 30 samples    |
-| comp_on_kick              | at most 1 mV     | 6.88 mV  | 7.11 mV (fast)        | missed, pending    |
-| comp_drift_tau            | at most 70 us    | 44.2 us  | 47.1 us (slow)        | met                |
-| comp_drift_overshoot      | at most 10%      | 0.96%    | 6.6% (slow)           | met                |
+| nl_5m_mismatch            | at most 0.1%     | 0.0013%  | 0.0191% (slow_cold sample 12) | met, 30 samples    |
+| nl_500k_mismatch          | at most 0.1%     | 0.0012%  | 0.0189% (slow_cold sample 12) | met, 30 samples    |
+| comp_on_kick              | at most 1 mV     | 6.19 mV  | 6.57 mV (fast)        | missed, pending    |
+| comp_drift_tau            | at most 70 us    | 48.3 us  | 49.2 us (slow)        | met                |
+| comp_drift_overshoot      | at most 10%      | 4.88%    | 8.7% (slow)           | met                |
 | comp_wide_ringing         | at most 2        | 2        | 2 (every corner)      | met                |
 | comp_wide_rail            | at most 0 us     | 0 us     | 0 us (every corner)   | met                |
 | model_a1_noise            | at most 2.0 pA   | 1.33 pA  | 1.53 pA (slow)        | met, model         |
-| pip_load                  | at most 500 fF   | 73.6 fF  | one extracted netlist | met                |
+| pip_load                  | at most 500 fF   | 73.5 fF  | one extracted netlist | met                |
 | rf_orientation            | r1 on pip        | 1        | one extracted netlist | met                |
 | leak_residual             | at most 0.625 nS | 0.014 nS | 0.29 nS (fast)        | met                |
-| leak_monotonic            | DNL of -0.5 step | -0.03    | -0.03 (fast)          | met, all 64 codes  |
-| leak_inl                  | at most 1 step   | 0.019    | 0.019 (tt)            | met, all 64 codes  |
-| pm_a5                     | at least 45 deg  | 65.4 deg | 59.4 deg (fast)       | met, all 64 codes  |
+| leak_monotonic            | DNL of -0.5 step | -0.03    | -0.03 (tt)            | met, all 64 codes  |
+| leak_inl                  | at most 1 step   | 0.021    | 0.021 (tt)            | met, all 64 codes  |
+| pm_a5                     | at least 45 deg  | 84.4 deg | 76.6 deg (fast)       | met, all 64 codes  |
 | noise_5m_leak             | at most 12 pA    | 6.55 pA  | 6.98 pA (slow)        | met                |
-| offset_modes              | at most 3 mV     | 2.81 mV  | tt only, 30 samples   | met, not 2.0 mV    |
-| pm_a6                     | at least 45 deg  | 66.7 deg | 62.9 deg (fast)       | met, all 128 codes |
-| bw_500k_margin            | at least 220 kHz | -        | 263 kHz (slow)        | met, slow only     |
+| offset_modes              | at most 3 mV     | 2.76 mV  | tt only, 30 samples   | met, not 2.0 mV    |
+| pm_a6                     | at least 45 deg  | 65.6 deg | 61.8 deg (fast)       | met, all 128 codes |
+| bw_500k_margin            | at least 220 kHz | -        | 291 kHz (slow)        | met, slow only     |
 
 function is the transimpedance error with Rf's kit temperature coefficient
 applied at the corner's temperature and sheet resistance. The bench prints the
 simulated figure beside it (15.0% at slow_cold), because the simulator drops
 that coefficient, and the bandwidth and noise benches apply it in the same
-way. With compensation on at code 24 the pipette offset sigma is 2.86 mV
-(`offset`, vos_comp_mv), and 2.81 mV with the leak at code 16 and C-fast at
+way. With compensation on at code 24 the pipette offset sigma is 2.82 mV
+(`offset`, vos_comp_mv), and 2.76 mV with the leak at code 16 and C-fast at
 code 49 as well (offset_modes). That row names no mode in the specification and is held to
 its 3 mV. The 2.0 mV that would leave a third in hand is not reached, and
 `signoff/pending` says why.
@@ -184,8 +186,8 @@ does before break-in, with the electrode and the 100 MOhm seal alone at the
 pipette (code 16 at tt, 14 to 18 at the other corners with the sheet
 resistance), and steps through every code. The conductances are referred
 through the simulated 5 MOhm range. With 75% compensation at a -80 mV hold
-the membrane sits 1.84 mV beyond the command with the leak at code 0 and
-0.70 mV short of it with the leak set (`comp_step`, tt).
+the membrane sits 2.03 mV beyond the command with the leak at code 0 and
+0.59 mV short of it with the leak set (`comp_step`, tt).
 
 The behavioural model, `model/channel.py`, gives the gain error, the input
 noise of each source and the compensated step with the lag. The sign-off bench
@@ -349,7 +351,7 @@ plots from the last sign-off run, and makes that run first when there is
 none. `.ci/run` installs
 everything, builds the netlists from the schematics and the leaves' layouts, runs
 `signoff run` on every configuration in `signoff/` and then `make test`. On
-this machine (8 cores) a clean clone took 22.9 minutes with an empty HOME.
+this machine (8 cores) a clean clone took 38.7 minutes with an empty HOME.
 The records of `make fullscale_sweep` and `make lag_scan` were made before
 the leak subtraction and C-fast were added and have not been run again since.
 Those of `make comp_region` and `make cfast_choice` were made before the
