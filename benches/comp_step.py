@@ -392,7 +392,7 @@ def search_trial(spice, code, lag, electrode, cfast=0, leak=0, admittance=MARGIN
 
     Scaling every element of the cell by 1.10 raises Rcomp / Rs and Rcomp * Ce
     by the same share, so the margin follows the cell. It leaves out 10% of
-    pip's own capacitance (A1's input and its wiring), about 0.02 pF.
+    pip's own capacitance (A1's input and its wiring), about 0.04 pF.
     """
     time, pip, _, _, _, _ = transient(spice, f"search_{electrode * 1e12:g}p_{cfast}_{lag}", code, SEARCH_STOP, {
         "lag_code": lag, "leak_code": leak, "cfast_code": cfast, "cell_electrode": electrode,

@@ -8,7 +8,8 @@
 * codes (the DAC codes to run), lag and cfast (the lag and C-fast codes),
 * comp (the compensation code, used by A5's bench), rs_per_code (the cell's
 * series resistance for each code of the DAC, or 0 for the specification's
-* 4 MOhm) and prefix (the record's name before its code).
+* 4 MOhm, which code 0 always has) and prefix (the record's name before its
+* code).
 set loop_start = 0.1
 
 foreach code $codes
@@ -16,7 +17,7 @@ foreach code $codes
   alterparam lag_code = $lag
   alterparam comp_code = $comp
   alterparam {$dac}_code = $code
-  if $rs_per_code > 0
+  if $rs_per_code > 0 and $code > 0
     let rs = $code * $rs_per_code
     alterparam cell_rs = $&rs
   else

@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 420 220 0 0 {name=l71 lab=fmid}
 T {same as Mf1, sum side} 440 260 0 0 0.2 0.2 {}
 T {Lag capacitors} -40 340 0 0 0.5 0.5 {}
 L 4 -40 370 3400 370 {}
-T {One 27.25 um MIM unit throughout (1.50 pF at tt, 0.60 us with R3f). Ch, two half units, stays in every mode: it is the lead that
+T {One 27.25 um MIM unit throughout (1.50 pF at tt, 0.60 us with R3f). Ch, two half units, stays in every mode: it is the phase advance that
 A3's loop needs against the op-amp's input capacitance with C-fast on and few bits set (one half unit left 40 degrees at fast with
 C-fast code 1 and lag 0). ctrl selects the others for 12.6 + 0.6 * code us with C-fast off and 0.6 + 0.15 * code us with C-fast on. The half and quarter units are 13.55 and 6.7 um long, a little short of a half
 and a quarter of 27.25 um, because the plate perimeter adds capacitance of its own. The bottom plates (c1, metal3) are on fb, so their

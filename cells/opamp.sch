@@ -226,7 +226,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 960 0 0 {name=RC1b W=0.35 L=9.57 model=res_
 C {devices/lab_pin.sym} 900 930 0 0 {name=l138 lab=comp}
 C {devices/lab_pin.sym} 900 990 0 0 {name=l139 lab=rz}
 C {devices/lab_pin.sym} 880 960 0 0 {name=l140 lab=vss}
-T {in series with RC1a when rz is left open: 20 kOhm puts the zero near 0.64 MHz, the lead that A4's and A5's loops need
+T {in series with RC1a when rz is left open: 20 kOhm puts the zero near 0.64 MHz, the phase advance that A4's and A5's loops need
 against their sum node's capacitance at 0.5 to 0.6 MHz} 940 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l136 lab=comp}

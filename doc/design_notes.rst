@@ -1534,7 +1534,7 @@ With C-fast on and lag code 0, only the half unit Ch (0.74 pF) stood across
 R3f, so A3's feedback factor had its pole near 0.2 MHz and Ch's zero near
 0.54 MHz, and A3 crossed over between them. A4 and A5 cross over near 0.5 to
 0.6 MHz against a pole of their own summing node near 0.25 MHz. At 20 kOhm
-RC1's zero near 0.64 MHz had given both the lead that they lacked.
+RC1's zero near 0.64 MHz had given both the phase advance that they lacked.
 
 15.2 Attempts
 -------------

@@ -60,7 +60,7 @@ two halves with their middle node rz brought out beside the Miller node comp.
 A2 and A3 join rz to comp, for 10.5 kOhm: above its lag's corner A3 works as
 a unity-gain follower, where a lower zero would leave a shelf in the loop
 gain past the op-amp's second pole. A4 and A5 leave rz open, for 20 kOhm,
-whose zero near 0.64 MHz gives their loops the lead that they need at their
+whose zero near 0.64 MHz gives their loops the phase advance that they need at their
 0.5 to 0.6 MHz crossover against the summing node's 6 pF.
 
 A6 holds vn = vref + (12/5)(vc - vref). The C-fast code puts code / 128 of the
